@@ -1,0 +1,312 @@
+"""Whole-circuit TDC bench"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from rakto import measure
+from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
+from rakto.rawfile import RawFileError, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/rakto_slice.spice", "spice/rakto_core.spice",
+          "spice/rakto_capture.spice", "spice/rakto_top.spice",
+          "build/logic/rakto_ctrl.spice"]
+
+EN_RISE_NS = 5.0
+PRE_RUN_NS = 120.0
+EDGE_PS = 100.0
+CROSSING_WINDOW = (200, 208)
+CURRENT_WINDOW = (208, 224)
+SWEEP_START = 232
+SWEEP_POINTS = 128
+SWEEP_STEP_PS = LSB_PS / 4
+HIT_HIGH_PS = 1250.0
+SAMPLE_AFTER_HIT_PS = 1500.0
+TRIM_CODE = 16
+VTP_CURRENT_PER_SQUARE = 100e-9
+TOP_MARGIN_V = 0.15
+
+
+class BenchError(Exception):
+    """A simulation of the bench failed."""
+
+
+def log(message):
+    print(f"[tdc] {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    for level in LEVELS:
+        if not (ROOT / level).is_file():
+            raise BenchError(f"missing netlist {level}: run make first")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def run_ngspice(deck_path, log_path, cpu_seconds):
+    """Run one deck in batch mode, one thread; return the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
+                                timeout=cpu_seconds)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted",
+                                           text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
+    return used
+
+
+def load_pmos(netlist):
+    """Model, W and L of the vctrl-gated load PMOS of rakto_dcell."""
+    text = Path(netlist).read_text().lower()
+    match = re.search(r"^\.subckt\s+rakto_dcell\s+(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("rakto_dcell is not in the netlist")
+    body = match.group(1).replace("\n+", " ")
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].startswith("x") and "pfet" in fields[5] \
+                and fields[2] == "vctrl":
+            width = re.search(r"\bw=([0-9.e+-]+)", line)
+            length = re.search(r"\bl=([0-9.e+-]+)", line)
+            if width and length:
+                return fields[5], float(width.group(1)), float(length.group(1))
+    raise BenchError("no vctrl-gated PMOS found in rakto_dcell")
+
+
+def load_threshold(header, netlist, folder, vdd):
+    """|Vtp| of the load PMOS at this corner, by constant current per square."""
+    model, width, length = load_pmos(netlist)
+    current = VTP_CURRENT_PER_SQUARE * width / length
+    deck = folder / "vtp.sp"
+    deck.write_text(f"""load threshold
+.include {header}
+vdd vdd 0 {vdd}
+xload gate gate vdd vdd {model} w={width} l={length} ad={width * 0.29} as={width * 0.29} pd={2 * (width + 0.29)} ps={2 * (width + 0.29)}
+iload gate 0 {current}
+.control
+op
+let vtp = v(vdd) - v(gate)
+echo "vtp_found $&vtp"
+.endc
+.end
+""")
+    run_ngspice(deck, folder / "vtp.log", 300)
+    found = re.search(r"vtp_found\s+([0-9.e+-]+)", (folder / "vtp.log").read_text())
+    if not found:
+        raise BenchError("the threshold run printed no value")
+    return float(found.group(1))
+
+
+def pwl(points):
+    return " ".join(f"{when:.3f}p {level:.4f}" for when, level in points)
+
+
+def hit_points(vdd, release_ps):
+    """HIT at 200 MHz over the current window, then the sweep in LSB/4 steps."""
+    points = [(0.0, 0.0)]
+
+    # 200 MHz burst across the current window
+    burst_start = release_ps + (CURRENT_WINDOW[0] - 2) * PERIOD_PS
+    burst_end = release_ps + (CURRENT_WINDOW[1] + 2) * PERIOD_PS
+    edge = burst_start
+    while edge < burst_end:
+        points += [(edge, 0.0), (edge + EDGE_PS, vdd),
+                   (edge + 2500.0, vdd), (edge + 2500.0 + EDGE_PS, 0.0)]
+        edge += 5000.0
+
+    # sweep from a REF edge, one point every two periods plus LSB/4
+    start = release_ps + (SWEEP_START + 1) * PERIOD_PS
+    times = []
+    for step in range(SWEEP_POINTS):
+        edge = start + step * (2 * PERIOD_PS + SWEEP_STEP_PS)
+        times.append(edge + EDGE_PS / 2)
+        points += [(edge, 0.0), (edge + EDGE_PS, vdd),
+                   (edge + HIT_HIGH_PS, vdd), (edge + HIT_HIGH_PS + EDGE_PS, 0.0)]
+    return points, times
+
+
+PHASE_NODES = [f"xtop.ph{index}_" for index in range(PHASES)] + ["xtop.d32_"]
+
+
+def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    trim = "\n".join(
+        f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
+    loads = "\n".join(
+        f"xqload{index} 0 q{index} 0 0 vbench vbench qq{index} sky130_fd_sc_hd__dfxtp_1"
+        for index in range(PHASES))
+    q_ports = " ".join(f"q{index}" for index in range(PHASES))
+    differences = "\n".join(
+        f"let dph{index} = v({node}p) - v({node}n)" for index, node in enumerate(PHASE_NODES))
+    saves = " ".join(f"v({node}p) v({node}n)" for node in PHASE_NODES)
+    saves += " " + " ".join(f"v(q{index})" for index in range(PHASES))
+    written = " ".join(f"dph{index}" for index in range(len(PHASE_NODES)))
+    written += " " + " ".join(f"v(q{index})" for index in range(PHASES))
+    en_edge = EN_RISE_NS * 1000.0
+    return f"""tdc whole circuit
+.include {header}
+.include {netlist}
+{includes}
+
+* supplies: the macro alone on vdd
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* REF and HIT through kit buffers with 100 ps source edges
+vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
+xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+vhitsource hitsource 0 pwl({pwl(hit)})
+xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
+vensource ensource 0 pwl(0 0 {en_edge}p 0 {en_edge + EDGE_PS}p {vdd})
+xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
+{trim}
+
+xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vdd 0 rakto_top
+
+* Q loads
+{loads}
+
+.control
+set num_threads=1
+save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vdd)
+tran 10p {stop_ps}p 0 10p
+{differences}
+let lf_rst = v(xtop.lf_rst)
+let vctrl = v(xtop.vctrl)
+let hit = v(hit)
+let idd = -i(vdd)
+write {raw_name} {written} lf_rst vctrl hit idd
+.endc
+.end
+"""
+
+
+def release_time(vectors, vdd):
+    time_ps = vectors["time"] * 1e12
+    falls = measure.crossings(time_ps, vectors["lf_rst"], rising=False, level=vdd / 2)
+    if falls.size == 0:
+        raise BenchError("the loop reset was never released")
+    return float(falls[0]), int(falls.size)
+
+
+def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
+    hit, sample_times = hit_points(vdd, release_ps)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(header, netlist, vdd, stop_ps, hit, f"{name}.raw"))
+    log(f"{name}: simulating {stop_ps / 1000:.0f} ns")
+    cpu = run_ngspice(deck, folder / f"{name}.log", 3 * 3600)
+    log(f"{name}: {cpu / 60:.1f} CPU minutes")
+    try:
+        vectors = read_raw(folder / f"{name}.raw")
+    except RawFileError as error:
+        raise BenchError(str(error)) from None
+    return vectors, sample_times, cpu
+
+
+def figures(vectors, vdd, vtp, release_ps, sample_times):
+    """Print every figure that the waveforms give; say why a figure is missing."""
+    time_ps = vectors["time"] * 1e12
+    chain = [measure.crossings(time_ps, vectors[f"dph{index}"]) for index in range(PHASES + 1)]
+
+    # wavefronts launched after the release
+    starts = chain[0][chain[0] > release_ps]
+    table = measure.follow_wavefront(chain, starts)
+    delays = table[:, PHASES] - table[:, 0]
+    errors = measure.loop_errors(delays)
+    window_ok = False
+    try:
+        cycles = measure.lock_cycles(errors, window=CROSSING_WINDOW)
+        print(f"lock_cycles = {cycles}")
+        window_ok = True
+    except MeasureError as error:
+        log(f"no lock figure: {error}")
+
+    # crossing times, vctrl and current in the windows
+    if window_ok:
+        first, last = CROSSING_WINDOW
+        widths = measure.bin_widths(table[first:last, :PHASES], starts[first + 1:last + 1])
+        for index, width in enumerate(widths):
+            print(f"bin{index:02d}_lsb = {width:.4f}")
+        print(f"wrap_lsb = {widths[-1]:.4f}")
+        inside = (time_ps >= starts[first]) & (time_ps <= starts[last])
+        vctrl = float(np.trapezoid(vectors["vctrl"][inside], time_ps[inside])
+                      / (time_ps[inside][-1] - time_ps[inside][0]))
+        print(f"vctrl_v = {vctrl:.4f}")
+        top = vdd - vtp - TOP_MARGIN_V
+        log(f"load |Vtp| {vtp:.3f} V, usable top {top:.3f} V")
+        if vctrl <= top:
+            print(f"vctrl_headroom_v = {vdd - vctrl:.4f}")
+        else:
+            log(f"no headroom figure: lock vctrl {vctrl:.3f} V is above the usable top {top:.3f} V")
+
+        first, last = CURRENT_WINDOW
+        inside = (time_ps >= starts[first]) & (time_ps <= starts[last])
+        idd = float(np.trapezoid(vectors["idd"][inside], time_ps[inside])
+                    / (time_ps[inside][-1] - time_ps[inside][0]))
+        print(f"idd_ma = {idd * 1e3:.3f}")
+
+    # HIT sweep codes
+    codes = []
+    for when in sample_times:
+        sample = when + SAMPLE_AFTER_HIT_PS
+        word = [np.interp(sample, time_ps, vectors[f"v(q{index})"]) > vdd / 2
+                for index in range(PHASES)]
+        codes.append(measure.decode(word))
+    sweep = measure.sweep_figures(codes)
+    log("sweep codes: " + " ".join("-" if code is None else str(code) for code in codes))
+    for name in ["codes", "reversals", "missed_steps", "invalid_words"]:
+        print(f"{name} = {sweep[name]}")
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = environment()
+        corner = os.environ["SIGNOFF_CORNER"]
+        log(f"corner {corner}, VDD {vdd} V, TRIM {TRIM_CODE}")
+        vtp = load_threshold(header, netlist, folder, vdd)
+        started = time.time()
+
+        # find the release of the loop reset
+        pre, _, pre_cpu = simulate(header, netlist, folder, vdd,
+                                   (EN_RISE_NS + PRE_RUN_NS) * 1000.0, 1e9, "release")
+        release_ps, _ = release_time(pre, vdd)
+        log(f"loop reset released at {release_ps / 1000:.2f} ns")
+        del pre
+
+        # run the whole schedule from that release
+        stop_ps = release_ps + (SWEEP_START + 2 + 2 * SWEEP_POINTS) * PERIOD_PS \
+            + SWEEP_POINTS * SWEEP_STEP_PS + 2000.0
+        vectors, sample_times, cpu = simulate(header, netlist, folder, vdd, stop_ps,
+                                              release_ps, "tdc")
+        release_again, releases = release_time(vectors, vdd)
+        if abs(release_again - release_ps) > PERIOD_PS / 4:
+            raise BenchError(f"release moved from {release_ps:.0f} ps to {release_again:.0f} ps")
+        if releases > 1:
+            log(f"the loop reset was asserted again {releases - 1} times")
+        print(f"restarts = {releases - 1}")
+        figures(vectors, vdd, vtp, release_ps, sample_times)
+        print(f"cpu_minutes = {(cpu + pre_cpu) / 60:.2f}")
+        log(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
+    except (BenchError, MeasureError, subprocess.TimeoutExpired) as error:
+        log(f"failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -800 0 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} -800 60 0 0 {name=p2 lab=vctrl}
+C {devices/opin.sym} -800 120 0 0 {name=p3 lab=vbn}
+C {devices/opin.sym} -800 180 0 0 {name=p4 lab=vfloor}
+C {devices/opin.sym} -800 240 0 0 {name=p5 lab=icp}
+C {devices/opin.sym} -800 300 0 0 {name=p6 lab=bias_ready}
+C {devices/iopin.sym} -800 360 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -800 420 0 0 {name=p8 lab=VSS}
+T {enable} 0 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=ME1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=enb}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=en}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=ME2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l5 lab=enb}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=en}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MR1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l10 lab=rtop}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l11 lab=enb}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 lab=VDD}
+T {switch opens the reference while en is low} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RREF L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=rtop}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=nref}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=VSS}
+T {about 60 kohm: 20 uA at 1.8 V, no zero-current state, so no start-up loop is needed} 1640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MR2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l16 lab=nref}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=nref}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l19 lab=VSS}
+T {L=1 for mirror accuracy} 2060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l20 lab=nref}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l22 lab=enb}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MCP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l24 lab=icp}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l26 lab=nref}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l27 lab=VSS}
+T {half of the reference: 10 uA pulled from the charge pump diode} 2860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -30 0 0 {name=l28 lab=pb}
+C {devices/lab_pin.sym} 3220 30 0 0 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l30 lab=nref}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MB2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -30 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l33 lab=pb}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l34 lab=pb}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=l35 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MB3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -30 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 4020 30 0 0 {name=l37 lab=pb}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l38 lab=en}
+C {devices/lab_pin.sym} 4020 0 0 0 {name=l39 lab=VDD}
+T {holds the PMOS mirrors off while en is low} 4060 -20 0 0 0.2 0.2 {}
+T {amplifier} 0 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MA1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l41 lab=atail}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l42 lab=pb}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l43 lab=VDD}
+T {40 uA tail} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MA2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l44 lab=atail}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l45 lab=na}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l46 lab=rep}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l47 lab=VDD}
+T {lvt pair keeps the input range up to the usable top} 860 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MA3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l48 lab=atail}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l49 lab=nb}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 lab=vctrl}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l51 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MA4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l52 lab=na}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l54 lab=na}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l55 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MA5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l56 lab=nb}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l58 lab=nb}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l59 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MA6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l60 lab=vbn}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l62 lab=na}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l63 lab=VSS}
+T {x2 output, vbn gates are the dominant pole} 2460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MA7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 370 0 0 {name=l64 lab=pu}
+C {devices/lab_pin.sym} 2820 430 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l66 lab=nb}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=l67 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 370 0 0 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 3220 430 0 0 {name=l69 lab=pu}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l70 lab=pu}
+C {devices/lab_pin.sym} 3220 400 0 0 {name=l71 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 370 0 0 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 3620 430 0 0 {name=l73 lab=vbn}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=l74 lab=pu}
+C {devices/lab_pin.sym} 3620 400 0 0 {name=l75 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 400 0 0 {name=MA10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 370 0 0 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 4020 430 0 0 {name=l77 lab=pu}
+C {devices/lab_pin.sym} 3980 400 0 0 {name=l78 lab=en}
+C {devices/lab_pin.sym} 4020 400 0 0 {name=l79 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 400 0 0 {name=MA11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 370 0 0 {name=l80 lab=vbn}
+C {devices/lab_pin.sym} 4420 430 0 0 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 4380 400 0 0 {name=l82 lab=enb}
+C {devices/lab_pin.sym} 4420 400 0 0 {name=l83 lab=VSS}
+T {vbn to VSS while en is low} 4460 380 0 0 0.2 0.2 {}
+T {replica} 0 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l84 lab=VDD}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l85 lab=rep}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l86 lab=rep}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l87 lab=VDD}
+T {one finger of the cell load, half scale} 460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l89 lab=rep}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=vctrl}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l91 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=rep}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rtail}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l96 lab=rtail}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbn}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
+T {floor reference} 0 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=ftop}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=enb}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l103 lab=VDD}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2400 800 0 0 {name=RF1 L=100 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l104 lab=ftop}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l105 lab=vfloor}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=VSS}
+T {divider sets 0.25 V at 1.8 V with about 3.5 kohm source} 2440 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 800 0 0 {name=RF2 L=15 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l107 lab=vfloor}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l109 lab=VSS}
+T {ready} 0 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MD1 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l110 lab=rd}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l112 lab=vbn}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l113 lab=VSS}
+T {one eighth of a tail: trips near 10 uA a tail} 460 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MD2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l115 lab=rd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l116 lab=pb}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l117 lab=VDD}
+T {about 1.2 uA pull-up} 860 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l119 lab=rd}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l120 lab=en}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l121 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l123 lab=rdb}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l124 lab=rd}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l125 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MD5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l126 lab=rdb}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l128 lab=rd}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MD6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l131 lab=rdc}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l132 lab=rdb}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l133 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MD7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1170 0 0 {name=l134 lab=rdc}
+C {devices/lab_pin.sym} 2820 1230 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l136 lab=rdb}
+C {devices/lab_pin.sym} 2820 1200 0 0 {name=l137 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1170 0 0 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 3220 1230 0 0 {name=l139 lab=bias_ready}
+C {devices/lab_pin.sym} 3180 1200 0 0 {name=l140 lab=rdc}
+C {devices/lab_pin.sym} 3220 1200 0 0 {name=l141 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MD9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1170 0 0 {name=l142 lab=bias_ready}
+C {devices/lab_pin.sym} 3620 1230 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l144 lab=rdc}
+C {devices/lab_pin.sym} 3620 1200 0 0 {name=l145 lab=VSS}
