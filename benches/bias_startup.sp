@@ -8,7 +8,7 @@ vss VSS 0 0
 vdda VDDA 0 {vdd}
 vena enin 0 pulse({vdd} 0 20n 100p 100p 2u 4u)
 xena enin VSS VSS VDDA VDDA ena sky130_fd_sc_hd__inv_1
-xbiasa ena vctrla vbna vfloora icpa readya VDDA VSS rakto_bias
+xbiasa ena vctrla vbna vbna vfloora icpa readya VDDA VSS rakto_bias
 rclampa vfloora vctrla 1k
 cloopa vctrla VSS 2p
 xcpa icpa icpa VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,7 +19,7 @@ xcorea refpa refna vctrla vbna VDDA VSS tap0_pa tap0_na tap5_pa tap5_na tap16_pa
 * supply ramp with EN high
 vddb VDDB 0 pwl(0 0 1u {vdd})
 xenb VSS VSS VSS VDDB VDDB enb sky130_fd_sc_hd__inv_1
-xbiasb enb vctrlb vbnb vfloorb icpb readyb VDDB VSS rakto_bias
+xbiasb enb vctrlb vbnb vbnb vfloorb icpb readyb VDDB VSS rakto_bias
 rclampb vfloorb vctrlb 1k
 cloopb vctrlb VSS 2p
 xcpb icpb icpb VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,7 +31,7 @@ xcoreb refpb refnb vctrlb vbnb VDDB VSS tap0_pb tap0_nb tap5_pb tap5_nb tap16_pb
 set num_threads=1
 option klu
 save v(ena) v(vbna) v(VDDB) v(readyb) v(readya) v(vctrla) i(vdda)
-tran 20p 1.2u uic
+tran 100p 1.2u 0 200p uic
 echo "progress: transient done"
 
 * settling of vbn after EN

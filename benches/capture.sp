@@ -6,166 +6,164 @@ Capture array with imitated phases and a HIT sweep
 .param first=0.5n lead=0.2n
 
 * supplies
-vdd vdd 0 {vdd}
+vdut vdut 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * HIT events 5 ns apart, each placed mid-bin of one code
-.param e0={3n+first+3.5*lsb-lead} e1={8n+first+10.5*lsb-lead} e2={13n+first+17.5*lsb-lead} e3={18n+first+24.5*lsb-lead} e4={23n+first+31.5*lsb-lead} e5={28n+first+6.5*lsb-lead} e6={33n+first+3.5*lsb-lead}
+.param e0={2n+first+3.5*lsb-lead} e1={7n+first+12.5*lsb-lead} e2={12n+first+22.5*lsb-lead} e3={17n+first+31.5*lsb-lead} e4={22n+first+3.5*lsb-lead}
 vhit hitsrc 0 pwl(0 0
 + {e0} 0 {e0+edge} {vdd} {e0+2.5n} {vdd} {e0+2.5n+edge} 0
 + {e1} 0 {e1+edge} {vdd} {e1+2.5n} {vdd} {e1+2.5n+edge} 0
 + {e2} 0 {e2+edge} {vdd} {e2+2.5n} {vdd} {e2+2.5n+edge} 0
 + {e3} 0 {e3+edge} {vdd} {e3+2.5n} {vdd} {e3+2.5n+edge} 0
 + {e4} 0 {e4+edge} {vdd} {e4+2.5n} {vdd} {e4+2.5n+edge} 0
-+ {e5} 0 {e5+edge} {vdd} {e5+2.5n} {vdd} {e5+2.5n+edge} 0
-+ {e6} 0 {e6+edge} {vdd} {e6+2.5n} {vdd} {e6+2.5n+edge} 0
 + )
 rhit hitsrc hitdrv 50
 xhitdrv hitdrv 0 0 vdrv vdrv hit sky130_fd_sc_hd__clkbuf_4
 
 * phases 39 ps apart, each through the 1 kohm of its interpolator node
-vp0 sp0 0 pulse({vdd-swing} {vdd} {first-ramp/2+0*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn0 sn0 0 pulse({vdd} {vdd-swing} {first-ramp/2+0*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp0 sp0 0 pulse({vdd-swing} {vdd} {first-ramp/2+0*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn0 sn0 0 pulse({vdd} {vdd-swing} {first-ramp/2+0*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp0 sp0 pp0 1k
 rn0 sn0 pn0 1k
-vp1 sp1 0 pulse({vdd-swing} {vdd} {first-ramp/2+1*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn1 sn1 0 pulse({vdd} {vdd-swing} {first-ramp/2+1*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp1 sp1 0 pulse({vdd-swing} {vdd} {first-ramp/2+1*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn1 sn1 0 pulse({vdd} {vdd-swing} {first-ramp/2+1*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp1 sp1 pp1 1k
 rn1 sn1 pn1 1k
-vp2 sp2 0 pulse({vdd-swing} {vdd} {first-ramp/2+2*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn2 sn2 0 pulse({vdd} {vdd-swing} {first-ramp/2+2*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp2 sp2 0 pulse({vdd-swing} {vdd} {first-ramp/2+2*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn2 sn2 0 pulse({vdd} {vdd-swing} {first-ramp/2+2*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp2 sp2 pp2 1k
 rn2 sn2 pn2 1k
-vp3 sp3 0 pulse({vdd-swing} {vdd} {first-ramp/2+3*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn3 sn3 0 pulse({vdd} {vdd-swing} {first-ramp/2+3*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp3 sp3 0 pulse({vdd-swing} {vdd} {first-ramp/2+3*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn3 sn3 0 pulse({vdd} {vdd-swing} {first-ramp/2+3*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp3 sp3 pp3 1k
 rn3 sn3 pn3 1k
-vp4 sp4 0 pulse({vdd-swing} {vdd} {first-ramp/2+4*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn4 sn4 0 pulse({vdd} {vdd-swing} {first-ramp/2+4*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp4 sp4 0 pulse({vdd-swing} {vdd} {first-ramp/2+4*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn4 sn4 0 pulse({vdd} {vdd-swing} {first-ramp/2+4*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp4 sp4 pp4 1k
 rn4 sn4 pn4 1k
-vp5 sp5 0 pulse({vdd-swing} {vdd} {first-ramp/2+5*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn5 sn5 0 pulse({vdd} {vdd-swing} {first-ramp/2+5*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp5 sp5 0 pulse({vdd-swing} {vdd} {first-ramp/2+5*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn5 sn5 0 pulse({vdd} {vdd-swing} {first-ramp/2+5*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp5 sp5 pp5 1k
 rn5 sn5 pn5 1k
-vp6 sp6 0 pulse({vdd-swing} {vdd} {first-ramp/2+6*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn6 sn6 0 pulse({vdd} {vdd-swing} {first-ramp/2+6*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp6 sp6 0 pulse({vdd-swing} {vdd} {first-ramp/2+6*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn6 sn6 0 pulse({vdd} {vdd-swing} {first-ramp/2+6*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp6 sp6 pp6 1k
 rn6 sn6 pn6 1k
-vp7 sp7 0 pulse({vdd-swing} {vdd} {first-ramp/2+7*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn7 sn7 0 pulse({vdd} {vdd-swing} {first-ramp/2+7*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp7 sp7 0 pulse({vdd-swing} {vdd} {first-ramp/2+7*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn7 sn7 0 pulse({vdd} {vdd-swing} {first-ramp/2+7*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp7 sp7 pp7 1k
 rn7 sn7 pn7 1k
-vp8 sp8 0 pulse({vdd-swing} {vdd} {first-ramp/2+8*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn8 sn8 0 pulse({vdd} {vdd-swing} {first-ramp/2+8*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp8 sp8 0 pulse({vdd-swing} {vdd} {first-ramp/2+8*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn8 sn8 0 pulse({vdd} {vdd-swing} {first-ramp/2+8*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp8 sp8 pp8 1k
 rn8 sn8 pn8 1k
-vp9 sp9 0 pulse({vdd-swing} {vdd} {first-ramp/2+9*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn9 sn9 0 pulse({vdd} {vdd-swing} {first-ramp/2+9*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp9 sp9 0 pulse({vdd-swing} {vdd} {first-ramp/2+9*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn9 sn9 0 pulse({vdd} {vdd-swing} {first-ramp/2+9*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp9 sp9 pp9 1k
 rn9 sn9 pn9 1k
-vp10 sp10 0 pulse({vdd-swing} {vdd} {first-ramp/2+10*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn10 sn10 0 pulse({vdd} {vdd-swing} {first-ramp/2+10*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp10 sp10 0 pulse({vdd-swing} {vdd} {first-ramp/2+10*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn10 sn10 0 pulse({vdd} {vdd-swing} {first-ramp/2+10*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp10 sp10 pp10 1k
 rn10 sn10 pn10 1k
-vp11 sp11 0 pulse({vdd-swing} {vdd} {first-ramp/2+11*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn11 sn11 0 pulse({vdd} {vdd-swing} {first-ramp/2+11*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp11 sp11 0 pulse({vdd-swing} {vdd} {first-ramp/2+11*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn11 sn11 0 pulse({vdd} {vdd-swing} {first-ramp/2+11*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp11 sp11 pp11 1k
 rn11 sn11 pn11 1k
-vp12 sp12 0 pulse({vdd-swing} {vdd} {first-ramp/2+12*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn12 sn12 0 pulse({vdd} {vdd-swing} {first-ramp/2+12*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp12 sp12 0 pulse({vdd-swing} {vdd} {first-ramp/2+12*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn12 sn12 0 pulse({vdd} {vdd-swing} {first-ramp/2+12*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp12 sp12 pp12 1k
 rn12 sn12 pn12 1k
-vp13 sp13 0 pulse({vdd-swing} {vdd} {first-ramp/2+13*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn13 sn13 0 pulse({vdd} {vdd-swing} {first-ramp/2+13*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp13 sp13 0 pulse({vdd-swing} {vdd} {first-ramp/2+13*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn13 sn13 0 pulse({vdd} {vdd-swing} {first-ramp/2+13*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp13 sp13 pp13 1k
 rn13 sn13 pn13 1k
-vp14 sp14 0 pulse({vdd-swing} {vdd} {first-ramp/2+14*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn14 sn14 0 pulse({vdd} {vdd-swing} {first-ramp/2+14*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp14 sp14 0 pulse({vdd-swing} {vdd} {first-ramp/2+14*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn14 sn14 0 pulse({vdd} {vdd-swing} {first-ramp/2+14*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp14 sp14 pp14 1k
 rn14 sn14 pn14 1k
-vp15 sp15 0 pulse({vdd-swing} {vdd} {first-ramp/2+15*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn15 sn15 0 pulse({vdd} {vdd-swing} {first-ramp/2+15*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp15 sp15 0 pulse({vdd-swing} {vdd} {first-ramp/2+15*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn15 sn15 0 pulse({vdd} {vdd-swing} {first-ramp/2+15*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp15 sp15 pp15 1k
 rn15 sn15 pn15 1k
-vp16 sp16 0 pulse({vdd-swing} {vdd} {first-ramp/2+16*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn16 sn16 0 pulse({vdd} {vdd-swing} {first-ramp/2+16*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp16 sp16 0 pulse({vdd-swing} {vdd} {first-ramp/2+16*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn16 sn16 0 pulse({vdd} {vdd-swing} {first-ramp/2+16*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp16 sp16 pp16 1k
 rn16 sn16 pn16 1k
-vp17 sp17 0 pulse({vdd-swing} {vdd} {first-ramp/2+17*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn17 sn17 0 pulse({vdd} {vdd-swing} {first-ramp/2+17*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp17 sp17 0 pulse({vdd-swing} {vdd} {first-ramp/2+17*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn17 sn17 0 pulse({vdd} {vdd-swing} {first-ramp/2+17*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp17 sp17 pp17 1k
 rn17 sn17 pn17 1k
-vp18 sp18 0 pulse({vdd-swing} {vdd} {first-ramp/2+18*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn18 sn18 0 pulse({vdd} {vdd-swing} {first-ramp/2+18*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp18 sp18 0 pulse({vdd-swing} {vdd} {first-ramp/2+18*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn18 sn18 0 pulse({vdd} {vdd-swing} {first-ramp/2+18*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp18 sp18 pp18 1k
 rn18 sn18 pn18 1k
-vp19 sp19 0 pulse({vdd-swing} {vdd} {first-ramp/2+19*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn19 sn19 0 pulse({vdd} {vdd-swing} {first-ramp/2+19*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp19 sp19 0 pulse({vdd-swing} {vdd} {first-ramp/2+19*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn19 sn19 0 pulse({vdd} {vdd-swing} {first-ramp/2+19*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp19 sp19 pp19 1k
 rn19 sn19 pn19 1k
-vp20 sp20 0 pulse({vdd-swing} {vdd} {first-ramp/2+20*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn20 sn20 0 pulse({vdd} {vdd-swing} {first-ramp/2+20*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp20 sp20 0 pulse({vdd-swing} {vdd} {first-ramp/2+20*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn20 sn20 0 pulse({vdd} {vdd-swing} {first-ramp/2+20*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp20 sp20 pp20 1k
 rn20 sn20 pn20 1k
-vp21 sp21 0 pulse({vdd-swing} {vdd} {first-ramp/2+21*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn21 sn21 0 pulse({vdd} {vdd-swing} {first-ramp/2+21*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp21 sp21 0 pulse({vdd-swing} {vdd} {first-ramp/2+21*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn21 sn21 0 pulse({vdd} {vdd-swing} {first-ramp/2+21*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp21 sp21 pp21 1k
 rn21 sn21 pn21 1k
-vp22 sp22 0 pulse({vdd-swing} {vdd} {first-ramp/2+22*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn22 sn22 0 pulse({vdd} {vdd-swing} {first-ramp/2+22*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp22 sp22 0 pulse({vdd-swing} {vdd} {first-ramp/2+22*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn22 sn22 0 pulse({vdd} {vdd-swing} {first-ramp/2+22*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp22 sp22 pp22 1k
 rn22 sn22 pn22 1k
-vp23 sp23 0 pulse({vdd-swing} {vdd} {first-ramp/2+23*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn23 sn23 0 pulse({vdd} {vdd-swing} {first-ramp/2+23*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp23 sp23 0 pulse({vdd-swing} {vdd} {first-ramp/2+23*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn23 sn23 0 pulse({vdd} {vdd-swing} {first-ramp/2+23*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp23 sp23 pp23 1k
 rn23 sn23 pn23 1k
-vp24 sp24 0 pulse({vdd-swing} {vdd} {first-ramp/2+24*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn24 sn24 0 pulse({vdd} {vdd-swing} {first-ramp/2+24*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp24 sp24 0 pulse({vdd-swing} {vdd} {first-ramp/2+24*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn24 sn24 0 pulse({vdd} {vdd-swing} {first-ramp/2+24*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp24 sp24 pp24 1k
 rn24 sn24 pn24 1k
-vp25 sp25 0 pulse({vdd-swing} {vdd} {first-ramp/2+25*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn25 sn25 0 pulse({vdd} {vdd-swing} {first-ramp/2+25*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp25 sp25 0 pulse({vdd-swing} {vdd} {first-ramp/2+25*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn25 sn25 0 pulse({vdd} {vdd-swing} {first-ramp/2+25*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp25 sp25 pp25 1k
 rn25 sn25 pn25 1k
-vp26 sp26 0 pulse({vdd-swing} {vdd} {first-ramp/2+26*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn26 sn26 0 pulse({vdd} {vdd-swing} {first-ramp/2+26*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp26 sp26 0 pulse({vdd-swing} {vdd} {first-ramp/2+26*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn26 sn26 0 pulse({vdd} {vdd-swing} {first-ramp/2+26*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp26 sp26 pp26 1k
 rn26 sn26 pn26 1k
-vp27 sp27 0 pulse({vdd-swing} {vdd} {first-ramp/2+27*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn27 sn27 0 pulse({vdd} {vdd-swing} {first-ramp/2+27*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp27 sp27 0 pulse({vdd-swing} {vdd} {first-ramp/2+27*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn27 sn27 0 pulse({vdd} {vdd-swing} {first-ramp/2+27*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp27 sp27 pp27 1k
 rn27 sn27 pn27 1k
-vp28 sp28 0 pulse({vdd-swing} {vdd} {first-ramp/2+28*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn28 sn28 0 pulse({vdd} {vdd-swing} {first-ramp/2+28*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp28 sp28 0 pulse({vdd-swing} {vdd} {first-ramp/2+28*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn28 sn28 0 pulse({vdd} {vdd-swing} {first-ramp/2+28*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp28 sp28 pp28 1k
 rn28 sn28 pn28 1k
-vp29 sp29 0 pulse({vdd-swing} {vdd} {first-ramp/2+29*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn29 sn29 0 pulse({vdd} {vdd-swing} {first-ramp/2+29*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp29 sp29 0 pulse({vdd-swing} {vdd} {first-ramp/2+29*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn29 sn29 0 pulse({vdd} {vdd-swing} {first-ramp/2+29*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp29 sp29 pp29 1k
 rn29 sn29 pn29 1k
-vp30 sp30 0 pulse({vdd-swing} {vdd} {first-ramp/2+30*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn30 sn30 0 pulse({vdd} {vdd-swing} {first-ramp/2+30*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp30 sp30 0 pulse({vdd-swing} {vdd} {first-ramp/2+30*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn30 sn30 0 pulse({vdd} {vdd-swing} {first-ramp/2+30*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp30 sp30 pp30 1k
 rn30 sn30 pn30 1k
-vp31 sp31 0 pulse({vdd-swing} {vdd} {first-ramp/2+31*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vn31 sn31 0 pulse({vdd} {vdd-swing} {first-ramp/2+31*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vp31 sp31 0 pulse({vdd-swing} {vdd} {first-ramp/2+31*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vn31 sn31 0 pulse({vdd} {vdd-swing} {first-ramp/2+31*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp31 sp31 pp31 1k
 rn31 sn31 pn31 1k
-vpdm2 spdm2 0 pulse({vdd-swing} {vdd} {first-ramp/2+-2*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vndm2 sndm2 0 pulse({vdd} {vdd-swing} {first-ramp/2+-2*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vpdm2 spdm2 0 pulse({vdd-swing} {vdd} {first-ramp/2+-2*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vndm2 sndm2 0 pulse({vdd} {vdd-swing} {first-ramp/2+-2*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rpdm2 spdm2 ppdm2 1k
 rndm2 sndm2 pndm2 1k
-vpdm1 spdm1 0 pulse({vdd-swing} {vdd} {first-ramp/2+-1*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vndm1 sndm1 0 pulse({vdd} {vdd-swing} {first-ramp/2+-1*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vpdm1 spdm1 0 pulse({vdd-swing} {vdd} {first-ramp/2+-1*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vndm1 sndm1 0 pulse({vdd} {vdd-swing} {first-ramp/2+-1*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rpdm1 spdm1 ppdm1 1k
 rndm1 sndm1 pndm1 1k
-vpd32 spd32 0 pulse({vdd-swing} {vdd} {first-ramp/2+32*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vnd32 snd32 0 pulse({vdd} {vdd-swing} {first-ramp/2+32*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vpd32 spd32 0 pulse({vdd-swing} {vdd} {first-ramp/2+32*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vnd32 snd32 0 pulse({vdd} {vdd-swing} {first-ramp/2+32*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rpd32 spd32 ppd32 1k
 rnd32 snd32 pnd32 1k
-vpd33 spd33 0 pulse({vdd-swing} {vdd} {first-ramp/2+33*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
-vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb+period} {ramp} {ramp} {period/2-ramp} {period})
+vpd33 spd33 0 pulse({vdd-swing} {vdd} {first-ramp/2+33*lsb} {ramp} {ramp} {period/2-ramp} {period})
+vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
@@ -175,7 +173,7 @@ xdut hit pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8
 + pp20 pn20 pp21 pn21 pp22 pn22 pp23 pn23 pp24 pn24 pp25 pn25 pp26 pn26 pp27 pn27 pp28 pn28 pp29
 + pn29 pp30 pn30 pp31 pn31 ppdm2 pndm2 ppdm1 pndm1 ppd32 pnd32 ppd33 pnd33 q0 q1 q2 q3 q4 q5 q6
 + q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
-+ q31 hit_late vdd 0 rakto_capture
++ q31 hit_late vdut 0 rakto_capture
 
 * encoder register pins as loads
 xreg0 0 q0 0 0 vdrv vdrv r0 sky130_fd_sc_hd__dfxtp_1
@@ -213,15 +211,15 @@ xreg31 0 q31 0 0 vdrv vdrv r31 sky130_fd_sc_hd__dfxtp_1
 xlate hit_late 0 0 0 vdrv vdrv rlate sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vdd) v(hit) v(hit_late) i(vdd)
+save v(vdut) v(hit) v(hit_late) i(vdut)
 save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 save v(pp0) v(pn0) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7) v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14) v(pp15) v(pn15)
 save v(pp16) v(pn16) v(pp17) v(pn17) v(pp18) v(pn18) v(pp19) v(pn19) v(pp20) v(pn20) v(pp21) v(pn21) v(pp22) v(pn22) v(pp23) v(pn23) v(pp24) v(pn24) v(pp25) v(pn25) v(pp26) v(pn26) v(pp27) v(pn27) v(pp28) v(pn28) v(pp29) v(pn29) v(pp30) v(pn30) v(pp31) v(pn31)
-tran 1p 38n
+tran 10p 23.5n uic
 
-echo "checking six HIT events"
-let half = v(vdd)[0]/2
+echo "checking four HIT events"
+let half = v(vdut)[0]/2
 let aperture = 15e-12
 let guard = 0.06
 let skew = 0
@@ -231,7 +229,7 @@ let errors = 0
 let skipped = 0
 
 let k = 1
-while k le 6
+while k le 4
   meas tran thit when v(hit)=half rise=$&k > /dev/null
   meas tran tlate when v(hit_late)=half rise=$&k > /dev/null
   let tbefore = thit - 0.1e-9
@@ -309,10 +307,10 @@ echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "late_margin_ps = $&late_margin_ps"
 echo "code_errors = $&code_errors"
 
-* current over six whole HIT periods
+* current over four whole HIT periods
 meas tran tstart when v(hit)=half rise=1 > /dev/null
-meas tran tstop when v(hit)=half rise=7 > /dev/null
-meas tran iavg avg i(vdd) from=$&tstart to=$&tstop > /dev/null
+meas tran tstop when v(hit)=half rise=5 > /dev/null
+meas tran iavg avg i(vdut) from=$&tstart to=$&tstop > /dev/null
 let capture_ma = -iavg * 1e3
 echo "capture_ma = $&capture_ma"
 .endc

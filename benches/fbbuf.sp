@@ -2,10 +2,8 @@ rakto_fbbuf delay and trim
 
 .param code = 16
 
-* Supply and bias
+* Supply
 vdd VDD 0 {vdd}
-vbn vbn_src 0 0.6
-rbn vbn_src vbn 10k
 
 * Tap-like input, VDD to VDD - 0.9 V with 90 ps edges, through 1 kohm
 vinp inp_src 0 pulse({vdd-0.9} {vdd} 400p 90p 90p 535p 1250p)
@@ -20,7 +18,7 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*floor(code/16)}
 
-xdut inp inn t0 t1 t2 t3 t4 vbn out VDD 0 rakto_fbbuf
+xdut inp inn t0 t1 t2 t3 t4 out VDD 0 rakto_fbbuf
 
 * PFD fb input as the load, with an estimated 5 fF wire
 cwire out 0 5f
@@ -76,6 +74,7 @@ echo "delay_ps = $&delay16"
 echo "trim_step_ps = $&trim_step"
 echo "trim_range_ps = $&range"
 echo "trim_monotonic = $&monotonic"
+rusage time
 .endc
 
 .end

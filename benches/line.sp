@@ -9,8 +9,9 @@ vddb VDDB 0 {vdd}
 vss VSS 0 0
 
 * complementary 800 MHz reference through kit inverters
-vsrcp srcp 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1250p)
-vsrcn srcn 0 pulse({vdd} 0 0.2n 100p 100p 525p 1250p)
+.param tref=0.2n
+vsrcp srcp 0 pulse(0 {vdd} {tref} 100p 100p 525p 1250p)
+vsrcn srcn 0 pulse({vdd} 0 {tref} 100p 100p 525p 1250p)
 xdrvn srcp VSS VSS VDD VDD refn sky130_fd_sc_hd__inv_4
 xdrvp srcn VSS VSS VDD VDD refp sky130_fd_sc_hd__inv_4
 
@@ -20,83 +21,47 @@ rctl vset vctrl 1k
 
 * bias and core
 ven en 0 {vdd}
-xbias en vctrl vbn vfloor icp ready VDDB VSS rakto_bias
+xbias en vctrl vbn vbn vfloor icp ready VDDB VSS rakto_bias
 xcpdiode icp icp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcore refp refn vctrl vbn VDDC VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
-* latch inputs: two nfet_01v8 gates per phase stand in for rakto_saff until it exists
-xlatch_ph0_p VSS ph0_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph0_n VSS ph0_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph1_p VSS ph1_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph1_n VSS ph1_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph2_p VSS ph2_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph2_n VSS ph2_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph3_p VSS ph3_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph3_n VSS ph3_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph4_p VSS ph4_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph4_n VSS ph4_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph5_p VSS ph5_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph5_n VSS ph5_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph6_p VSS ph6_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph6_n VSS ph6_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph7_p VSS ph7_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph7_n VSS ph7_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph8_p VSS ph8_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph8_n VSS ph8_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph9_p VSS ph9_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph9_n VSS ph9_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph10_p VSS ph10_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph10_n VSS ph10_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph11_p VSS ph11_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph11_n VSS ph11_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph12_p VSS ph12_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph12_n VSS ph12_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph13_p VSS ph13_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph13_n VSS ph13_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph14_p VSS ph14_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph14_n VSS ph14_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph15_p VSS ph15_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph15_n VSS ph15_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph16_p VSS ph16_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph16_n VSS ph16_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph17_p VSS ph17_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph17_n VSS ph17_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph18_p VSS ph18_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph18_n VSS ph18_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph19_p VSS ph19_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph19_n VSS ph19_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph20_p VSS ph20_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph20_n VSS ph20_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph21_p VSS ph21_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph21_n VSS ph21_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph22_p VSS ph22_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph22_n VSS ph22_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph23_p VSS ph23_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph23_n VSS ph23_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph24_p VSS ph24_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph24_n VSS ph24_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph25_p VSS ph25_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph25_n VSS ph25_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph26_p VSS ph26_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph26_n VSS ph26_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph27_p VSS ph27_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph27_n VSS ph27_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph28_p VSS ph28_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph28_n VSS ph28_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph29_p VSS ph29_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph29_n VSS ph29_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph30_p VSS ph30_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph30_n VSS ph30_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph31_p VSS ph31_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_ph31_n VSS ph31_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_dm2_p VSS dm2_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_dm2_n VSS dm2_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_dm1_p VSS dm1_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_dm1_n VSS dm1_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_d32_p VSS d32_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_d32_n VSS d32_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_d33_p VSS d33_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatch_d33_n VSS d33_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* capture latches, clock held low
+xsaff_ph0 ph0_p ph0_n VSS q_ph0 qb_ph0 VDD VSS rakto_saff
+xsaff_ph1 ph1_p ph1_n VSS q_ph1 qb_ph1 VDD VSS rakto_saff
+xsaff_ph2 ph2_p ph2_n VSS q_ph2 qb_ph2 VDD VSS rakto_saff
+xsaff_ph3 ph3_p ph3_n VSS q_ph3 qb_ph3 VDD VSS rakto_saff
+xsaff_ph4 ph4_p ph4_n VSS q_ph4 qb_ph4 VDD VSS rakto_saff
+xsaff_ph5 ph5_p ph5_n VSS q_ph5 qb_ph5 VDD VSS rakto_saff
+xsaff_ph6 ph6_p ph6_n VSS q_ph6 qb_ph6 VDD VSS rakto_saff
+xsaff_ph7 ph7_p ph7_n VSS q_ph7 qb_ph7 VDD VSS rakto_saff
+xsaff_ph8 ph8_p ph8_n VSS q_ph8 qb_ph8 VDD VSS rakto_saff
+xsaff_ph9 ph9_p ph9_n VSS q_ph9 qb_ph9 VDD VSS rakto_saff
+xsaff_ph10 ph10_p ph10_n VSS q_ph10 qb_ph10 VDD VSS rakto_saff
+xsaff_ph11 ph11_p ph11_n VSS q_ph11 qb_ph11 VDD VSS rakto_saff
+xsaff_ph12 ph12_p ph12_n VSS q_ph12 qb_ph12 VDD VSS rakto_saff
+xsaff_ph13 ph13_p ph13_n VSS q_ph13 qb_ph13 VDD VSS rakto_saff
+xsaff_ph14 ph14_p ph14_n VSS q_ph14 qb_ph14 VDD VSS rakto_saff
+xsaff_ph15 ph15_p ph15_n VSS q_ph15 qb_ph15 VDD VSS rakto_saff
+xsaff_ph16 ph16_p ph16_n VSS q_ph16 qb_ph16 VDD VSS rakto_saff
+xsaff_ph17 ph17_p ph17_n VSS q_ph17 qb_ph17 VDD VSS rakto_saff
+xsaff_ph18 ph18_p ph18_n VSS q_ph18 qb_ph18 VDD VSS rakto_saff
+xsaff_ph19 ph19_p ph19_n VSS q_ph19 qb_ph19 VDD VSS rakto_saff
+xsaff_ph20 ph20_p ph20_n VSS q_ph20 qb_ph20 VDD VSS rakto_saff
+xsaff_ph21 ph21_p ph21_n VSS q_ph21 qb_ph21 VDD VSS rakto_saff
+xsaff_ph22 ph22_p ph22_n VSS q_ph22 qb_ph22 VDD VSS rakto_saff
+xsaff_ph23 ph23_p ph23_n VSS q_ph23 qb_ph23 VDD VSS rakto_saff
+xsaff_ph24 ph24_p ph24_n VSS q_ph24 qb_ph24 VDD VSS rakto_saff
+xsaff_ph25 ph25_p ph25_n VSS q_ph25 qb_ph25 VDD VSS rakto_saff
+xsaff_ph26 ph26_p ph26_n VSS q_ph26 qb_ph26 VDD VSS rakto_saff
+xsaff_ph27 ph27_p ph27_n VSS q_ph27 qb_ph27 VDD VSS rakto_saff
+xsaff_ph28 ph28_p ph28_n VSS q_ph28 qb_ph28 VDD VSS rakto_saff
+xsaff_ph29 ph29_p ph29_n VSS q_ph29 qb_ph29 VDD VSS rakto_saff
+xsaff_ph30 ph30_p ph30_n VSS q_ph30 qb_ph30 VDD VSS rakto_saff
+xsaff_ph31 ph31_p ph31_n VSS q_ph31 qb_ph31 VDD VSS rakto_saff
+xsaff_dm2 dm2_p dm2_n VSS q_dm2 qb_dm2 VDD VSS rakto_saff
+xsaff_dm1 dm1_p dm1_n VSS q_dm1 qb_dm1 VDD VSS rakto_saff
+xsaff_d32 d32_p d32_n VSS q_d32 qb_d32 VDD VSS rakto_saff
+xsaff_d33 d33_p d33_n VSS q_d33 qb_d33 VDD VSS rakto_saff
 
 * fbbuf input pairs on taps 0, 5 and 16
 xfbbuf_tap0_p VSS tap0_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -106,6 +71,15 @@ xfbbuf_tap5_n VSS tap5_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0
 xfbbuf_tap16_p VSS tap16_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfbbuf_tap16_n VSS tap16_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* reset clamp: stand-in switch onto the loop capacitor, precharged to 1.2 V
+vpre pre 0 1.2
+rpre pre vloop 100meg
+cloop vloop VSS 2.3p
+vclk clkin 0 pulse(0 {vdd} 2n 50p 50p 20n 40n)
+xclkdrv clkin VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
+xclkdrv2 clkb VSS VSS VDD VDD clamp sky130_fd_sc_hd__inv_1
+xclamp vloop clamp vfloor VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * load PMOS threshold, constant current of 100 nA W/L into a diode
 xvtp dvtp dvtp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 ivtp dvtp 0 1.714u
@@ -113,12 +87,25 @@ ivtp dvtp 0 1.714u
 .control
 set num_threads=1
 option klu
-save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n) v(vbn) v(VDD) v(dvtp) i(vddc) i(vddb)
+save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n) v(vbn) v(VDD) v(dvtp) v(vfloor) v(vloop) v(clamp) i(vddc) i(vddb)
 
-* threshold and usable top
-tran 5p 0.2n
+* threshold, usable top and reset clamp with the reference held still
+alterparam tref = 1u
+reset
+tran 20p 40n 0 20p
 meas tran vsup avg v(VDD) from=0.1n to=0.2n > /dev/null
 meas tran vgate avg v(dvtp) from=0.1n to=0.2n > /dev/null
+meas tran vfl avg v(vfloor) from=1n to=2n > /dev/null
+let vclamp = v(clamp) - vsup / 2
+meas tran tclamp when vclamp=0 rise=1 > /dev/null
+let vmiss = abs(v(vloop) - vfl) gt 0.01
+let tlast = maximum(time * vmiss)
+let clampns = (tlast - tclamp) * 1e9
+set vfl = "$&vfl"
+set clampns = "$&clampns"
+alterparam tref = 0.2n
+reset
+echo "progress: vfloor $vfl V, clamp settles in $clampns ns"
 let vtp = vsup - vgate
 let top = vsup - vtp - 0.15
 set vtp = "$&vtp"
@@ -192,5 +179,7 @@ echo "usable_top_v = $top"
 echo "lock_margin_v = $&margin"
 echo "tail_ua = $&tail"
 echo "core_ma = $&total"
+echo "vfloor_v = $vfl"
+echo "clamp_settle_ns = $clampns"
 .endc
 .end

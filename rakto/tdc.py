@@ -20,10 +20,13 @@ LEVELS = ["spice/rakto_slice.spice", "spice/rakto_core.spice",
           "build/logic/rakto_ctrl.spice"]
 
 EN_RISE_NS = 5.0
-PRE_RUN_NS = 120.0
+RELEASE_GUESS_NS = 40.0
+EARLY_CYCLES = 16
+LATE_CYCLES = 8
 EDGE_PS = 100.0
 CROSSING_WINDOW = (200, 208)
-CURRENT_WINDOW = (208, 224)
+CURRENT_CYCLES = 16
+BURST_CYCLES = 20
 SWEEP_START = 232
 SWEEP_POINTS = 128
 SWEEP_STEP_PS = LSB_PS / 4
@@ -116,24 +119,32 @@ def pwl(points):
     return " ".join(f"{when:.3f}p {level:.4f}" for when, level in points)
 
 
+def schedule(release_ps):
+    """Start times of the 200 MHz burst and of the sweep, planned from the expected release.
+
+    The burst starts once the crossing window has ended for any release up to
+    LATE_CYCLES after the guess, and the sweep starts at cycle SWEEP_START or later.
+    """
+    burst = release_ps + (CROSSING_WINDOW[1] + LATE_CYCLES) * PERIOD_PS
+    sweep = release_ps + (SWEEP_START + LATE_CYCLES) * PERIOD_PS
+    return burst, sweep
+
+
 def hit_points(vdd, release_ps):
     """HIT at 200 MHz over the current window, then the sweep in LSB/4 steps."""
+    burst, sweep = schedule(release_ps)
     points = [(0.0, 0.0)]
 
-    # 200 MHz burst across the current window
-    burst_start = release_ps + (CURRENT_WINDOW[0] - 2) * PERIOD_PS
-    burst_end = release_ps + (CURRENT_WINDOW[1] + 2) * PERIOD_PS
-    edge = burst_start
-    while edge < burst_end:
+    # 200 MHz burst
+    for pulse in range(BURST_CYCLES // 4):
+        edge = burst + pulse * 4 * PERIOD_PS
         points += [(edge, 0.0), (edge + EDGE_PS, vdd),
-                   (edge + 2500.0, vdd), (edge + 2500.0 + EDGE_PS, 0.0)]
-        edge += 5000.0
+                   (edge + 2 * PERIOD_PS, vdd), (edge + 2 * PERIOD_PS + EDGE_PS, 0.0)]
 
-    # sweep from a REF edge, one point every two periods plus LSB/4
-    start = release_ps + (SWEEP_START + 1) * PERIOD_PS
+    # sweep, one point every two periods plus LSB/4
     times = []
     for step in range(SWEEP_POINTS):
-        edge = start + step * (2 * PERIOD_PS + SWEEP_STEP_PS)
+        edge = sweep + step * (2 * PERIOD_PS + SWEEP_STEP_PS)
         times.append(edge + EDGE_PS / 2)
         points += [(edge, 0.0), (edge + EDGE_PS, vdd),
                    (edge + HIT_HIGH_PS, vdd), (edge + HIT_HIGH_PS + EDGE_PS, 0.0)]
@@ -184,13 +195,10 @@ xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vdd 0 rakto_top
 .control
 set num_threads=1
 save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vdd)
-tran 10p {stop_ps}p 0 10p
+tran 10p {stop_ps}p 0 40p
 {differences}
-let lf_rst = v(xtop.lf_rst)
-let vctrl = v(xtop.vctrl)
-let hit = v(hit)
 let idd = -i(vdd)
-write {raw_name} {written} lf_rst vctrl hit idd
+write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd
 .endc
 .end
 """
@@ -198,7 +206,7 @@ write {raw_name} {written} lf_rst vctrl hit idd
 
 def release_time(vectors, vdd):
     time_ps = vectors["time"] * 1e12
-    falls = measure.crossings(time_ps, vectors["lf_rst"], rising=False, level=vdd / 2)
+    falls = measure.crossings(time_ps, vectors["v(xtop.lf_rst)"], rising=False, level=vdd / 2)
     if falls.size == 0:
         raise BenchError("the loop reset was never released")
     return float(falls[0]), int(falls.size)
@@ -218,10 +226,11 @@ def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
     return vectors, sample_times, cpu
 
 
-def figures(vectors, vdd, vtp, release_ps, sample_times):
+def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
     """Print every figure that the waveforms give; say why a figure is missing."""
     time_ps = vectors["time"] * 1e12
     chain = [measure.crossings(time_ps, vectors[f"dph{index}"]) for index in range(PHASES + 1)]
+    burst, sweep = schedule(planned_ps)
 
     # wavefronts launched after the release
     starts = chain[0][chain[0] > release_ps]
@@ -235,17 +244,18 @@ def figures(vectors, vdd, vtp, release_ps, sample_times):
         window_ok = True
     except MeasureError as error:
         log(f"no lock figure: {error}")
+    if starts.size > CROSSING_WINDOW[1] and starts[CROSSING_WINDOW[1]] > burst:
+        log("no window figures: HIT was already running in the crossing window")
+        window_ok = False
 
-    # crossing times, vctrl and current in the windows
+    # crossing times and vctrl in the window
     if window_ok:
         first, last = CROSSING_WINDOW
         widths = measure.bin_widths(table[first:last, :PHASES], starts[first + 1:last + 1])
         for index, width in enumerate(widths):
             print(f"bin{index:02d}_lsb = {width:.4f}")
         print(f"wrap_lsb = {widths[-1]:.4f}")
-        inside = (time_ps >= starts[first]) & (time_ps <= starts[last])
-        vctrl = float(np.trapezoid(vectors["vctrl"][inside], time_ps[inside])
-                      / (time_ps[inside][-1] - time_ps[inside][0]))
+        vctrl = window_mean(time_ps, vectors["v(xtop.vctrl)"], starts[first], starts[last])
         print(f"vctrl_v = {vctrl:.4f}")
         top = vdd - vtp - TOP_MARGIN_V
         log(f"load |Vtp| {vtp:.3f} V, usable top {top:.3f} V")
@@ -254,23 +264,38 @@ def figures(vectors, vdd, vtp, release_ps, sample_times):
         else:
             log(f"no headroom figure: lock vctrl {vctrl:.3f} V is above the usable top {top:.3f} V")
 
-        first, last = CURRENT_WINDOW
-        inside = (time_ps >= starts[first]) & (time_ps <= starts[last])
-        idd = float(np.trapezoid(vectors["idd"][inside], time_ps[inside])
-                    / (time_ps[inside][-1] - time_ps[inside][0]))
+    # current over 16 cycles with HIT at 200 MHz
+    if window_ok:
+        first = int(np.searchsorted(starts, burst + 2 * PERIOD_PS))
+        last = first + CURRENT_CYCLES
+        log(f"current window: cycles {first} to {last} after release")
+        idd = window_mean(time_ps, vectors["i(idd)"], starts[first], starts[last])
         print(f"idd_ma = {idd * 1e3:.3f}")
 
     # HIT sweep codes
+    first_sweep = int(np.searchsorted(starts, sweep))
+    log(f"sweep starts at cycle {first_sweep} after release")
+    if first_sweep < SWEEP_START:
+        log("no sweep figures: the sweep started before its cycle")
+        return
     codes = []
     for when in sample_times:
         sample = when + SAMPLE_AFTER_HIT_PS
         word = [np.interp(sample, time_ps, vectors[f"v(q{index})"]) > vdd / 2
                 for index in range(PHASES)]
         codes.append(measure.decode(word))
-    sweep = measure.sweep_figures(codes)
+    sweep_result = measure.sweep_figures(codes)
     log("sweep codes: " + " ".join("-" if code is None else str(code) for code in codes))
     for name in ["codes", "reversals", "missed_steps", "invalid_words"]:
-        print(f"{name} = {sweep[name]}")
+        print(f"{name} = {sweep_result[name]}")
+
+
+def window_mean(time_ps, values, start, stop):
+    inside = (time_ps >= start) & (time_ps <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points in a window")
+    return float(np.trapezoid(values[inside], time_ps[inside])
+                 / (time_ps[inside][-1] - time_ps[inside][0]))
 
 
 def main():
@@ -281,26 +306,24 @@ def main():
         vtp = load_threshold(header, netlist, folder, vdd)
         started = time.time()
 
-        # find the release of the loop reset
-        pre, _, pre_cpu = simulate(header, netlist, folder, vdd,
-                                   (EN_RISE_NS + PRE_RUN_NS) * 1000.0, 1e9, "release")
-        release_ps, _ = release_time(pre, vdd)
-        log(f"loop reset released at {release_ps / 1000:.2f} ns")
-        del pre
-
-        # run the whole schedule from that release
-        stop_ps = release_ps + (SWEEP_START + 2 + 2 * SWEEP_POINTS) * PERIOD_PS \
-            + SWEEP_POINTS * SWEEP_STEP_PS + 2000.0
+        # plan the schedule from the expected release
+        planned = (EN_RISE_NS + RELEASE_GUESS_NS) * 1000.0
+        _, sweep = schedule(planned)
+        stop_ps = sweep + SWEEP_POINTS * (2 * PERIOD_PS + SWEEP_STEP_PS) + 2000.0
         vectors, sample_times, cpu = simulate(header, netlist, folder, vdd, stop_ps,
-                                              release_ps, "tdc")
-        release_again, releases = release_time(vectors, vdd)
-        if abs(release_again - release_ps) > PERIOD_PS / 4:
-            raise BenchError(f"release moved from {release_ps:.0f} ps to {release_again:.0f} ps")
-        if releases > 1:
-            log(f"the loop reset was asserted again {releases - 1} times")
+                                              planned, "tdc")
+
+        # check the release against the plan
+        release_ps, releases = release_time(vectors, vdd)
+        log(f"loop reset released at {release_ps / 1000:.2f} ns")
         print(f"restarts = {releases - 1}")
-        figures(vectors, vdd, vtp, release_ps, sample_times)
-        print(f"cpu_minutes = {(cpu + pre_cpu) / 60:.2f}")
+        early = planned - EARLY_CYCLES * PERIOD_PS
+        late = planned + LATE_CYCLES * PERIOD_PS
+        if not early <= release_ps <= late:
+            raise BenchError(f"release at {release_ps / 1000:.1f} ns lies outside "
+                             f"{early / 1000:.1f} to {late / 1000:.1f} ns, which the schedule assumes")
+        figures(vectors, vdd, vtp, release_ps, planned, sample_times)
+        print(f"cpu_minutes = {cpu / 60:.2f}")
         log(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
     except (BenchError, MeasureError, subprocess.TimeoutExpired) as error:
         log(f"failed: {error}")

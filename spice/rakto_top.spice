@@ -13,14 +13,15 @@ xcore refp refn vctrl vbn VDD VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph
 + ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
 * feedback buffers, REF side and wrong-period tap at mid code
-xfbref tap0_p tap0_n VSS VSS VSS VSS VDD vbn ref_clk VDD VSS rakto_fbbuf
-xfbtap5 tap5_p tap5_n VSS VSS VSS VSS VDD vbn tap5_clk VDD VSS rakto_fbbuf
-xfbline tap16_p tap16_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vbn fb_clk VDD VSS rakto_fbbuf
+xfbref tap0_p tap0_n VSS VSS VSS VSS VDD ref_clk VDD VSS rakto_fbbuf
+xfbtap5 tap5_p tap5_n VSS VSS VSS VSS VDD tap5_clk VDD VSS rakto_fbbuf
+xfbline tap16_p tap16_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 fb_clk VDD VSS rakto_fbbuf
 
 * phase detector, charge pump and bias
 xpfd ref_clk fb_clk lf_rst up upb dn dnb VDD VSS rakto_pfd
 xcp up upb dn dnb lf_rst EN icp vfloor vctrl VDD VSS rakto_cp
-xbias EN vctrl vbn vfloor icp bias_ready VDD VSS rakto_bias
+* The replica tail gate vbr joins vbn here, which closes the bias loop outside the cell.
+xbias EN vctrl vbn vbn vfloor icp bias_ready VDD VSS rakto_bias
 xctrl REF EN bias_ready ref_clk tap5_clk lf_rst VDD VSS rakto_ctrl
 
 * capture array

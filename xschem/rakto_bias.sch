@@ -7,11 +7,12 @@ E {}
 C {devices/ipin.sym} -800 0 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -800 60 0 0 {name=p2 lab=vctrl}
 C {devices/opin.sym} -800 120 0 0 {name=p3 lab=vbn}
-C {devices/opin.sym} -800 180 0 0 {name=p4 lab=vfloor}
-C {devices/opin.sym} -800 240 0 0 {name=p5 lab=icp}
-C {devices/opin.sym} -800 300 0 0 {name=p6 lab=bias_ready}
-C {devices/iopin.sym} -800 360 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -800 420 0 0 {name=p8 lab=VSS}
+C {devices/ipin.sym} -800 180 0 0 {name=p4 lab=vbr}
+C {devices/opin.sym} -800 240 0 0 {name=p5 lab=vfloor}
+C {devices/opin.sym} -800 300 0 0 {name=p6 lab=icp}
+C {devices/opin.sym} -800 360 0 0 {name=p7 lab=bias_ready}
+C {devices/iopin.sym} -800 420 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -800 480 0 0 {name=p9 lab=VSS}
 T {enable} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=ME1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=VDD}
@@ -147,8 +148,9 @@ C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l96 lab=rtail}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbn}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbr}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
+T {gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
 T {floor reference} 0 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
@@ -197,18 +199,65 @@ C {devices/lab_pin.sym} 2420 1170 0 0 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l131 lab=rdc}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l132 lab=rdb}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l133 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MD7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1170 0 0 {name=l134 lab=rdc}
-C {devices/lab_pin.sym} 2820 1230 0 0 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l136 lab=rdb}
-C {devices/lab_pin.sym} 2820 1200 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 1170 0 0 {name=l138 lab=VDD}
-C {devices/lab_pin.sym} 3220 1230 0 0 {name=l139 lab=bias_ready}
-C {devices/lab_pin.sym} 3180 1200 0 0 {name=l140 lab=rdc}
-C {devices/lab_pin.sym} 3220 1200 0 0 {name=l141 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MD9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1170 0 0 {name=l142 lab=bias_ready}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MD7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1170 0 0 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 2820 1230 0 0 {name=l135 lab=rdc}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l136 lab=vok}
+C {devices/lab_pin.sym} 2820 1200 0 0 {name=l137 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MD10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1170 0 0 {name=l138 lab=rdc}
+C {devices/lab_pin.sym} 3220 1230 0 0 {name=l139 lab=nmid}
+C {devices/lab_pin.sym} 3180 1200 0 0 {name=l140 lab=rdb}
+C {devices/lab_pin.sym} 3220 1200 0 0 {name=l141 lab=VSS}
+T {nand: ready needs both the replica and the supply} 3260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MD11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1170 0 0 {name=l142 lab=nmid}
 C {devices/lab_pin.sym} 3620 1230 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 3580 1200 0 0 {name=l144 lab=rdc}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l144 lab=vok}
 C {devices/lab_pin.sym} 3620 1200 0 0 {name=l145 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1200 0 0 {name=MD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1170 0 0 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 4020 1230 0 0 {name=l147 lab=bias_ready}
+C {devices/lab_pin.sym} 3980 1200 0 0 {name=l148 lab=rdc}
+C {devices/lab_pin.sym} 4020 1200 0 0 {name=l149 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=MD9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 1170 0 0 {name=l150 lab=bias_ready}
+C {devices/lab_pin.sym} 4420 1230 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 4380 1200 0 0 {name=l152 lab=rdc}
+C {devices/lab_pin.sym} 4420 1200 0 0 {name=l153 lab=VSS}
+T {supply detector} 0 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l154 lab=rtop}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l155 lab=dv}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=155 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l157 lab=dv}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l159 lab=VSS}
+T {divider ratio sets the trip near 1.53 V, 1.50 V at ff_cold and 1.58 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l160 lab=sd}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l161 lab=VSS}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l162 lab=dv}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l163 lab=VSS}
+T {about 12 uA/sq, near the zero-tempco point of its gate voltage} 1260 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1570 0 0 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 1620 1630 0 0 {name=l165 lab=sd}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l166 lab=pb}
+C {devices/lab_pin.sym} 1620 1600 0 0 {name=l167 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l169 lab=sd}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 2020 1600 0 0 {name=l171 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1570 0 0 {name=l172 lab=VDD}
+C {devices/lab_pin.sym} 2420 1630 0 0 {name=l173 lab=vok}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l174 lab=sd}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=l175 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MS5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1570 0 0 {name=l176 lab=vok}
+C {devices/lab_pin.sym} 2820 1630 0 0 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=l178 lab=sd}
+C {devices/lab_pin.sym} 2820 1600 0 0 {name=l179 lab=VSS}

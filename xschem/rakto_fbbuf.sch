@@ -11,10 +11,9 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=t1}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=t2}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=t3}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=t4}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=out}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
-C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=out}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=mirror}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
@@ -26,6 +25,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=amp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {fixed: gate-only replicas copy it} 240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MTAIL L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=nbias}
@@ -37,6 +37,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+T {diode for the resistor current} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RBIAS L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=nbias}
@@ -53,16 +54,19 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l26 lab=amp}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l27 lab=VDD}
+T {matches the diode load} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNI0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l28 lab=ampb}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=amp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l31 lab=VSS}
+T {light load on the amplifier} 240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPI0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=amp}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l34 lab=ampb}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l35 lab=VDD}
+T {light load on the amplifier} 540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNI0B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l36 lab=fast}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l37 lab=ampb}
@@ -74,17 +78,19 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l41 lab=ampb}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l42 lab=fast}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l43 lab=VDD}
+T {sharp gate edge keeps the trim steps even} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNI1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l44 lab=slow}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l45 lab=fast}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l47 lab=VSS}
-T {NMOS sets the trimmed fall, wide PMOS recovers the caps} 1440 350 0 0 0.2 0.2 {}
+T {sets the trimmed fall} 1440 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPI1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=fast}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l50 lab=slow}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l51 lab=VDD}
+T {wide: recovers the caps} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNI2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l52 lab=out}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l53 lab=slow}
@@ -96,55 +102,64 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l57 lab=slow}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l59 lab=VDD}
+T {drives the PFD and wire} 540 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MSW0 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l60 lab=slow}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l61 lab=t0}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l62 lab=cap0}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l63 lab=VSS}
-T {small unit switch keeps the fixed junction load low} 840 650 0 0 0.2 0.2 {}
+T {unit switch x1} 840 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MCAP0 L=0.3 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l65 lab=cap0}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l67 lab=VSS}
-T {unit MOS cap, about 4 ps} 1140 650 0 0 0.2 0.2 {}
+T {unit MOS cap x1, about 4 ps a unit} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MSW1 L=0.15 W=0.8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l68 lab=slow}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l69 lab=t1}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l70 lab=cap1}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l71 lab=VSS}
+T {unit switch x2} 1440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MCAP1 L=0.3 W=3.2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l73 lab=cap1}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l75 lab=VSS}
+T {unit MOS cap x2, about 4 ps a unit} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MSW2 L=0.15 W=0.8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l76 lab=slow}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l77 lab=t2}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l78 lab=cap2}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l79 lab=VSS}
+T {unit switch x4} 240 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MCAP2 L=0.3 W=3.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l81 lab=cap2}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l83 lab=VSS}
+T {unit MOS cap x4, about 4 ps a unit} 540 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MSW3 L=0.15 W=0.8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l84 lab=slow}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l85 lab=t3}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l86 lab=cap3}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l87 lab=VSS}
+T {unit switch x8} 840 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MCAP3 L=0.3 W=3.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l89 lab=cap3}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l91 lab=VSS}
+T {unit MOS cap x8, about 4 ps a unit} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MSW4 L=0.15 W=0.8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l92 lab=slow}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l93 lab=t4}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l94 lab=cap4}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l95 lab=VSS}
+T {unit switch x16} 1440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCAP4 L=0.3 W=3.2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=cap4}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l99 lab=VSS}
+T {unit MOS cap x16, about 4 ps a unit} -60 1250 0 0 0.2 0.2 {}

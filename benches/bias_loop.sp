@@ -1,0 +1,170 @@
+bias_loop: replica bias loop gain, broken between vbn and vbr
+.include $ROOT/spice/rakto_slice.spice
+.include $ROOT/spice/rakto_core.spice
+
+vdd VDD 0 {vdd}
+vddb VDDB 0 {vdd}
+vss VSS 0 0
+
+* reference held static for the loop gain, clocked at 800 MHz for the lock search
+vsrcp srcp 0 dc 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1250p)
+vsrcn srcn 0 dc {vdd} pulse({vdd} 0 0.2n 100p 100p 525p 1250p)
+xdrvn srcp VSS VSS VDD VDD refn sky130_fd_sc_hd__inv_4
+xdrvp srcn VSS VSS VDD VDD refp sky130_fd_sc_hd__inv_4
+
+* control voltage from a bench source through 1 kohm
+vctl vset 0 0.25
+rctl vset vctrl 1k
+
+* bias with every tail of the core on vbn
+ven en 0 {vdd}
+xbias en vctrl vbn vbr vfloor icp ready VDDB VSS rakto_bias
+xcpdiode icp icp VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore refp refn vctrl vbn VDD VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
+
+* gate of the replica tail, copied onto vbn because the break takes it away
+xtailcopy VDDB vbn rtailcopy VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rtailcopy rtailcopy VSS 1k
+
+* loop break: closed at DC through the inductor, driven at AC through the capacitor
+lbreak vbn vbr 1g
+cinject vinj vbr 1
+vinj vinj 0 dc 0 ac 1
+
+* capture latches, clock held low
+xsaff_ph0 ph0_p ph0_n VSS q_ph0 qb_ph0 VDD VSS rakto_saff
+xsaff_ph1 ph1_p ph1_n VSS q_ph1 qb_ph1 VDD VSS rakto_saff
+xsaff_ph2 ph2_p ph2_n VSS q_ph2 qb_ph2 VDD VSS rakto_saff
+xsaff_ph3 ph3_p ph3_n VSS q_ph3 qb_ph3 VDD VSS rakto_saff
+xsaff_ph4 ph4_p ph4_n VSS q_ph4 qb_ph4 VDD VSS rakto_saff
+xsaff_ph5 ph5_p ph5_n VSS q_ph5 qb_ph5 VDD VSS rakto_saff
+xsaff_ph6 ph6_p ph6_n VSS q_ph6 qb_ph6 VDD VSS rakto_saff
+xsaff_ph7 ph7_p ph7_n VSS q_ph7 qb_ph7 VDD VSS rakto_saff
+xsaff_ph8 ph8_p ph8_n VSS q_ph8 qb_ph8 VDD VSS rakto_saff
+xsaff_ph9 ph9_p ph9_n VSS q_ph9 qb_ph9 VDD VSS rakto_saff
+xsaff_ph10 ph10_p ph10_n VSS q_ph10 qb_ph10 VDD VSS rakto_saff
+xsaff_ph11 ph11_p ph11_n VSS q_ph11 qb_ph11 VDD VSS rakto_saff
+xsaff_ph12 ph12_p ph12_n VSS q_ph12 qb_ph12 VDD VSS rakto_saff
+xsaff_ph13 ph13_p ph13_n VSS q_ph13 qb_ph13 VDD VSS rakto_saff
+xsaff_ph14 ph14_p ph14_n VSS q_ph14 qb_ph14 VDD VSS rakto_saff
+xsaff_ph15 ph15_p ph15_n VSS q_ph15 qb_ph15 VDD VSS rakto_saff
+xsaff_ph16 ph16_p ph16_n VSS q_ph16 qb_ph16 VDD VSS rakto_saff
+xsaff_ph17 ph17_p ph17_n VSS q_ph17 qb_ph17 VDD VSS rakto_saff
+xsaff_ph18 ph18_p ph18_n VSS q_ph18 qb_ph18 VDD VSS rakto_saff
+xsaff_ph19 ph19_p ph19_n VSS q_ph19 qb_ph19 VDD VSS rakto_saff
+xsaff_ph20 ph20_p ph20_n VSS q_ph20 qb_ph20 VDD VSS rakto_saff
+xsaff_ph21 ph21_p ph21_n VSS q_ph21 qb_ph21 VDD VSS rakto_saff
+xsaff_ph22 ph22_p ph22_n VSS q_ph22 qb_ph22 VDD VSS rakto_saff
+xsaff_ph23 ph23_p ph23_n VSS q_ph23 qb_ph23 VDD VSS rakto_saff
+xsaff_ph24 ph24_p ph24_n VSS q_ph24 qb_ph24 VDD VSS rakto_saff
+xsaff_ph25 ph25_p ph25_n VSS q_ph25 qb_ph25 VDD VSS rakto_saff
+xsaff_ph26 ph26_p ph26_n VSS q_ph26 qb_ph26 VDD VSS rakto_saff
+xsaff_ph27 ph27_p ph27_n VSS q_ph27 qb_ph27 VDD VSS rakto_saff
+xsaff_ph28 ph28_p ph28_n VSS q_ph28 qb_ph28 VDD VSS rakto_saff
+xsaff_ph29 ph29_p ph29_n VSS q_ph29 qb_ph29 VDD VSS rakto_saff
+xsaff_ph30 ph30_p ph30_n VSS q_ph30 qb_ph30 VDD VSS rakto_saff
+xsaff_ph31 ph31_p ph31_n VSS q_ph31 qb_ph31 VDD VSS rakto_saff
+xsaff_dm2 dm2_p dm2_n VSS q_dm2 qb_dm2 VDD VSS rakto_saff
+xsaff_dm1 dm1_p dm1_n VSS q_dm1 qb_dm1 VDD VSS rakto_saff
+xsaff_d32 d32_p d32_n VSS q_d32 qb_d32 VDD VSS rakto_saff
+xsaff_d33 d33_p d33_n VSS q_d33 qb_d33 VDD VSS rakto_saff
+
+* fbbuf input pairs on taps 0, 5 and 16
+xfbbuf_tap0_p VSS tap0_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbbuf_tap0_n VSS tap0_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbbuf_tap5_p VSS tap5_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbbuf_tap5_n VSS tap5_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbbuf_tap16_p VSS tap16_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbbuf_tap16_n VSS tap16_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* load PMOS threshold, constant current of 100 nA W/L into a diode
+xvtp dvtp dvtp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+ivtp dvtp 0 1.714u
+
+.control
+set num_threads=1
+option klu
+save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n) v(vbn) v(vbr) v(VDD) v(dvtp)
+
+* usable top
+op
+let vtp = v(VDD) - v(dvtp)
+let top = v(VDD) - vtp - 0.15
+set top = "$&top"
+echo "progress: usable top $top V"
+
+* lock search on the clocked line with the loop closed
+* Shrink the break elements for the transients because 1 GH and 1 F make the matrix stiff.
+alter lbreak = 1e-12
+alter cinject = 1e-18
+set lo = 0.25
+set hi = $top
+set vnow = 0.4
+set taulo = 0
+set tauhi = 99999
+set iter = 0
+while $iter < 7
+  alter vctl dc = $vnow
+  tran 10p 8n 0 10p
+  let d0 = v(tap0_p) - v(tap0_n)
+  let d16 = v(tap16_p) - v(tap16_n)
+  meas tran sw16 pp d16 from=3n to=8n > /dev/null
+  let tnow = 99999
+  if sw16 > 0.2
+    meas tran t0r when d0=0 rise=3 > /dev/null
+    meas tran t16r when d16=0 rise=3 > /dev/null
+    meas tran t0f when d0=0 fall=3 > /dev/null
+    meas tran t16f when d16=0 fall=3 > /dev/null
+    let tnow = ((t16r - t0r) + (t16f - t0f)) / 32 * 1e12
+  end
+  set tnow = "$&tnow"
+  echo "progress: vctrl $vnow V gives $tnow ps"
+  if $tnow > 78.125
+    set hi = $vnow
+    set tauhi = $tnow
+  else
+    set lo = $vnow
+    set taulo = $tnow
+  end
+  let vnext = ($lo + $hi) / 2
+  set vnow = "$&vnext"
+  let iter = $iter + 1
+  set iter = "$&iter"
+end
+let vlock = ($lo + $hi) / 2
+if $tauhi < 9999
+  if $taulo > 0
+    let vlock = $lo + ($hi - $lo) * (78.125 - $taulo) / ($tauhi - $taulo)
+  end
+end
+set vlock = "$&vlock"
+echo "vctrl_lock_v = $vlock"
+
+* loop gain at the floor, the lock point and the usable top
+alter lbreak = 1e9
+alter cinject = 1
+foreach vpoint 0.25 $vlock $top
+  alter vctl dc = $vpoint
+  ac dec 40 1k 10g
+  let loop = -v(vbn) / v(vbr)
+  let gain = db(loop)
+  let phase = cph(loop) * 180 / pi
+  meas ac dcgain find gain at=1k > /dev/null
+  echo "progress: vctrl $vpoint V, loop gain $&dcgain dB at 1 kHz"
+
+  * a loop gain below one at DC means the amplifier sits at its rail with no crossover
+  let pm = 180
+  let fmhz = 0
+  if dcgain > 0
+    meas ac fu when gain=0 fall=1 > /dev/null
+    meas ac phu find phase at=fu > /dev/null
+    let pm = 180 + phu
+    let fmhz = fu / 1e6
+  else
+    echo "progress: no unity crossing at vctrl $vpoint V"
+  end
+  echo "phase_margin_deg = $&pm"
+  echo "unity_gain_mhz = $&fmhz"
+end
+.endc
+.end
