@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/rakto_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test sim-tdc signoff clean
+.PHONY: all netlists logic test sim-tdc restart signoff clean
 
 all: netlists logic
 
@@ -33,6 +33,16 @@ test:
 
 sim-tdc: all
 	signoff sim signoff/rakto.toml tdc --corner tt
+
+# ramp and EN-pulse restart at the crossed corners, recorded whether it passes or not
+restart: all
+	@mkdir -p runs
+	for corner in ss_cold ff_cold; do \
+	  signoff sim signoff/rakto.toml restart --corner $$corner --out build/restart_$$corner \
+	    > build/restart_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/record_restart.py build/restart_ss_cold build/restart_ff_cold > runs/restart.txt
+	cat runs/restart.txt
 
 signoff: all
 	signoff run signoff/rakto.toml

@@ -103,14 +103,22 @@ set vnow = 0.4
 set taulo = 0
 set tauhi = 99999
 set iter = 0
-while $iter < 7
+while $iter < 6
   alter vctl dc = $vnow
-  tran 10p 8n 0 10p
+  tran 10p 5.5n 0 20p
   let d0 = v(tap0_p) - v(tap0_n)
   let d16 = v(tap16_p) - v(tap16_n)
-  meas tran sw16 pp d16 from=3n to=8n > /dev/null
+  meas tran sw16 pp d16 from=3n to=5.5n > /dev/null
+
+  * count the tap 16 edges because a slow point can miss its third edge and void the measures
+  let pos16 = d16 gt 0
+  let last16 = length(pos16) - 1
+  let step16 = pos16[1,$&last16] - pos16[0,$&last16 - 1]
+  let rises16 = mean(step16 gt 0) * length(step16)
+  let falls16 = mean(step16 lt 0) * length(step16)
+  let edges = (sw16 gt 0.2) * (rises16 gt 2.5) * (falls16 gt 2.5)
   let tnow = 99999
-  if sw16 > 0.2
+  if edges > 0.5
     meas tran t0r when d0=0 rise=3 > /dev/null
     meas tran t16r when d16=0 rise=3 > /dev/null
     meas tran t0f when d0=0 fall=3 > /dev/null
@@ -150,21 +158,21 @@ foreach vpoint 0.25 $vlock $top
   let gain = db(loop)
   let phase = cph(loop) * 180 / pi
   meas ac dcgain find gain at=1k > /dev/null
-  echo "progress: vctrl $vpoint V, loop gain $&dcgain dB at 1 kHz"
+  meas ac peak max gain > /dev/null
+  echo "progress: vctrl $vpoint V, loop gain $&dcgain dB at 1 kHz, $&peak dB at its peak"
 
-  * a loop gain below one at DC means the amplifier sits at its rail with no crossover
-  let pm = 180
-  let fmhz = 0
-  if dcgain > 0
-    meas ac fu when gain=0 fall=1 > /dev/null
+  * print a margin only where the loop gain crosses 0 dB
+  if peak gt 0
+    meas ac fu when gain=0 fall=LAST > /dev/null
     meas ac phu find phase at=fu > /dev/null
     let pm = 180 + phu
     let fmhz = fu / 1e6
+    echo "phase_margin_deg = $&pm"
+    echo "unity_gain_mhz = $&fmhz"
   else
-    echo "progress: no unity crossing at vctrl $vpoint V"
+    echo "progress: amplifier at its rail at vctrl $vpoint V, loop gain below 0 dB at every frequency, so no phase margin exists"
+    echo "loop_gain_db = $&dcgain"
   end
-  echo "phase_margin_deg = $&pm"
-  echo "unity_gain_mhz = $&fmhz"
 end
 .endc
 .end

@@ -3,14 +3,18 @@ Capture array with imitated phases and a HIT sweep
 .include $ROOT/spice/rakto_capture.spice
 
 .param period=1.25n lsb={period/32} ramp=250p swing=0.9 edge=100p
-.param first=0.5n lead=0.2n
+.param first=0.5n lead=0.34n
 
-* supplies
+* power the block and the fixtures apart
 vdut vdut 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* HIT events 5 ns apart, each placed mid-bin of one code
-.param e0={2n+first+3.5*lsb-lead} e1={7n+first+12.5*lsb-lead} e2={12n+first+22.5*lsb-lead} e3={17n+first+31.5*lsb-lead} e4={22n+first+3.5*lsb-lead}
+* place HIT events 5 ns apart, each mid-bin of one code
+.param e0={2.5n+first+3.5*lsb-lead}
+.param e1={7.5n+first+12.5*lsb-lead}
+.param e2={12.5n+first+22.5*lsb-lead}
+.param e3={17.5n+first+31.5*lsb-lead}
+.param e4={22.5n+first+3.5*lsb-lead}
 vhit hitsrc 0 pwl(0 0
 + {e0} 0 {e0+edge} {vdd} {e0+2.5n} {vdd} {e0+2.5n+edge} 0
 + {e1} 0 {e1+edge} {vdd} {e1+2.5n} {vdd} {e1+2.5n+edge} 0
@@ -21,7 +25,7 @@ vhit hitsrc 0 pwl(0 0
 rhit hitsrc hitdrv 50
 xhitdrv hitdrv 0 0 vdrv vdrv hit sky130_fd_sc_hd__clkbuf_4
 
-* phases 39 ps apart, each through the 1 kohm of its interpolator node
+* drive the phases 39 ps apart, each through the 1 kohm of its interpolator node
 vp0 sp0 0 pulse({vdd-swing} {vdd} {first-ramp/2+0*lsb} {ramp} {ramp} {period/2-ramp} {period})
 vn0 sn0 0 pulse({vdd} {vdd-swing} {first-ramp/2+0*lsb} {ramp} {ramp} {period/2-ramp} {period})
 rp0 sp0 pp0 1k
@@ -167,7 +171,7 @@ vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {perio
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
-* device under test
+* place the array
 xdut hit pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
 + pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 pp16 pn16 pp17 pn17 pp18 pn18 pp19 pn19
 + pp20 pn20 pp21 pn21 pp22 pn22 pp23 pn23 pp24 pn24 pp25 pn25 pp26 pn26 pp27 pn27 pp28 pn28 pp29
@@ -175,39 +179,73 @@ xdut hit pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8
 + q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 + q31 hit_late vdut 0 rakto_capture
 
-* encoder register pins as loads
-xreg0 0 q0 0 0 vdrv vdrv r0 sky130_fd_sc_hd__dfxtp_1
-xreg1 0 q1 0 0 vdrv vdrv r1 sky130_fd_sc_hd__dfxtp_1
-xreg2 0 q2 0 0 vdrv vdrv r2 sky130_fd_sc_hd__dfxtp_1
-xreg3 0 q3 0 0 vdrv vdrv r3 sky130_fd_sc_hd__dfxtp_1
-xreg4 0 q4 0 0 vdrv vdrv r4 sky130_fd_sc_hd__dfxtp_1
-xreg5 0 q5 0 0 vdrv vdrv r5 sky130_fd_sc_hd__dfxtp_1
-xreg6 0 q6 0 0 vdrv vdrv r6 sky130_fd_sc_hd__dfxtp_1
-xreg7 0 q7 0 0 vdrv vdrv r7 sky130_fd_sc_hd__dfxtp_1
-xreg8 0 q8 0 0 vdrv vdrv r8 sky130_fd_sc_hd__dfxtp_1
-xreg9 0 q9 0 0 vdrv vdrv r9 sky130_fd_sc_hd__dfxtp_1
-xreg10 0 q10 0 0 vdrv vdrv r10 sky130_fd_sc_hd__dfxtp_1
-xreg11 0 q11 0 0 vdrv vdrv r11 sky130_fd_sc_hd__dfxtp_1
-xreg12 0 q12 0 0 vdrv vdrv r12 sky130_fd_sc_hd__dfxtp_1
-xreg13 0 q13 0 0 vdrv vdrv r13 sky130_fd_sc_hd__dfxtp_1
-xreg14 0 q14 0 0 vdrv vdrv r14 sky130_fd_sc_hd__dfxtp_1
-xreg15 0 q15 0 0 vdrv vdrv r15 sky130_fd_sc_hd__dfxtp_1
-xreg16 0 q16 0 0 vdrv vdrv r16 sky130_fd_sc_hd__dfxtp_1
-xreg17 0 q17 0 0 vdrv vdrv r17 sky130_fd_sc_hd__dfxtp_1
-xreg18 0 q18 0 0 vdrv vdrv r18 sky130_fd_sc_hd__dfxtp_1
-xreg19 0 q19 0 0 vdrv vdrv r19 sky130_fd_sc_hd__dfxtp_1
-xreg20 0 q20 0 0 vdrv vdrv r20 sky130_fd_sc_hd__dfxtp_1
-xreg21 0 q21 0 0 vdrv vdrv r21 sky130_fd_sc_hd__dfxtp_1
-xreg22 0 q22 0 0 vdrv vdrv r22 sky130_fd_sc_hd__dfxtp_1
-xreg23 0 q23 0 0 vdrv vdrv r23 sky130_fd_sc_hd__dfxtp_1
-xreg24 0 q24 0 0 vdrv vdrv r24 sky130_fd_sc_hd__dfxtp_1
-xreg25 0 q25 0 0 vdrv vdrv r25 sky130_fd_sc_hd__dfxtp_1
-xreg26 0 q26 0 0 vdrv vdrv r26 sky130_fd_sc_hd__dfxtp_1
-xreg27 0 q27 0 0 vdrv vdrv r27 sky130_fd_sc_hd__dfxtp_1
-xreg28 0 q28 0 0 vdrv vdrv r28 sky130_fd_sc_hd__dfxtp_1
-xreg29 0 q29 0 0 vdrv vdrv r29 sky130_fd_sc_hd__dfxtp_1
-xreg30 0 q30 0 0 vdrv vdrv r30 sky130_fd_sc_hd__dfxtp_1
-xreg31 0 q31 0 0 vdrv vdrv r31 sky130_fd_sc_hd__dfxtp_1
+* load each q with a copy of the D input inverter of sky130_fd_sc_hd__dfxtp_1
+xdn0 dq0 q0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp0 dq0 q0 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn1 dq1 q1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp1 dq1 q1 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn2 dq2 q2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp2 dq2 q2 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn3 dq3 q3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp3 dq3 q3 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn4 dq4 q4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp4 dq4 q4 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn5 dq5 q5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp5 dq5 q5 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn6 dq6 q6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp6 dq6 q6 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn7 dq7 q7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp7 dq7 q7 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn8 dq8 q8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp8 dq8 q8 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn9 dq9 q9 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp9 dq9 q9 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn10 dq10 q10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp10 dq10 q10 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn11 dq11 q11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp11 dq11 q11 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn12 dq12 q12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp12 dq12 q12 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn13 dq13 q13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp13 dq13 q13 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn14 dq14 q14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp14 dq14 q14 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn15 dq15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp15 dq15 q15 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn16 dq16 q16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp16 dq16 q16 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn17 dq17 q17 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp17 dq17 q17 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn18 dq18 q18 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp18 dq18 q18 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn19 dq19 q19 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp19 dq19 q19 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn20 dq20 q20 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp20 dq20 q20 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn21 dq21 q21 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp21 dq21 q21 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn22 dq22 q22 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp22 dq22 q22 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn23 dq23 q23 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp23 dq23 q23 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn24 dq24 q24 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp24 dq24 q24 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn25 dq25 q25 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp25 dq25 q25 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn26 dq26 q26 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp26 dq26 q26 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn27 dq27 q27 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp27 dq27 q27 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn28 dq28 q28 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp28 dq28 q28 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn29 dq29 q29 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp29 dq29 q29 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn30 dq30 q30 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp30 dq30 q30 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdn31 dq31 q31 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdp31 dq31 q31 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* load hit_late with a flop clock pin
 xlate hit_late 0 0 0 vdrv vdrv rlate sky130_fd_sc_hd__dfxtp_1
 
 .control
@@ -216,33 +254,34 @@ save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 save v(pp0) v(pn0) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7) v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14) v(pp15) v(pn15)
 save v(pp16) v(pn16) v(pp17) v(pn17) v(pp18) v(pn18) v(pp19) v(pn19) v(pp20) v(pn20) v(pp21) v(pn21) v(pp22) v(pn22) v(pp23) v(pn23) v(pp24) v(pn24) v(pp25) v(pn25) v(pp26) v(pn26) v(pp27) v(pn27) v(pp28) v(pn28) v(pp29) v(pn29) v(pp30) v(pn30) v(pp31) v(pn31)
-tran 10p 23.5n uic
+* start from zero, because the operating point of 36 latches is slow to converge
+tran 10p 24n uic
 
 echo "checking four HIT events"
+
 let half = v(vdut)[0]/2
-let aperture = 15e-12
-let guard = 0.06
+let lsb = 1.25e-9/32
 let skew = 0
 let clk_to_q = 0
 let margin = 1
 let errors = 0
-let skipped = 0
 
 let k = 1
 while k le 4
-  meas tran thit when v(hit)=half rise=$&k > /dev/null
-  meas tran tlate when v(hit_late)=half rise=$&k > /dev/null
+  meas tran thit when v(hit)=half rise=$&k td=1n > /dev/null
+  meas tran tlate when v(hit_late)=half rise=1 td=$&thit > /dev/null
   let tbefore = thit - 0.1e-9
   let tafter = thit + 1.5e-9
   let first_clk = 1
   let last_clk = 0
   let last_q = 0
-  let word = 0
+  let bits = vector(32)*0
+  let wrong = vector(3)*0
 
-  * branch clock arrivals
+  * collect the branch clock arrivals
   let b = 0
   while b lt 8
-    meas tran tclk when v(xdut.c$&b)=half rise=$&k > /dev/null
+    meas tran tclk when v(xdut.c$&b)=half rise=$&k td=1n > /dev/null
     if tclk lt first_clk
       let first_clk = tclk
     end
@@ -255,27 +294,24 @@ while k le 4
     let skew = last_clk - first_clk
   end
 
-  * each latch against the sign of its input at the sampling instant
+  * check each latch against the sign of its input 0, 1 and 2 LSB after its clock
   let i = 0
   while i lt 32
     let b = floor(i/4)
-    meas tran tclk when v(xdut.c$&b)=half rise=$&k > /dev/null
-    let tsample = tclk + aperture
-    meas tran vp find v(pp$&i) at=$&tsample > /dev/null
-    meas tran vn find v(pn$&i) at=$&tsample > /dev/null
+    meas tran tclk when v(xdut.c$&b)=half rise=$&k td=1n > /dev/null
     meas tran qold find v(q$&i) at=$&tbefore > /dev/null
     meas tran qnew find v(q$&i) at=$&tafter > /dev/null
     let bit = qnew gt half
-    if bit
-      let word = word + 2^i
-    end
-    let diff = vp - vn
-    if abs(diff) lt guard
-      let skipped = skipped + 1
-    else
-      if bit ne (diff gt 0)
-        let errors = errors + 1
+    let bits[i] = bit
+    let m = 0
+    while m lt 3
+      let tsample = tclk + m*lsb
+      meas tran vp find v(pp$&i) at=$&tsample > /dev/null
+      meas tran vn find v(pn$&i) at=$&tsample > /dev/null
+      if bit ne (vp gt vn)
+        let wrong[m] = wrong[m] + 1
       end
+      let m = m + 1
     end
     if (qold gt half) ne bit
       meas tran tq when v(q$&i)=half cross=1 from=$&thit to=$&tafter > /dev/null
@@ -288,15 +324,26 @@ while k le 4
     end
     let i = i + 1
   end
+  let errors = errors + minimum(wrong)
   if last_q gt 0
     if tlate - last_q lt margin
       let margin = tlate - last_q
     end
   end
-  echo "event $&k word $&word"
+
+  * find the code, the last one before a zero
+  let code = -1
+  let i = 0
+  while i lt 32
+    let next = i + 1 - 32*floor((i + 1)/32)
+    if bits[i] eq 1 and bits[next] eq 0
+      let code = i
+    end
+    let i = i + 1
+  end
+  echo "event $&k reads code $&code with $&wrong bits off the input at 0, 1 and 2 LSB after the clock"
   let k = k + 1
 end
-echo "$&skipped bits lay within the guard band and were not checked"
 
 let hit_skew_ps = skew * 1e12
 let clk_to_q_ps = clk_to_q * 1e12
@@ -307,9 +354,9 @@ echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "late_margin_ps = $&late_margin_ps"
 echo "code_errors = $&code_errors"
 
-* current over four whole HIT periods
-meas tran tstart when v(hit)=half rise=1 > /dev/null
-meas tran tstop when v(hit)=half rise=5 > /dev/null
+* average the supply over four whole HIT periods
+meas tran tstart when v(hit)=half rise=1 td=1n > /dev/null
+meas tran tstop when v(hit)=half rise=5 td=1n > /dev/null
 meas tran iavg avg i(vdut) from=$&tstart to=$&tstop > /dev/null
 let capture_ma = -iavg * 1e3
 echo "capture_ma = $&capture_ma"

@@ -1,13 +1,14 @@
-rakto_fbbuf delay and trim
+rakto_fbbuf delay, trim and current
 
 .param code = 16
 
-* Supply
+* Supplies; the buffer has its own for the current figure
 vdd VDD 0 {vdd}
+vdd_dut VDD_dut 0 {vdd}
 
 * Tap-like input, VDD to VDD - 0.9 V with 90 ps edges, through 1 kohm
-vinp inp_src 0 pulse({vdd-0.9} {vdd} 400p 90p 90p 535p 1250p)
-vinn inn_src 0 pulse({vdd} {vdd-0.9} 400p 90p 90p 535p 1250p)
+vinp inp_src 0 pulse({vdd-0.9} {vdd} 400p 90p 90p 1160p 2500p)
+vinn inn_src 0 pulse({vdd} {vdd-0.9} 400p 90p 90p 1160p 2500p)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -18,7 +19,7 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*floor(code/16)}
 
-xdut inp inn t0 t1 t2 t3 t4 out VDD 0 rakto_fbbuf
+xdut inp inn t0 t1 t2 t3 t4 out VDD_dut 0 rakto_fbbuf
 
 * PFD fb input as the load, with an estimated 5 fF wire
 cwire out 0 5f
@@ -26,38 +27,47 @@ xload 0 out VDD up upb dn dnb VDD 0 rakto_pfd
 
 .control
 set noaskquit
-save inp inn out VDD
+save inp inn out VDD vdd_dut#branch
 let delays = vector(32)
 let code = 0
 let step = 0.5e-12
 
-* Edge times come from the fraction of a window spent below the threshold,
-* so the second rising edge must be the only crossing inside its window.
-let in_start = 1.45e-9
-let in_stop = 2.2e-9
-let out_start = 1.75e-9
-let out_stop = 2.45e-9
+* Crossing windows around the second rising edge (2.9 ns); each holds one crossing
+let in_start = 2.6e-9
+let in_stop = 3.3e-9
+let out_start = 3.0e-9
+let out_stop = 4.2e-9
 
 while code < 32
   alterparam code = $&code
   reset
-  tran 0.5p 2.45n 0 5p
-  linearize inp inn out VDD
+  tran 0.5p 4.2n 0 5p
+  linearize inp inn out VDD vdd_dut#branch
+  let difference = v(inp) - v(inn)
+  let half = v(VDD) / 2
+
+  * Find the first sample past each crossing and interpolate back to it
   let first_in = floor(in_start / step)
   let last_in = floor(in_stop / step)
+  let k = first_in + floor(0.5 + mean(difference[first_in,last_in] lt 0) * (last_in - first_in + 1))
+  let in_time = (k - 1 + (0 - difference[k - 1]) / (difference[k] - difference[k - 1])) * step
   let first_out = floor(out_start / step)
   let last_out = floor(out_stop / step)
-  let below_in = (v(inp) - v(inn)) lt 0
-  let below_out = v(out) lt (v(VDD) / 2)
-  let in_time = in_start + (in_stop - in_start) * mean(below_in[first_in,last_in])
-  let out_time = out_start + (out_stop - out_start) * mean(below_out[first_out,last_out])
+  let k = first_out + floor(0.5 + mean(v(out)[first_out,last_out] lt half[0]) * (last_out - first_out + 1))
+  let out_time = (k - 1 + (half[0] - v(out)[k - 1]) / (v(out)[k] - v(out)[k - 1])) * step
+
   let delays[code] = out_time - in_time
   let now_ps = delays[code] * 1e12
   echo code $&code delay $&now_ps ps
+
+  * Average the buffer supply current over one input period
+  if code eq 16
+    let current = -1e6 * mean(vdd_dut#branch[floor(1.5e-9 / step),floor(4.0e-9 / step)])
+  end
   let code = code + 1
 end
 
-* Report delay, step and monotonicity
+* Report delay, step, monotonicity and current
 let delay16 = delays[16] * 1e12
 let range = (delays[31] - delays[0]) * 1e12
 let trim_step = range / 31
@@ -74,6 +84,7 @@ echo "delay_ps = $&delay16"
 echo "trim_step_ps = $&trim_step"
 echo "trim_range_ps = $&range"
 echo "trim_monotonic = $&monotonic"
+echo "fbbuf_ua = $&current"
 rusage time
 .endc
 

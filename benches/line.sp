@@ -9,9 +9,8 @@ vddb VDDB 0 {vdd}
 vss VSS 0 0
 
 * complementary 800 MHz reference through kit inverters
-.param tref=0.2n
-vsrcp srcp 0 pulse(0 {vdd} {tref} 100p 100p 525p 1250p)
-vsrcn srcn 0 pulse({vdd} 0 {tref} 100p 100p 525p 1250p)
+vsrcp srcp 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1250p)
+vsrcn srcn 0 pulse({vdd} 0 0.2n 100p 100p 525p 1250p)
 xdrvn srcp VSS VSS VDD VDD refn sky130_fd_sc_hd__inv_4
 xdrvp srcn VSS VSS VDD VDD refp sky130_fd_sc_hd__inv_4
 
@@ -75,10 +74,10 @@ xfbbuf_tap16_n VSS tap16_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad
 vpre pre 0 1.2
 rpre pre vloop 100meg
 cloop vloop VSS 2.3p
-vclk clkin 0 pulse(0 {vdd} 2n 50p 50p 20n 40n)
+vclk clkin 0 pulse(0 {vdd} 1n 50p 50p 20n 40n)
 xclkdrv clkin VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
-xclkdrv2 clkb VSS VSS VDD VDD clamp sky130_fd_sc_hd__inv_1
-xclamp vloop clamp vfloor VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkdrv2 clkb VSS VSS VDD VDD clamp sky130_fd_sc_hd__inv_4
+xclamp vloop clamp vfloor VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load PMOS threshold, constant current of 100 nA W/L into a diode
 xvtp dvtp dvtp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -89,45 +88,74 @@ set num_threads=1
 option klu
 save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n) v(vbn) v(VDD) v(dvtp) v(vfloor) v(vloop) v(clamp) i(vddc) i(vddb)
 
-* threshold, usable top and reset clamp with the reference held still
-alterparam tref = 1u
-reset
-tran 20p 40n 0 20p
+* run the floor with the reset clamp closing at 1 ns
+* Every transient gets a maximum step because ngspice otherwise limits its step to the print step.
+alter vctl dc = 0.25
+tran 10p 8n 0 20p
+echo "progress: floor run done"
+
+* measure the threshold and the usable top before the first edge
 meas tran vsup avg v(VDD) from=0.1n to=0.2n > /dev/null
 meas tran vgate avg v(dvtp) from=0.1n to=0.2n > /dev/null
-meas tran vfl avg v(vfloor) from=1n to=2n > /dev/null
+let vtp = vsup - vgate
+let top = vsup - vtp - 0.15
+set vtp = "$&vtp"
+set top = "$&top"
+echo "progress: usable top $top V"
+
+* measure the clamp settling to 10 mV of the idle vfloor
+meas tran vfl avg v(vfloor) from=0.3n to=0.9n > /dev/null
 let vclamp = v(clamp) - vsup / 2
 meas tran tclamp when vclamp=0 rise=1 > /dev/null
 let vmiss = abs(v(vloop) - vfl) gt 0.01
 let tlast = maximum(time * vmiss)
 let clampns = (tlast - tclamp) * 1e9
+if tlast gt 7.9e-9
+  let clampns = 99999
+end
 set vfl = "$&vfl"
 set clampns = "$&clampns"
-alterparam tref = 0.2n
-reset
 echo "progress: vfloor $vfl V, clamp settles in $clampns ns"
-let vtp = vsup - vgate
-let top = vsup - vtp - 0.15
-set vtp = "$&vtp"
-set top = "$&top"
-echo "progress: threshold measured, usable top $top V"
 
-* cell delay from tap 0 to tap 16, 99999 marks a line that stopped switching
+* measure the floor delay from tap 0 to tap 16, 99999 marks a line that stopped switching
+let d0 = v(tap0_p) - v(tap0_n)
+let d16 = v(tap16_p) - v(tap16_n)
+meas tran sw16 pp d16 from=3n to=8n > /dev/null
+let tnow = 99999
+if sw16 > 0.2
+  meas tran t0r when d0=0 rise=3 > /dev/null
+  meas tran t16r when d16=0 rise=3 > /dev/null
+  meas tran t0f when d0=0 fall=3 > /dev/null
+  meas tran t16f when d16=0 fall=3 > /dev/null
+  let tnow = ((t16r - t0r) + (t16f - t0f)) / 32 * 1e12
+end
+set tfloor = "$&tnow"
+echo "progress: vctrl 0.25 V gives $tfloor ps"
+
+* bisect for T/16 between the floor and the usable top
 set lo = 0.25
 set hi = $top
-set vnow = 0.25
-set tfloor = 99999
-set taulo = 99999
+set taulo = $tfloor
 set tauhi = 99999
+let vnext = (0.25 + $top) / 2
+set vnow = "$&vnext"
 set iter = 0
-while $iter < 8
+while $iter < 6
   alter vctl dc = $vnow
-  tran 5p 8n
+  tran 10p 5.5n 0 20p
   let d0 = v(tap0_p) - v(tap0_n)
   let d16 = v(tap16_p) - v(tap16_n)
-  meas tran sw16 pp d16 from=3n to=8n > /dev/null
+  meas tran sw16 pp d16 from=3n to=5.5n > /dev/null
+
+  * count the tap 16 edges because a slow point can miss its third edge and void the measures
+  let pos16 = d16 gt 0
+  let last16 = length(pos16) - 1
+  let step16 = pos16[1,$&last16] - pos16[0,$&last16 - 1]
+  let rises16 = mean(step16 gt 0) * length(step16)
+  let falls16 = mean(step16 lt 0) * length(step16)
+  let edges = (sw16 gt 0.2) * (rises16 gt 2.5) * (falls16 gt 2.5)
   let tnow = 99999
-  if sw16 > 0.2
+  if edges > 0.5
     meas tran t0r when d0=0 rise=3 > /dev/null
     meas tran t16r when d16=0 rise=3 > /dev/null
     meas tran t0f when d0=0 fall=3 > /dev/null
@@ -136,19 +164,12 @@ while $iter < 8
   end
   set tnow = "$&tnow"
   echo "progress: vctrl $vnow V gives $tnow ps"
-
-  * the first pass is the floor, the rest bisect for T/16
-  if $iter = 0
-    set tfloor = $tnow
-    set taulo = $tnow
+  if $tnow > 78.125
+    set hi = $vnow
+    set tauhi = $tnow
   else
-    if $tnow > 78.125
-      set hi = $vnow
-      set tauhi = $tnow
-    else
-      set lo = $vnow
-      set taulo = $tnow
-    end
+    set lo = $vnow
+    set taulo = $tnow
   end
   let vnext = ($lo + $hi) / 2
   set vnow = "$&vnext"
@@ -163,14 +184,15 @@ if $tauhi < 9999
 end
 set vlock = "$&vlock"
 
-* current at the lock point
+* measure the current at the lock point over one reference period
 alter vctl dc = $vlock
-tran 5p 6n
-meas tran icore avg i(vddc) from=3.75n to=5n > /dev/null
-meas tran ibias avg i(vddb) from=3.75n to=5n > /dev/null
+tran 10p 4n 0 20p
+meas tran icore avg i(vddc) from=2.7n to=3.95n > /dev/null
+meas tran ibias avg i(vddb) from=2.7n to=3.95n > /dev/null
 let tail = -icore / 20 * 1e6
 let total = -(icore + ibias) * 1e3
 let margin = $top - $vlock
+echo "progress: lock point measured"
 
 echo "tau_floor_ps = $tfloor"
 echo "vctrl_lock_v = $vlock"

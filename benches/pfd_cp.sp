@@ -1,6 +1,7 @@
 rakto_pfd and rakto_cp: pairing, reset width, pump currents and static offset
 
 .param vhold = 0.9
+.csparam supply_level = {vdd}
 
 * Supply, pump enable and floor reference
 vdd VDD 0 {vdd}
@@ -116,19 +117,41 @@ iicp_dn icp_dn 0 10u
 rhold_dn vctrl_dn hold_dn 100
 vhold_dn hold_dn 0 {vhold}
 
+* Clamp case: vctrl starts at 1.2 V and lf_rst rises at 1.0 ns; vfloor through 300 ohm
+vrst_c rst_src_c 0 pwl(0 0 1000p 0 1050p {vdd})
+rrst_c rst_src_c rst_c 100
+vfloor_c floor_src_c 0 0.25
+rfloor_c floor_src_c vfloor_c 300
+xcp_c lo hi lo hi rst_c en icp_c vfloor_c vctrl_c VDD 0 rakto_cp
+iicp_c icp_c 0 10u
+cline_c vctrl_c 0 0.3p
+.ic v(vctrl_c)=1.2
+
 .control
 set noaskquit
 let step = 1e-12
-let pass = 0
 
-* Sweep the held vctrl; the values above VDD - 0.6 V are outside the corner's range
-foreach level 0.5 0.9 1.1
+* Pick the held vctrl points around the corner's lock level
+if supply_level lt 1.7
+  set levels = ( 0.45 0.5 0.55 )
+  let middle = 0.5
+else
+  if supply_level lt 1.9
+    set levels = ( 0.8 0.9 1.0 )
+    let middle = 0.9
+  else
+    set levels = ( 1.0 1.1 1.2 )
+    let middle = 1.1
+  end
+end
+
+foreach level $levels
   alterparam vhold = $level
   reset
   echo running the transient at vctrl $level V
-  save VDD up_z0 dn_z0 up_a dn_a up_b dn_b vdd_z0#branch vhold_m100#branch vhold_m20#branch vhold_z0#branch vhold_p20#branch vhold_p100#branch vhold_up#branch vhold_dn#branch v(xcp_z0.vrep) vctrl_z0
+  save VDD up_z0 dn_z0 up_a dn_a up_b dn_b vctrl_c vdd_z0#branch vhold_m100#branch vhold_m20#branch vhold_z0#branch vhold_p20#branch vhold_p100#branch vhold_up#branch vhold_dn#branch
   tran 1p 12.8n 0 5p
-  linearize VDD up_z0 dn_z0 up_a dn_a up_b dn_b vdd_z0#branch vhold_m100#branch vhold_m20#branch vhold_z0#branch vhold_p20#branch vhold_p100#branch vhold_up#branch vhold_dn#branch
+  linearize VDD up_z0 dn_z0 up_a dn_a up_b dn_b vctrl_c vdd_z0#branch vhold_m100#branch vhold_m20#branch vhold_z0#branch vhold_p20#branch vhold_p100#branch vhold_up#branch vhold_dn#branch
   let supply = v(VDD)[0]
   let half = supply / 2
   let held_level = $level
@@ -160,6 +183,7 @@ foreach level 0.5 0.9 1.1
       end
     end
   end
+  echo "static_offset_ps = $&offset"
 
   * Measure static pump currents late in the run
   let first_dc = floor(11000p / step)
@@ -169,41 +193,38 @@ foreach level 0.5 0.9 1.1
   let mismatch = 200 * (icp_up - icp_dn) / (icp_up + icp_dn)
   echo pump currents at vctrl $level V: up $&icp_up uA dn $&icp_dn uA
 
-  if held_level le supply - 0.6
-    echo "static_offset_ps = $&offset"
-  else
-    echo static offset at vctrl $level V outside the corner range: $&offset ps
-  end
-
-  * Report pairing, reset width and currents once, at vctrl 0.9 V
-  if held_level eq 0.9
+  * Report pairing, reset width, clamp and currents once, at the middle level
+  if held_level eq middle
     let up_high = v(up_z0) gt half
     let dn_high = v(dn_z0) gt half
     let reset_width = 0.5 * (mean(up_high[first,last]) + mean(dn_high[first,last])) * 5000 / 4
     let current = -1e6 * mean(vdd_z0#branch[first,last])
 
-    * Case A: fb edge k at 3.15 ns pairs with REF edge k+1 at 3.5 ns; dn only has to
-    * be high 100 ps before that REF edge, since the arming edge may find the
-    * fb precharge unfinished at ss_cold
+    * Time from the lf_rst edge until vctrl stays within 10 mV of 0.25 V
+    let away = abs(v(vctrl_c) - 0.25) gt 0.01
+    let clamp_settle = mean(away[floor(1000p / step),last]) * (last * step - 1000p) * 1e9
+
+    * Case A: fb edge k (3.175 ns) pairs with REF edge k+1 (3.5 ns); dn must
+    * be high within 125 ps of the fb edge and wait for that REF edge
     let arm_up = v(up_a) gt half
     let arm_dn = v(dn_a) gt half
     let held_a = mean(arm_up[floor(500p / step),floor(3000p / step)]) + mean(arm_dn[floor(500p / step),floor(3000p / step)])
     let early_a = mean(arm_up[floor(3000p / step),floor(3450p / step)])
-    let waits_a = mean(arm_dn[floor(3400p / step),floor(3450p / step)])
+    let waits_a = mean(arm_dn[floor(3300p / step),floor(3450p / step)])
     let pulse_a = mean(arm_up[floor(3450p / step),floor(3850p / step)])
     let clears_a = mean(arm_dn[floor(3920p / step),floor(4350p / step)])
     let next_a = mean(arm_dn[floor(4550p / step),floor(4700p / step)])
     echo arm case A: held $&held_a early up $&early_a dn waits $&waits_a up pulse $&pulse_a dn clears $&clears_a next $&next_a
 
-    * Case B: fb edge k at 2.75 ns pairs with REF edge k+1 at 3.5 ns
+    * Case B: fb edge k (2.775 ns) arrives in a REF high phase and pairs with REF edge k+1 (3.5 ns)
     let arm_up = v(up_b) gt half
     let arm_dn = v(dn_b) gt half
     let held_b = mean(arm_up[floor(500p / step),floor(2600p / step)]) + mean(arm_dn[floor(500p / step),floor(2600p / step)])
     let early_b = mean(arm_up[floor(2600p / step),floor(3450p / step)])
-    let waits_b = mean(arm_dn[floor(3400p / step),floor(3450p / step)])
+    let waits_b = mean(arm_dn[floor(2900p / step),floor(3450p / step)])
     let pulse_b = mean(arm_up[floor(3450p / step),floor(3850p / step)])
     let clears_b = mean(arm_dn[floor(3920p / step),floor(4000p / step)])
-    let next_b = mean(arm_dn[floor(4150p / step),floor(4700p / step)])
+    let next_b = mean(arm_dn[floor(4250p / step),floor(4700p / step)])
     echo arm case B: held $&held_b early up $&early_b dn waits $&waits_b up pulse $&pulse_b dn clears $&clears_b next $&next_b
 
     let arm = 0
@@ -220,6 +241,7 @@ foreach level 0.5 0.9 1.1
     echo "icp_dn_ua = $&icp_dn"
     echo "cp_mismatch_pct = $&mismatch"
     echo "pfd_cp_current_ua = $&current"
+    echo "clamp_settle_ns = $&clamp_settle"
     echo "arm_ok = $&arm"
   end
 end

@@ -1,29 +1,23 @@
 """Whole-circuit TDC bench"""
 
 import os
-import re
-import resource
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-from rakto import measure
+from rakto import bench, measure
+from rakto.bench import (EDGE_PS, LEVELS, ROOT, TOP_MARGIN_V, BenchError, environment, log,
+                         load_threshold, phase_chain, phase_differences, phase_saves, pwl,
+                         release_time, run_ngspice)
 from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
 from rakto.rawfile import RawFileError, read_raw
-
-ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/rakto_slice.spice", "spice/rakto_core.spice",
-          "spice/rakto_capture.spice", "spice/rakto_top.spice",
-          "build/logic/rakto_ctrl.spice"]
 
 EN_RISE_NS = 5.0
 RELEASE_GUESS_NS = 40.0
 EARLY_CYCLES = 16
 LATE_CYCLES = 8
-EDGE_PS = 100.0
 CROSSING_WINDOW = (200, 208)
 CURRENT_CYCLES = 16
 BURST_CYCLES = 20
@@ -33,90 +27,6 @@ SWEEP_STEP_PS = LSB_PS / 4
 HIT_HIGH_PS = 1250.0
 SAMPLE_AFTER_HIT_PS = 1500.0
 TRIM_CODE = 16
-VTP_CURRENT_PER_SQUARE = 100e-9
-TOP_MARGIN_V = 0.15
-
-
-class BenchError(Exception):
-    """A simulation of the bench failed."""
-
-
-def log(message):
-    print(f"[tdc] {message}", file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {', '.join(missing)}")
-    for level in LEVELS:
-        if not (ROOT / level).is_file():
-            raise BenchError(f"missing netlist {level}: run make first")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-
-
-def run_ngspice(deck_path, log_path, cpu_seconds):
-    """Run one deck in batch mode, one thread; return the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
-                                timeout=cpu_seconds)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted",
-                                           text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
-    return used
-
-
-def load_pmos(netlist):
-    """Model, W and L of the vctrl-gated load PMOS of rakto_dcell."""
-    text = Path(netlist).read_text().lower()
-    match = re.search(r"^\.subckt\s+rakto_dcell\s+(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BenchError("rakto_dcell is not in the netlist")
-    body = match.group(1).replace("\n+", " ")
-    for line in body.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].startswith("x") and "pfet" in fields[5] \
-                and fields[2] == "vctrl":
-            width = re.search(r"\bw=([0-9.e+-]+)", line)
-            length = re.search(r"\bl=([0-9.e+-]+)", line)
-            if width and length:
-                return fields[5], float(width.group(1)), float(length.group(1))
-    raise BenchError("no vctrl-gated PMOS found in rakto_dcell")
-
-
-def load_threshold(header, netlist, folder, vdd):
-    """|Vtp| of the load PMOS at this corner, by constant current per square."""
-    model, width, length = load_pmos(netlist)
-    current = VTP_CURRENT_PER_SQUARE * width / length
-    deck = folder / "vtp.sp"
-    deck.write_text(f"""load threshold
-.include {header}
-vdd vdd 0 {vdd}
-xload gate gate vdd vdd {model} w={width} l={length} ad={width * 0.29} as={width * 0.29} pd={2 * (width + 0.29)} ps={2 * (width + 0.29)}
-iload gate 0 {current}
-.control
-op
-let vtp = v(vdd) - v(gate)
-echo "vtp_found $&vtp"
-.endc
-.end
-""")
-    run_ngspice(deck, folder / "vtp.log", 300)
-    found = re.search(r"vtp_found\s+([0-9.e+-]+)", (folder / "vtp.log").read_text())
-    if not found:
-        raise BenchError("the threshold run printed no value")
-    return float(found.group(1))
-
-
-def pwl(points):
-    return " ".join(f"{when:.3f}p {level:.4f}" for when, level in points)
 
 
 def schedule(release_ps):
@@ -151,9 +61,6 @@ def hit_points(vdd, release_ps):
     return points, times
 
 
-PHASE_NODES = [f"xtop.ph{index}_" for index in range(PHASES)] + ["xtop.d32_"]
-
-
 def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     trim = "\n".join(
@@ -162,11 +69,10 @@ def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
         f"xqload{index} 0 q{index} 0 0 vbench vbench qq{index} sky130_fd_sc_hd__dfxtp_1"
         for index in range(PHASES))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
-    differences = "\n".join(
-        f"let dph{index} = v({node}p) - v({node}n)" for index, node in enumerate(PHASE_NODES))
-    saves = " ".join(f"v({node}p) v({node}n)" for node in PHASE_NODES)
+    differences = phase_differences()
+    saves = phase_saves()
     saves += " " + " ".join(f"v(q{index})" for index in range(PHASES))
-    written = " ".join(f"dph{index}" for index in range(len(PHASE_NODES)))
+    written = " ".join(f"dph{index}" for index in range(PHASES + 1))
     written += " " + " ".join(f"v(q{index})" for index in range(PHASES))
     en_edge = EN_RISE_NS * 1000.0
     return f"""tdc whole circuit
@@ -199,17 +105,10 @@ tran 10p {stop_ps}p 0 40p
 {differences}
 let idd = -i(vdd)
 write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd
+rusage all
 .endc
 .end
 """
-
-
-def release_time(vectors, vdd):
-    time_ps = vectors["time"] * 1e12
-    falls = measure.crossings(time_ps, vectors["v(xtop.lf_rst)"], rising=False, level=vdd / 2)
-    if falls.size == 0:
-        raise BenchError("the loop reset was never released")
-    return float(falls[0]), int(falls.size)
 
 
 def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
@@ -229,7 +128,7 @@ def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
 def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
     """Print every figure that the waveforms give; say why a figure is missing."""
     time_ps = vectors["time"] * 1e12
-    chain = [measure.crossings(time_ps, vectors[f"dph{index}"]) for index in range(PHASES + 1)]
+    chain = phase_chain(vectors, time_ps)
     burst, sweep = schedule(planned_ps)
 
     # wavefronts launched after the release
@@ -299,6 +198,7 @@ def window_mean(time_ps, values, start, stop):
 
 
 def main():
+    bench.PREFIX[0] = "tdc"
     try:
         header, netlist, folder, vdd = environment()
         corner = os.environ["SIGNOFF_CORNER"]

@@ -8,10 +8,10 @@
 + dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 + q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 hit_late VDD VSS
 
-* clock tree
+* buffer HIT into eight branches
 xtree hit c0 c1 c2 c3 c4 c5 c6 c7 hit_late VDD VSS rakto_hitbuf
 
-* sampling latches, four on each branch
+* sample each phase, four latches on a branch
 xs0 ph0_p ph0_n c0 q0 qb0 VDD VSS rakto_saff
 xs1 ph1_p ph1_n c0 q1 qb1 VDD VSS rakto_saff
 xs2 ph2_p ph2_n c0 q2 qb2 VDD VSS rakto_saff
@@ -45,13 +45,13 @@ xs29 ph29_p ph29_n c7 q29 qb29 VDD VSS rakto_saff
 xs30 ph30_p ph30_n c7 q30 qb30 VDD VSS rakto_saff
 xs31 ph31_p ph31_n c7 q31 qb31 VDD VSS rakto_saff
 
-* dummy latches load the end phases and never clock
+* load the end phases with latches that never clock
 xs_dm2 dm2_p dm2_n VSS q_dm2 qb_dm2 VDD VSS rakto_saff
 xs_dm1 dm1_p dm1_n VSS q_dm1 qb_dm1 VDD VSS rakto_saff
 xs_d32 d32_p d32_n VSS q_d32 qb_d32 VDD VSS rakto_saff
 xs_d33 d33_p d33_n VSS q_d33 qb_d33 VDD VSS rakto_saff
 
-* estimated wire, 45 um a branch at 0.15 fF/um
+* add estimated branch wire, 45 um at 0.15 fF/um, as plain capacitors
 cwire_c0 c0 VSS 7f
 cwire_c1 c1 VSS 7f
 cwire_c2 c2 VSS 7f
@@ -61,7 +61,7 @@ cwire_c5 c5 VSS 7f
 cwire_c6 c6 VSS 7f
 cwire_c7 c7 VSS 7f
 
-* estimated wire to the encoder register, 60 um at 0.15 fF/um
+* add estimated wire to the encoder register, 60 um at 0.15 fF/um
 cwire_q0 q0 VSS 9f
 cwire_q1 q1 VSS 9f
 cwire_q2 q2 VSS 9f

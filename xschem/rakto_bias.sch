@@ -152,112 +152,143 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbr}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
 T {gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
 T {floor reference} 0 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=ftop}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=enb}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=fa}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=pb}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l103 lab=VDD}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2400 800 0 0 {name=RF1 L=100 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 770 0 0 {name=l104 lab=ftop}
-C {devices/lab_pin.sym} 2400 830 0 0 {name=l105 lab=vfloor}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=VSS}
-T {divider sets 0.25 V at 1.8 V with about 3.5 kohm source} 2440 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 800 0 0 {name=RF2 L=15 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 770 0 0 {name=l107 lab=vfloor}
-C {devices/lab_pin.sym} 2800 830 0 0 {name=l108 lab=VSS}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l109 lab=VSS}
+T {about 15 uA into the follower drain} 2060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 770 0 0 {name=l104 lab=fa}
+C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vfloor}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=fin}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l107 lab=VSS}
+T {follower, matched to MF5, always carries the MF1 current} 2460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MF3 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 770 0 0 {name=l108 lab=vfloor}
+C {devices/lab_pin.sym} 2820 830 0 0 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l110 lab=fa}
+C {devices/lab_pin.sym} 2820 800 0 0 {name=l111 lab=VSS}
+T {shunt: sinks the reset charge of the loop capacitor, some mA at 0.25 V drain} 2860 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 800 0 0 {name=MF4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 770 0 0 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 3220 830 0 0 {name=l113 lab=fin}
+C {devices/lab_pin.sym} 3180 800 0 0 {name=l114 lab=pb}
+C {devices/lab_pin.sym} 3220 800 0 0 {name=l115 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=MF5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 770 0 0 {name=l116 lab=fin}
+C {devices/lab_pin.sym} 3620 830 0 0 {name=l117 lab=fr}
+C {devices/lab_pin.sym} 3580 800 0 0 {name=l118 lab=fin}
+C {devices/lab_pin.sym} 3620 800 0 0 {name=l119 lab=VSS}
+T {replica of MF2 lifts the gate by one Vgs} 3660 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4000 800 0 0 {name=RF1 L=18.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 770 0 0 {name=l120 lab=fr}
+C {devices/lab_pin.sym} 4000 830 0 0 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 3980 800 0 0 {name=l122 lab=VSS}
+T {15 uA through about 17 kohm sets 0.25 V at tt, and the value tracks RREF} 4040 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 800 0 0 {name=MF6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 770 0 0 {name=l123 lab=fa}
+C {devices/lab_pin.sym} 4420 830 0 0 {name=l124 lab=VSS}
+C {devices/lab_pin.sym} 4380 800 0 0 {name=l125 lab=enb}
+C {devices/lab_pin.sym} 4420 800 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 800 0 0 {name=MF7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 770 0 0 {name=l127 lab=vfloor}
+C {devices/lab_pin.sym} 4820 830 0 0 {name=l128 lab=VSS}
+C {devices/lab_pin.sym} 4780 800 0 0 {name=l129 lab=enb}
+C {devices/lab_pin.sym} 4820 800 0 0 {name=l130 lab=VSS}
+T {vfloor to VSS while en is low} 4860 780 0 0 0.2 0.2 {}
 T {ready} 0 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MD1 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l110 lab=rd}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l112 lab=vbn}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l131 lab=rd}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l133 lab=vbn}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l134 lab=VSS}
 T {one eighth of a tail: trips near 10 uA a tail} 460 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MD2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l115 lab=rd}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l116 lab=pb}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l136 lab=rd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l137 lab=pb}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l138 lab=VDD}
 T {about 1.2 uA pull-up} 860 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l119 lab=rd}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l120 lab=en}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l140 lab=rd}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l141 lab=en}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l142 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1170 0 0 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 1620 1230 0 0 {name=l123 lab=rdb}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l124 lab=rd}
-C {devices/lab_pin.sym} 1620 1200 0 0 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l144 lab=rdb}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l145 lab=rd}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l146 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MD5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l126 lab=rdb}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l128 lab=rd}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l147 lab=rdb}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l149 lab=rd}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l150 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MD6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1170 0 0 {name=l130 lab=VDD}
-C {devices/lab_pin.sym} 2420 1230 0 0 {name=l131 lab=rdc}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l132 lab=rdb}
-C {devices/lab_pin.sym} 2420 1200 0 0 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l152 lab=rdc}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l153 lab=rdb}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l154 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MD7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1170 0 0 {name=l134 lab=VDD}
-C {devices/lab_pin.sym} 2820 1230 0 0 {name=l135 lab=rdc}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l136 lab=vok}
-C {devices/lab_pin.sym} 2820 1200 0 0 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 2820 1170 0 0 {name=l155 lab=VDD}
+C {devices/lab_pin.sym} 2820 1230 0 0 {name=l156 lab=rdc}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l157 lab=vok}
+C {devices/lab_pin.sym} 2820 1200 0 0 {name=l158 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MD10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 1170 0 0 {name=l138 lab=rdc}
-C {devices/lab_pin.sym} 3220 1230 0 0 {name=l139 lab=nmid}
-C {devices/lab_pin.sym} 3180 1200 0 0 {name=l140 lab=rdb}
-C {devices/lab_pin.sym} 3220 1200 0 0 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 3220 1170 0 0 {name=l159 lab=rdc}
+C {devices/lab_pin.sym} 3220 1230 0 0 {name=l160 lab=nmid}
+C {devices/lab_pin.sym} 3180 1200 0 0 {name=l161 lab=rdb}
+C {devices/lab_pin.sym} 3220 1200 0 0 {name=l162 lab=VSS}
 T {nand: ready needs both the replica and the supply} 3260 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MD11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1170 0 0 {name=l142 lab=nmid}
-C {devices/lab_pin.sym} 3620 1230 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 3580 1200 0 0 {name=l144 lab=vok}
-C {devices/lab_pin.sym} 3620 1200 0 0 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 3620 1170 0 0 {name=l163 lab=nmid}
+C {devices/lab_pin.sym} 3620 1230 0 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l165 lab=vok}
+C {devices/lab_pin.sym} 3620 1200 0 0 {name=l166 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1200 0 0 {name=MD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 1170 0 0 {name=l146 lab=VDD}
-C {devices/lab_pin.sym} 4020 1230 0 0 {name=l147 lab=bias_ready}
-C {devices/lab_pin.sym} 3980 1200 0 0 {name=l148 lab=rdc}
-C {devices/lab_pin.sym} 4020 1200 0 0 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 4020 1170 0 0 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 4020 1230 0 0 {name=l168 lab=bias_ready}
+C {devices/lab_pin.sym} 3980 1200 0 0 {name=l169 lab=rdc}
+C {devices/lab_pin.sym} 4020 1200 0 0 {name=l170 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=MD9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4420 1170 0 0 {name=l150 lab=bias_ready}
-C {devices/lab_pin.sym} 4420 1230 0 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 4380 1200 0 0 {name=l152 lab=rdc}
-C {devices/lab_pin.sym} 4420 1200 0 0 {name=l153 lab=VSS}
+C {devices/lab_pin.sym} 4420 1170 0 0 {name=l171 lab=bias_ready}
+C {devices/lab_pin.sym} 4420 1230 0 0 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 4380 1200 0 0 {name=l173 lab=rdc}
+C {devices/lab_pin.sym} 4420 1200 0 0 {name=l174 lab=VSS}
 T {supply detector} 0 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l154 lab=rtop}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l155 lab=dv}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=96.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l175 lab=rtop}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l176 lab=dv}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l177 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=155 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l157 lab=dv}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l158 lab=VSS}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l159 lab=VSS}
-T {divider ratio sets the trip near 1.53 V, 1.50 V at ff_cold and 1.58 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l178 lab=dv}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l180 lab=VSS}
+T {divider ratio sets the release near 1.50 V, between 1.46 V (ff_cold) and 1.56 V (ss_cold), so ss_cold keeps 60 mV below 1.62 V} 840 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l160 lab=sd}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l161 lab=VSS}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l162 lab=dv}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l181 lab=sd}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l183 lab=dv}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l184 lab=VSS}
 T {about 12 uA/sq, near the zero-tempco point of its gate voltage} 1260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1570 0 0 {name=l164 lab=VDD}
-C {devices/lab_pin.sym} 1620 1630 0 0 {name=l165 lab=sd}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l166 lab=pb}
-C {devices/lab_pin.sym} 1620 1600 0 0 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 1620 1570 0 0 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 1620 1630 0 0 {name=l186 lab=sd}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l187 lab=pb}
+C {devices/lab_pin.sym} 1620 1600 0 0 {name=l188 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1570 0 0 {name=l168 lab=VDD}
-C {devices/lab_pin.sym} 2020 1630 0 0 {name=l169 lab=sd}
-C {devices/lab_pin.sym} 1980 1600 0 0 {name=l170 lab=en}
-C {devices/lab_pin.sym} 2020 1600 0 0 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l190 lab=sd}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l191 lab=en}
+C {devices/lab_pin.sym} 2020 1600 0 0 {name=l192 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1570 0 0 {name=l172 lab=VDD}
-C {devices/lab_pin.sym} 2420 1630 0 0 {name=l173 lab=vok}
-C {devices/lab_pin.sym} 2380 1600 0 0 {name=l174 lab=sd}
-C {devices/lab_pin.sym} 2420 1600 0 0 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} 2420 1570 0 0 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 2420 1630 0 0 {name=l194 lab=vok}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l195 lab=sd}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=l196 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MS5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1570 0 0 {name=l176 lab=vok}
-C {devices/lab_pin.sym} 2820 1630 0 0 {name=l177 lab=VSS}
-C {devices/lab_pin.sym} 2780 1600 0 0 {name=l178 lab=sd}
-C {devices/lab_pin.sym} 2820 1600 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 2820 1570 0 0 {name=l197 lab=vok}
+C {devices/lab_pin.sym} 2820 1630 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=l199 lab=sd}
+C {devices/lab_pin.sym} 2820 1600 0 0 {name=l200 lab=VSS}

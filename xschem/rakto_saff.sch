@@ -11,12 +11,12 @@ C {devices/opin.sym} -400 180 0 0 {name=p4 lab=q}
 C {devices/opin.sym} -400 240 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -400 300 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 360 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail: 2 um sets the integration current} -60 70 0 0 0.2 0.2 {}
+T {tail: 3 um sets the integration current} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=dip}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inp}
@@ -77,64 +77,64 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {internal precharge, minimum width} 1540 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l45 sig_type=std_logic lab=qi}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l45 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l46 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {SR latch: small, to keep xp and xn light} 1940 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l49 sig_type=std_logic lab=qi}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {isolation inverter: the SR latch state never loads xp} 1940 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l49 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {SR latch hold} -60 870 0 0 0.2 0.2 {}
+T {threshold near 0.85 V ignores the dip of the losing side} -60 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l53 sig_type=std_logic lab=qi}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l54 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l55 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l53 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l54 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {SR latch hold} 340 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l57 sig_type=std_logic lab=sq}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l58 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {set input at the foot of the stack: its gate load does not depend on the held state} 740 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l61 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {mirror of M12} 1140 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l65 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l66 sig_type=std_logic lab=qi}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {SR latch hold} 1540 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 770 0 0 {name=l69 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l70 sig_type=std_logic lab=qi}
-C {devices/lab_pin.sym} 2020 830 0 0 {name=l71 sig_type=std_logic lab=sqb}
-C {devices/lab_pin.sym} 2020 800 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {SR latch hold} 1940 870 0 0 0.2 0.2 {}
+T {mirror of M12} 340 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l57 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l58 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {mirror of M13} 740 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l61 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {set: overpowers the 0.42 um keeper M20} 1140 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l65 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l66 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {reset: overpowers the q driver M18} 1540 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l69 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l70 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {q driver: a D pin and about 10 fF of wire} 1940 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l73 sig_type=std_logic lab=sqb}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l73 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {reset input at the foot of the stack} -60 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l77 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l78 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {output inverter: a flop D pin and about 10 fF of wire} 340 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M21 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l81 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l82 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {output inverter} 740 1270 0 0 0.2 0.2 {}
+T {q hold low} -60 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l77 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l78 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {qb keeper, weak} 340 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l81 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l82 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {qb keeper} 740 1270 0 0 0.2 0.2 {}
 T {xp falls when inp > inn at the clk rising edge, which sets q} -400 -200 0 0 0.3 0.3 {}
