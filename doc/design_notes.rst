@@ -16,3 +16,88 @@ PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
    points a few hundred nanoseconds into the run collapsed onto each other.
    Fix: PWL times are written in picoseconds with three decimals.
+
+Delay line and replica bias
+---------------------------
+
+Bias loop could not be broken in a testbench
+   Cause: the replica tail gate was tied to vbn inside rakto_bias, so the loop never passed a
+   port. Fix: the replica tail gate is the port vbr, joined to vbn in rakto_top, and
+   bias_loop breaks the loop there with a 1 GH inductor and a 1 F injection capacitor.
+
+Stiff break elements stalled the lock search
+   Cause: the 1 GH and 1 F break elements made the transient matrix stiff, so 8 ns took over
+   70 s. Fix: they are altered to 1 pH and 1 aF during the lock search and restored for the
+   AC runs.
+
+Lock point wrong without latch loads
+   Cause: with gate stand-ins on the phases, the lock search found vctrl = 0.956 V instead of
+   0.876 V at tt. Fix: rakto_saff instances load every phase in line and bias_loop.
+
+bias_ready released at 1.11 V during a supply ramp
+   Cause: bias_ready only said that the replica regulates, which happens far below VDDmin, so
+   the loop could be released with the line slower than one period. Fix: a supply detector
+   (resistor divider into an NMOS against a mirrored current) is NANDed into bias_ready. It
+   releases between 1.466 V (ff_cold) and 1.563 V (ss_cold).
+
+Reset clamp never settled
+   Cause: vfloor came from a divider of about 3 kohm, so the loop capacitor's charge lifted
+   vfloor to 0.45 to 0.58 V when the clamp closed. Fix: a flipped voltage follower with a
+   shunt that sinks several mA. A W = 4 um switch now settles 2.3 pF from 1.2 V in 2.2 to
+   5.6 ns.
+
+Bisection void on a slow point
+   Cause: a slow vctrl point switched but never reached its third tap 16 edge, so the edge
+   measure failed and voided the run. Fix: the deck counts tap 16 crossings first and marks a
+   point with fewer than three as too slow.
+
+Capture array and REF input
+---------------------------
+
+Latch held its last decision
+   Cause: the SR NAND gates loaded the StrongARM outputs differently with the stored state, so
+   a 2 mV input always read the previous value. Fix: isolation inverters drive NMOS set and
+   reset devices of the output latch.
+
+Slow output latch and clock tree
+   Cause: 0.42 um NAND gates took 216 ps from the StrongARM output to q, and a four-stage HIT
+   tree took 200 ps. Fix: a ratioed set and reset latch with a 2 um q driver, and a two-stage
+   tree (113 ps at tt).
+
+Unpowered array in a testbench
+   Cause: a deck node named vdd next to `.param vdd` became `{vdd}` in the subcircuit
+   expansion. Fix: bench supply nodes have other names.
+
+REF pair skew
+   Cause: equal first stages in the two REF paths gave 10.7 ps of skew at tt. Fix: the first
+   NMOS of the true path is 0.75 um, which gives 1.9 ps at tt (9.2 ps remain at ss_hot).
+
+Charge pump, phase detector and feedback buffer
+-----------------------------------------------
+
+ref is a SystemVerilog keyword
+   Fix: the RTL port is the escaped identifier ``\ref``, and the SPICE port stays ref.
+
+fbbuf tail on vbn carried almost no current
+   Cause: an nfet_01v8 gives about 0.5 uA/um at the 0.6 V of vbn. Fix: the fbbuf tail is
+   self-biased (a resistor into a diode with a 1:2 mirror), and its vbn port was removed.
+
+Trim steps shrank or went non-monotonic
+   Cause: the trimmed node did not recover within a half period, the trim inverter was driven
+   by a slow ramp, and the NMOS switches only connect their capacitors below VDD - Vt. Fix: a
+   W = 4 PMOS in the trim inverter, two buffer inverters ahead of it, and a trip point kept
+   near mid-rail.
+
+Charge pump static offset of +78 ps
+   Cause: the idle PMOS steering switch could not pass 100 uA with its gate at 0 V, and both
+   switches were briefly open, which dumped charge into vctrl. Fix: transmission-gate
+   steering with the idle switches on a node that a five-transistor amplifier holds at vctrl.
+   The offset is under 10 ps at tt.
+
+Unequal up and dn pulses
+   Cause: dn also drives the arming latch. Fix: a dummy gate load on up and identical output
+   stages on both sides.
+
+PFD reset width spread over corners
+   Cause: gate delays alone spread about 2.05 times from ss_cold to ff_cold, which cannot fit
+   100 to 200 ps. Fix: a poly resistor in the reset path, whose delay spreads less.

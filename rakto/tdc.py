@@ -15,8 +15,8 @@ from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
 from rakto.rawfile import RawFileError, read_raw
 
 EN_RISE_NS = 5.0
-RELEASE_GUESS_NS = 40.0
-EARLY_CYCLES = 16
+RELEASE_GUESS_NS = 35.0
+EARLY_CYCLES = 32
 LATE_CYCLES = 8
 CROSSING_WINDOW = (200, 208)
 CURRENT_CYCLES = 16

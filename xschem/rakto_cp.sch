@@ -271,7 +271,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CREP model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l169 lab=vrep}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l170 lab=VSS}
 T {200 fF holds vrep while one pump dumps 100 uA} -60 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2100 0 0 {name=MNCLAMP L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2100 0 0 {name=MNCLAMP L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2070 0 0 {name=l171 lab=vctrl}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l172 lab=lf_rst}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l173 lab=vfloor}

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=ua}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 T {always on, keeps the two sides alike} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNUA1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNUA1 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=ua}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=rst}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ref}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
 T {minimum size, not timed} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPUB L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPUB L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ua}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=ub}
@@ -73,37 +73,37 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l38 lab=armed}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l40 lab=VSS}
 T {enable, static while the loop runs} 840 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNUP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNUP L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l41 lab=up}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=ub}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 lab=VSS}
 T {drives eight pump gate inputs} 1140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPUP L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPUP L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l46 lab=ub}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l47 lab=up}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l48 lab=VDD}
 T {drives eight pump gate inputs} 1440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNUI L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNUI L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=ubi}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=ub}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
 T {light first stage} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPUI L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPUI L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l54 lab=ub}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l55 lab=ubi}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l56 lab=VDD}
 T {light first stage} 240 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNUPB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNUPB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l57 lab=upb}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l58 lab=ubi}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l60 lab=VSS}
 T {drives eight pump gate inputs} 540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPUPB L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPUPB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l62 lab=ubi}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l63 lab=upb}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l71 lab=da}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l72 lab=VDD}
 T {always on, keeps the two sides alike} 1440 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNDA1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNDA1 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l73 lab=da}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=rst}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=VSS}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l82 lab=fb}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l84 lab=VSS}
 T {minimum size, not timed} 540 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MPDB L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MPDB L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l86 lab=da}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l87 lab=db}
@@ -169,37 +169,37 @@ C {devices/lab_pin.sym} 280 1200 0 0 {name=l102 lab=lf_rstb}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l104 lab=VSS}
 T {enable, static while the loop runs} 240 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MNDN L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MNDN L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l105 lab=dn}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l106 lab=db}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 lab=VSS}
 T {drives eight pump gate inputs} 540 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPDN L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPDN L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 lab=db}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l111 lab=dn}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l112 lab=VDD}
 T {drives eight pump gate inputs} 840 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDI L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDI L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l113 lab=dbi}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l114 lab=db}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l116 lab=VSS}
 T {light first stage} 1140 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MPDI L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MPDI L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l118 lab=db}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l119 lab=dbi}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l120 lab=VDD}
 T {light first stage} 1440 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNDNB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNDNB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l121 lab=dnb}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dbi}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l124 lab=VSS}
 T {drives eight pump gate inputs} -60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPDNB L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPDNB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l126 lab=dbi}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l127 lab=dnb}
@@ -217,13 +217,13 @@ C {devices/lab_pin.sym} 880 1500 0 0 {name=l134 lab=lf_rst}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l135 lab=lf_rstb}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l136 lab=VDD}
 T {static signal} 840 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPR1 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPR1 L=0.15 W=10.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l138 lab=ub}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l139 lab=rx}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l140 lab=VDD}
 T {series PMOS sets the reset rise} 1140 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MPR2 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MPR2 L=0.15 W=10.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 0 {name=l141 lab=rx}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l142 lab=db}
 C {devices/lab_pin.sym} 1520 1530 0 0 {name=l143 lab=rstr}
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 lab=db}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l152 lab=VSS}
 T {reset fall is not timed} 240 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RRST L=6.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RRST L=7.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l153 lab=rstr}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l154 lab=rst}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l155 lab=VSS}
