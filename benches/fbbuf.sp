@@ -29,6 +29,7 @@ xload 0 out VDD up upb dn dnb VDD 0 rakto_pfd
 set noaskquit
 save inp inn out VDD vdd_dut#branch
 let delays = vector(32)
+let current = 0
 let code = 0
 let step = 0.5e-12
 

@@ -122,13 +122,13 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l69 lab=nsnk}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l70 lab=unon}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l71 lab=vctrl}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l72 lab=VSS}
-T {100 uA with 50 mV drop at low vctrl} 1440 650 0 0 0.2 0.2 {}
+T {W=2.5: keeps sink headroom at vctrl 0.45 V} 1440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPUON L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l73 lab=vctrl}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=upon}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=nsnk}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 lab=VDD}
-T {carries the current at high vctrl} -60 950 0 0 0.2 0.2 {}
+T {carries the current above mid-supply} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MNUOFF L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l77 lab=nsnk}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l78 lab=unoff}
@@ -218,13 +218,13 @@ C {devices/lab_pin.sym} 920 1470 0 0 {name=l133 lab=psrc}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l134 lab=dnon}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l135 lab=vctrl}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l136 lab=VSS}
-T {100 uA with 50 mV drop at low vctrl} 840 1550 0 0 0.2 0.2 {}
+T {W=2.5: keeps sink headroom at vctrl 0.45 V} 840 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPDON L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l137 lab=vctrl}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l138 lab=dpon}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l139 lab=psrc}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l140 lab=VDD}
-T {carries the current at high vctrl} 1140 1550 0 0 0.2 0.2 {}
+T {carries the current above mid-supply} 1140 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MNDOFF L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 0 {name=l141 lab=psrc}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l142 lab=dnoff}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 320 1770 0 0 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 lab=icp}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l151 lab=atail}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l152 lab=VDD}
-T {20 uA a step of the tail, low output resistance} 240 1850 0 0 0.2 0.2 {}
+T {x2 of the diode, 20 uA tail} 240 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MPAP L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l153 lab=atail}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l154 lab=vctrl}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 320 2070 0 0 {name=l171 lab=vctrl}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l172 lab=lf_rst}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l173 lab=vfloor}
 C {devices/lab_pin.sym} 320 2100 0 0 {name=l174 lab=VSS}
-T {settles 2.3 pF to vfloor in 5 ns} 240 2150 0 0 0.2 0.2 {}
+T {Ron near 350 ohm at ss_hot: 2.3 pF settles in 4 ns} 240 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MNEN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2070 0 0 {name=l175 lab=vctrl}
 C {devices/lab_pin.sym} 580 2100 0 0 {name=l176 lab=enb}
