@@ -101,3 +101,40 @@ Unequal up and dn pulses
 PFD reset width spread over corners
    Cause: gate delays alone spread about 2.05 times from ss_cold to ff_cold, which cannot fit
    100 to 200 ps. Fix: a poly resistor in the reset path, whose delay spreads less.
+
+Offset from split transmission-gate drive
+   Cause: the NMOS halves of the steering gates were driven from a NAND pair and the PMOS
+   halves from a NOR pair with one more inverter, so the two halves had different on-times
+   (30 to 60 ps of offset at tt, moving with vctrl). Fix: make-before-break drive from a
+   cross-coupled NAND pair per side, with the PMOS halves on inverted copies of the same
+   outputs.
+
+Arming missed at the slow corners
+   Cause: the PFD's evaluation nodes only started to precharge when lf_rst fell, so the first
+   dn came 211 ps after the feedback edge at ss and the pairing slipped to REF edge k+2. Fix:
+   the nodes precharge whenever their clock is low, also during reset, discharge only in a
+   clock-high phase, and a series enable holds the outputs off while disarmed.
+
+Narrow charge pump gate pulses
+   Cause: a weak first inverter made the steering pulses up to 60 ps narrower than up and dn,
+   which flattened the charge curve near zero offset. Fix: equal first and output inverters.
+
+Trim non-monotonic at ss_cold
+   Cause: the trim capacitors were switched at their top plate. Fix: MOS capacitors with the
+   gate on the trimmed node, switched to VSS at the bottom plate.
+
+Slow reset clamp
+   Cause: a W = 2 um clamp switch took 9 ns to settle the loop capacitor. Fix: W = 8 um.
+
+Device below the smallest model bin
+   Cause: a 0.3 um wide NMOS has no model bin, and ngspice stops with "could not find a valid
+   modelname". Fix: 0.42 um is the smallest width used.
+
+Whole circuit
+-------------
+
+Capture array unpowered in the whole-circuit bench
+   Cause: the bench named the macro supply node vdd, which is also the name of the supply
+   parameter, and inside the nested subcircuits of rakto_capture the node was taken for the
+   parameter, so every latch output stayed at 0 V while the delay line ran. Fix: the bench
+   supply nodes are vmacro and vbench, and no deck uses a node named vdd.

@@ -82,12 +82,12 @@ def load_threshold(header, netlist, folder, vdd):
     deck = folder / "vtp.sp"
     deck.write_text(f"""load threshold
 .include {header}
-vdd vdd 0 {vdd}
-xload gate gate vdd vdd {model} w={width} l={length} ad={width * 0.29} as={width * 0.29} pd={2 * (width + 0.29)} ps={2 * (width + 0.29)}
+vsupply vsupply 0 {vdd}
+xload gate gate vsupply vsupply {model} w={width} l={length} ad={width * 0.29} as={width * 0.29} pd={2 * (width + 0.29)} ps={2 * (width + 0.29)}
 iload gate 0 {current}
 .control
 op
-let vtp = v(vdd) - v(gate)
+let vtp = v(vsupply) - v(gate)
 echo "vtp_found $&vtp"
 .endc
 .end

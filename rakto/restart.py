@@ -35,7 +35,8 @@ def deck_text(header, netlist, vdd, pulse_ps, stop_ps, raw_name):
 {includes}
 
 * supply ramp, the bench drivers ride on it
-vdd vdd 0 pwl(0 0 {ramp}p {vdd})
+* A node named vdd would clash with the parameter vdd inside nested subcircuits.
+vmacro vmacro 0 pwl(0 0 {ramp}p {vdd})
 vbench vbench 0 pwl(0 0 {ramp}p {vdd})
 
 * REF running from the start, EN high but for one pulse, HIT idle
@@ -46,14 +47,14 @@ xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
 vhit hit 0 0
 {trim}
 
-xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vdd 0 rakto_top
+xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
 .control
 set num_threads=1
-save {phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vdd)
+save {phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro)
 tran 10p {stop_ps}p 0 40p
 {phase_differences()}
-write {raw_name} {" ".join(f"dph{index}" for index in range(PHASES + 1))} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vdd)
+write {raw_name} {" ".join(f"dph{index}" for index in range(PHASES + 1))} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro)
 rusage all
 .endc
 .end
@@ -113,7 +114,7 @@ def main():
                              "the pulse")
         ready = measure.crossings(time_ps, vectors["v(xtop.bias_ready)"], level=vdd / 2)
         if ready.size:
-            supply = float(np.interp(ready[0], time_ps, vectors["v(vdd)"]))
+            supply = float(np.interp(ready[0], time_ps, vectors["v(vmacro)"]))
             log(f"bias_ready first rises at {ready[0] / 1000:.1f} ns, VDD {supply:.3f} V")
         print(f"restarts = {int(np.count_nonzero((rises > before[0]) & (rises < pulse_ps)))}")
 

@@ -80,8 +80,9 @@ def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
 .include {netlist}
 {includes}
 
-* supplies: the macro alone on vdd
-vdd vdd 0 {vdd}
+* supplies: the macro alone on vmacro
+* A node named vdd would clash with the parameter vdd inside nested subcircuits.
+vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
 
 * REF and HIT through kit buffers with 100 ps source edges
@@ -93,17 +94,17 @@ vensource ensource 0 pwl(0 0 {en_edge}p 0 {en_edge + EDGE_PS}p {vdd})
 xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
 {trim}
 
-xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vdd 0 rakto_top
+xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
 * Q loads
 {loads}
 
 .control
 set num_threads=1
-save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vdd)
+save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vmacro)
 tran 10p {stop_ps}p 0 40p
 {differences}
-let idd = -i(vdd)
+let idd = -i(vmacro)
 write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd
 rusage all
 .endc
