@@ -184,8 +184,15 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
         word = [np.interp(sample, time_ps, vectors[f"v(q{index})"]) > vdd / 2
                 for index in range(PHASES)]
         codes.append(measure.decode(word))
-    sweep_result = measure.sweep_figures(codes)
     log("sweep codes: " + " ".join("-" if code is None else str(code) for code in codes))
+    try:
+        sweep_result = measure.sweep_figures(codes)
+    except MeasureError as error:
+        # a stuck capture array is a result: no code, and no step to judge
+        log(f"no reversal figure: {error}")
+        print("codes = 0")
+        print(f"invalid_words = {len(codes)}")
+        return
     for name in ["codes", "reversals", "missed_steps", "invalid_words"]:
         print(f"{name} = {sweep_result[name]}")
 
