@@ -138,3 +138,19 @@ Capture array unpowered in the whole-circuit bench
    parameter, and inside the nested subcircuits of rakto_capture the node was taken for the
    parameter, so every latch output stayed at 0 V while the delay line ran. Fix: the bench
    supply nodes are vmacro and vbench, and no deck uses a node named vdd.
+
+vctrl still near 0 V when the loop reset is released
+   Cause: while EN is low the charge pump holds vctrl at VSS, and the vfloor follower can
+   sink several mA but source only its 15 uA bias, so the reset clamp needs about 38 ns to
+   lift the loop capacitor to V_floor. The whole-circuit runs at ss_hot and ss_cold released
+   the loop at vctrl = 0.013 to 0.016 V, which costs 40 to 70 cycles of lock time (ss_cold
+   locked in 184 cycles). Fix: not built yet. The follower needs a source path (a larger
+   pull-up current, or a class-AB output) so that the clamp settles within the bias start-up.
+
+Lock point drifts with a large static error at the slow corners
+   Cause: at ss_hot the whole-circuit run settled towards +1.5 LSB of loop error at
+   vctrl = 0.35 V, below the 0.45 to 0.55 V range in which the charge pump offset was
+   characterised, so the pump's up and down currents no longer match there. That run also
+   had the unpowered capture array (see above), which changes the phase loads. Fix: not
+   built yet. The pump must be characterised and balanced down to the lowest lock vctrl,
+   and the trim search has to cancel what remains.

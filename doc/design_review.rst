@@ -48,8 +48,8 @@ Findings of the first review
      - critical
      - rakto_bias gives bias_ready, and rakto_ctrl holds lf_rst at once while EN or
        bias_ready is low and releases it through four REF flops.
-     - logic bench and reset test in Icarus (rows logic_bench and logic_reset). The restart
-       bench is not built yet.
+     - logic bench and reset test in Icarus (rows logic_bench and logic_reset); restart
+       bench (``make restart``, not in CI).
    * - R5
      - A 64-cycle counter at 800 MHz misses setup at the slow corner.
      - major
@@ -116,11 +116,13 @@ Cases of the second reading
    * - C1
      - A supply ramp with EN high lets bias_ready rise near 1.1 V, where the line is slower
        than one period, so the loop can lock to two periods.
-     - rakto_ctrl samples tap 5 (through a third fbbuf) on the rising edge of the tap 0
-       buffer. The sample is high only when the line spans two periods, and then lf_rst is
-       asserted again and the synchroniser restarts.
-     - logic bench (wrong-period events). The restart bench with a supply ramp is not built
-       yet.
+     - rakto_bias gates bias_ready with a supply detector that releases between 1.466 V
+       (ff_cold) and 1.563 V (ss_cold). rakto_ctrl also samples tap 5 (through a third
+       fbbuf) on the rising edge of the tap 0 buffer. The sample is high only when the line
+       spans two periods, and then lf_rst is asserted again and the synchroniser restarts.
+     - bias_startup (ready_vdd_v at every corner); logic bench (wrong-period events); restart
+       bench (``make restart``, ss_cold and ff_cold, recorded in runs/restart.txt, not in
+       CI).
    * - C2
      - HIT skew between latches changes DNL, but no judged figure sees it.
      - rakto_hitbuf is a balanced tree, and the capture bench measures the arrival at all 32
@@ -128,8 +130,11 @@ Cases of the second reading
      - capture bench (hit_skew_ps, project row hit_skew).
    * - C3
      - The restart bench has no limits, so a relock to two periods passes.
-     - Not built yet.
-     - Pending: restart bench with rows for periods and relock cycles.
+     - The restart bench prints periods after the ramp and after the EN pulse (no value for
+       a missing edge) and relock_cycles, and scripts/record_restart.py marks each against
+       periods = 1 and relock_cycles at most 200.
+     - ``make restart`` at ss_cold and ff_cold. It costs over an hour of CPU a corner, so it
+       is not in CI, and its rows stand on signoff/pending.
    * - C4
      - The lock_vctrl_high row passes a lock above the usable top at ff_cold.
      - The tdc bench finds abs(Vtp) of the load PMOS at each corner and prints no
