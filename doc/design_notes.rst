@@ -154,3 +154,17 @@ Lock point drifts with a large static error at the slow corners
    had the unpowered capture array (see above), which changes the phase loads. Fix: not
    built yet. The pump must be characterised and balanced down to the lowest lock vctrl,
    and the trim search has to cancel what remains.
+
+The vdd clash also hit the macro's own supply net
+   Cause: renaming the bench node was not enough. rakto_top and rakto_capture also named their
+   supply net VDD, and the latches two levels down were again left unpowered in the
+   whole-circuit run (all Q at 0 V through the sweep at tt), while the same capture array
+   worked in its own testbench one level up. Fix: the hand-written levels (rakto_slice,
+   rakto_core, rakto_capture, rakto_top) call the supply net VPWR. A short top-level run with
+   the rename gave switching Q outputs where the old names gave none.
+
+Slow lock at tt with a 2 pF loop capacitor
+   Cause: with about 2.3 pF on vctrl and the loop released from vctrl near 0 V, the tt run
+   still had -0.59 LSB of mean error in the window (cycles 200 to 208). Fix: the loop
+   capacitor is one 0.98 pF cap_mim_m3_1, and the same run then locked in 182 cycles with a
+   wrap bin of 1.055 LSB.

@@ -1,7 +1,7 @@
 * RAKTO delay slice
 
-.subckt rakto_slice ta_p ta_n tb_p tb_n pe_p pe_n po_p po_n vctrl vbn VDD VSS
-xcell ta_p ta_n tb_p tb_n vctrl vbn VDD VSS rakto_dcell
+.subckt rakto_slice ta_p ta_n tb_p tb_n pe_p pe_n po_p po_n vctrl vbn VPWR VSS
+xcell ta_p ta_n tb_p tb_n vctrl vbn VPWR VSS rakto_dcell
 xinterp ta_p ta_n tb_p tb_n pe_p pe_n po_p po_n VSS rakto_interp
 
 * estimated wire loads, plain capacitors until the slice is extracted

@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l192 lab=en}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l193 lab=enb}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l194 lab=VDD}
 T {minimum size, static signal} -60 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2400 0 0 {name=CLOOP model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2400 0 0 {name=CLOOP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2370 0 0 {name=l195 lab=vctrl}
 C {devices/lab_pin.sym} 300 2430 0 0 {name=l196 lab=VSS}
-T {2 x 0.98 pF, 50 mV/ns with 100 uA} 240 2450 0 0 0.2 0.2 {}
+T {0.98 pF: with the line load gates about 75 mV/ns at 100 uA, for a fast climb from 0 V} 240 2450 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ RESULTS_TABLE
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
+| VPWR, VSS | supply | VDD of 1.62 to 1.98 V (the net is not called vdd, because ngspice takes a net of that name inside nested subcircuits for the supply parameter) |
 | REF | input | 800 MHz reference, CMOS, 50 % ± 5 % duty |
 | HIT | input | event, the rising edge samples; at most 400 MHz, high and low for at least 1 ns each |
 | EN | input | low: bias off, vctrl at VSS, loop held in reset |
