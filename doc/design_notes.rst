@@ -168,3 +168,18 @@ Slow lock at tt with a 2 pF loop capacitor
    still had -0.59 LSB of mean error in the window (cycles 200 to 208). Fix: the loop
    capacitor is one 0.98 pF cap_mim_m3_1, and the same run then locked in 182 cycles with a
    wrap bin of 1.055 LSB.
+
+Static loop error of +0.73 LSB at tt
+   Cause: with the latches powered, the tt run settled at +0.73 LSB (28 ps) of loop error at
+   TRIM 16 by cycle 150, above the 0.5 LSB beyond which the tdc bench gives no lock figure.
+   The PFD and charge pump alone read 13 ps at 0.9 V, so the rest comes from the feedback
+   path. Fix: not built yet. The trim search is meant to cancel exactly this error, and the
+   feedback-path offset bench of the model has to account for it.
+
+HIT kickback moves the loop and reverses codes at tt
+   Cause: every StrongARM latch draws charge from its phase node at the HIT edge. Once HIT
+   ran at 200 MHz, vctrl fell from 0.887 V to about 0.80 V, and through the sweep the loop
+   error drifted from +2.9 to -2.1 LSB, which gave two backward code steps at tt. The dummy
+   latches at the ends never clock, so taps 0 and 16 do not see the same kickback. Fix: not
+   built yet. The latch needs less kickback (an input stage that isolates the phase node),
+   and the end latches must load the taps as the real ones do.
