@@ -183,3 +183,10 @@ HIT kickback moves the loop and reverses codes at tt
    latches at the ends never clock, so taps 0 and 16 do not see the same kickback. Fix: not
    built yet. The latch needs less kickback (an input stage that isolates the phase node),
    and the end latches must load the taps as the real ones do.
+
+Clocking the end dummies did not help
+   Tried: the four dummy latches on the end phases were clocked from branches c0 and c7, so
+   that taps 0 and 16 would see the same kickback. The tt run then gave 31 codes, one missed
+   code and one backward step (against 32 codes and two backward steps before), with the
+   same +0.75 LSB of window error. The change was not kept, and the dummies still never
+   clock. The kickback has to be reduced at the latch input.

@@ -94,8 +94,9 @@ Findings of the first review
      - minor
      - Gate-only fbbuf input replicas on taps 1 to 15 (a real fbbuf on tap 5), dummy slices
        0 and 17, and a load-only cell 18.
-     - Bin widths bin00_lsb to bin31_lsb of the tdc bench at tt. The comparison with the
-       model waits for the model.
+     - Bin widths bin00_lsb to bin31_lsb of the tdc bench, printed at each corner where the
+       loop settles (ss_hot, ss_cold and ff_cold in the last CI run, not tt). The comparison
+       with the model waits for the model.
    * - R12
      - Rows with samples and no corners run at the typical corner alone.
      - critical

@@ -31,6 +31,10 @@ Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc comman
 
 At tt the loop settles with a static error of +0.73 LSB (28 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure. Once HIT runs, the kickback of the StrongARM latches moves the loop (vctrl falls by about 80 mV), and the phases drift during the sweep, which gives two backward steps. Both are open and are described in doc/design_notes.rst.
 
+![Bin widths](doc/bins.png)
+
+The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of the same run, schematic) shows the 32 crossing-time bin widths at the corners where the loop settled. Even and odd bins alternate by about 0.1 LSB, which is the midpoint error of the resistive interpolation (about 4 ps against the 2 ps budget).
+
 Blocks (schematic, same run):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
