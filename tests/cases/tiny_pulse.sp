@@ -1,5 +1,5 @@
 tiny pulse for the raw reader tests
-* Generates tiny_pulse.raw: ngspice -b tiny_pulse.sp (run in this folder)
+* The raw reader tests run this deck in a temporary folder
 vin in 0 pulse(-1 1 100p 10p 10p 615p 1250p)
 rload in 0 1k
 .control
