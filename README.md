@@ -52,7 +52,7 @@ The restart bench (`make restart` at commit 1847c0e, schematic, not in CI) locke
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. A tdc run takes 22 to 40 CPU minutes (above, ff_cold being the longest), against 30 minutes in the plan, and signoff runs the four corners in parallel. The levers left are the 32 kit dfxtp_1 loads on Q, which cost about a third of every run (measured on a 40 ns window: 79 s with them, 54 s without), and the 2 minutes that ngspice spends expanding the kit's subcircuits. The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner, take:
+The whole-circuit transient sets the CI time. A tdc run took 22 to 40 CPU minutes in that run (ff_cold being the longest), against 30 minutes in the plan, and signoff runs the four corners in parallel. A later clean-clone run of the same circuits on the same machine was past 37 CPU minutes at every corner and still running, so the time depends on the machine, and the bench's time-out is 100 minutes. The levers left are the 32 kit dfxtp_1 loads on Q, which cost about a third of every run (measured on a 40 ns window: 79 s with them, 54 s without), and the 2 minutes that ngspice spends expanding the kit's subcircuits. The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner, take:
 
 | Bench | CPU seconds a corner |
 |---|---|
