@@ -171,8 +171,13 @@ vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {perio
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
+* bias the preamplifiers with the 28 uA that the replica bias gives each tail at the tt lock
+* The replica bias itself takes 25 ns to start, longer than this bench runs.
+ibias vdrv vbn 28u
+xbiasdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * place the array
-xdut hit pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
+xdut hit vbn pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
 + pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 pp16 pn16 pp17 pn17 pp18 pn18 pp19 pn19
 + pp20 pn20 pp21 pn21 pp22 pn22 pp23 pn23 pp24 pn24 pp25 pn25 pp26 pn26 pp27 pn27 pp28 pn28 pp29
 + pn29 pp30 pn30 pp31 pn31 ppdm2 pndm2 ppdm1 pndm1 ppd32 pnd32 ppd33 pnd33 q0 q1 q2 q3 q4 q5 q6
@@ -276,7 +281,7 @@ while k le 4
   let last_clk = 0
   let last_q = 0
   let bits = vector(32)*0
-  let wrong = vector(3)*0
+  let wrong = vector(5)*0
 
   * collect the branch clock arrivals
   let b = 0
@@ -294,7 +299,8 @@ while k le 4
     let skew = last_clk - first_clk
   end
 
-  * check each latch against the sign of its input 0, 1 and 2 LSB after its clock
+  * check each latch against the sign of its input from 2 LSB before to 2 LSB after its clock
+  * The preamplifier delays what the latch sees, so the word can match an instant before the clock.
   let i = 0
   while i lt 32
     let b = floor(i/4)
@@ -304,8 +310,8 @@ while k le 4
     let bit = qnew gt half
     let bits[i] = bit
     let m = 0
-    while m lt 3
-      let tsample = tclk + m*lsb
+    while m lt 5
+      let tsample = tclk + (m - 2)*lsb
       meas tran vp find v(pp$&i) at=$&tsample > /dev/null
       meas tran vn find v(pn$&i) at=$&tsample > /dev/null
       if bit ne (vp gt vn)
@@ -341,7 +347,7 @@ while k le 4
     end
     let i = i + 1
   end
-  echo "event $&k reads code $&code with $&wrong bits off the input at 0, 1 and 2 LSB after the clock"
+  echo "event $&k reads code $&code with $&wrong bits off the input at -2, -1, 0, 1 and 2 LSB from the clock"
   let k = k + 1
 end
 

@@ -176,13 +176,26 @@ Static loop error of +0.73 LSB at tt
    path. Fix: not built yet. The trim search is meant to cancel exactly this error, and the
    feedback-path offset bench of the model has to account for it.
 
-HIT kickback moves the loop and reverses codes at tt
-   Cause: every StrongARM latch draws charge from its phase node at the HIT edge. Once HIT
-   ran at 200 MHz, vctrl fell from 0.887 V to about 0.80 V, and through the sweep the loop
-   error drifted from +2.9 to -2.1 LSB, which gave two backward code steps at tt. The dummy
-   latches at the ends never clock, so taps 0 and 16 do not see the same kickback. Fix: not
-   built yet. The latch needs less kickback (an input stage that isolates the phase node),
-   and the end latches must load the taps as the real ones do.
+HIT moved the loop and reversed codes at tt
+   Cause: the StrongARM input pair is off while HIT is low, with its drains precharged to
+   VDD, and fully inverted while HIT is high, so each phase node saw about 2 fF or about 9 fF
+   of gate depending on HIT, besides the kickback at each edge. In a deck of rakto_core,
+   rakto_bias, the three fbbufs and rakto_capture at tt, with vctrl held at 0.875 V and HIT
+   every 2T + 2 LSB, the tap 16 crossing moved by up to 153 ps and the feedback edge by up to
+   264 ps against the same deck with HIT idle. In the whole circuit, vctrl fell by 80 mV once
+   HIT ran at 200 MHz, and through the sweep the loop error drifted from +2.9 to -2.1 LSB,
+   which gave two backward code steps. Fix: a preamplifier ahead of each StrongARM latch, a
+   saturated NMOS pair (W/L = 2.4/0.25) with PMOS diode loads and its tail on vbn at 1/16 of
+   a delay cell. The phase node sees the same gate whether HIT is high or low, and in the
+   same deck HIT moves the tap 16 crossing by at most 7 ps and the feedback edge by at most
+   9 ps. With HIT idle, tap 16 is 2.5 ps later than with the old latch.
+
+Gate dummies on the latch inputs did not hold the load
+   Tried: on each latch input, an NMOS of the input pair's size with source and drain on the
+   latch clock, so that its channel forms while the input pair's is off. Every phase then
+   carried a full channel at all times, which slowed the line by 12 ps a cell, and HIT still
+   moved the feedback edge by up to 99 ps, because the two channels do not switch at the same
+   instant. Not kept.
 
 Clocking the end dummies did not help
    Tried: the four dummy latches on the end phases were clocked from branches c0 and c7, so
@@ -190,3 +203,11 @@ Clocking the end dummies did not help
    code and one backward step (against 32 codes and two backward steps before), with the
    same +0.75 LSB of window error. The change was not kept, and the dummies still never
    clock. The kickback has to be reduced at the latch input.
+
+First capture run with the preamplifier read 27 wrong bits
+   Cause: the capture bench took vbn from rakto_bias, which needs about 25 ns to start, and
+   the first HIT event came at 3 ns. Fix: the bench biases the preamplifiers from a 28 uA
+   reference into a diode copy of their tail, the current that the replica bias gives at the
+   tt lock. The word is now compared with the phases from 2 LSB before to 2 LSB after the
+   clock, because the preamplifier delays what the latch sees. The four events then read
+   their codes with no wrong bit, matching the phases at the clock instant.

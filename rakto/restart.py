@@ -49,6 +49,9 @@ vhit hit 0 0
 
 xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
+* KLU runs this circuit about twice as fast as the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 save {phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro)

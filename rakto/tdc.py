@@ -28,6 +28,14 @@ HIT_HIGH_PS = 1250.0
 SAMPLE_AFTER_HIT_PS = 1500.0
 TRIM_CODE = 16
 
+# The D pin of sky130_fd_sc_hd__dfxtp_1 drives one inverter (X5 and X21 of the kit netlist).
+# Loading Q with that inverter gives the gate load of the pin with 2 of the 24 devices.
+D_PIN_LOAD = (
+    "xqdn{index} qd{index} q{index} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"
+    " ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69\n"
+    "xqdp{index} qd{index} q{index} vbench vbench sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1"
+    " ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69")
+
 
 def schedule(release_ps):
     """Start times of the 200 MHz burst and of the sweep, planned from the expected release.
@@ -65,9 +73,7 @@ def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     trim = "\n".join(
         f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
-    loads = "\n".join(
-        f"xqload{index} 0 q{index} 0 0 vbench vbench qq{index} sky130_fd_sc_hd__dfxtp_1"
-        for index in range(PHASES))
+    loads = "\n".join(D_PIN_LOAD.format(index=index) for index in range(PHASES))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
     differences = phase_differences()
     saves = phase_saves()
@@ -96,8 +102,11 @@ xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
 
 xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
-* Q loads
+* Q loads, the input inverter of a dfxtp_1 on each
 {loads}
+
+* KLU runs this circuit about twice as fast as the default sparse solver
+.option klu
 
 .control
 set num_threads=1

@@ -7,28 +7,29 @@ E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 60 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} -400 180 0 0 {name=p4 lab=q}
-C {devices/opin.sym} -400 240 0 0 {name=p5 lab=qb}
-C {devices/iopin.sym} -400 300 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 360 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} -400 420 0 0 {name=p4 lab=vbn}
+C {devices/opin.sym} -400 180 0 0 {name=p5 lab=q}
+C {devices/opin.sym} -400 240 0 0 {name=p6 lab=qb}
+C {devices/iopin.sym} -400 300 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 360 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {tail: 3 um sets the integration current} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=dip}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair: W*L = 1.08 um2 gives sigma(Vos) 6 mV with the kit mismatch} 340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.3 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {latch pair behind the preamplifier, whose gain of 2 halves its offset} 340 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=din}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {input pair: L = 0.3 lowers the short-channel mismatch factor} 740 70 0 0 0.2 0.2 {}
+T {latch pair: small gate, the preamplifier absorbs its kickback} 740 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=xn}
@@ -138,3 +139,33 @@ C {devices/lab_pin.sym} 820 1230 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {qb keeper} 740 1270 0 0 0.2 0.2 {}
 T {xp falls when inp > inn at the clk rising edge, which sets q} -400 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MA1 L=0.25 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l200 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l201 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l202 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {preamplifier pair: a saturated gate that the phase node sees whether HIT is high or low} -60 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MA2 L=0.25 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l204 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l205 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l206 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {preamplifier pair: W*L = 0.6 um2 for about 6 mV sigma(Vos)} 340 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MA3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l209 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l210 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l211 sig_type=std_logic lab=VDD}
+T {diode load: gain about 2, 50 ps at the latch gate} 740 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MA4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l212 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l213 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l214 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l215 sig_type=std_logic lab=VDD}
+T {diode load} 1140 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MA5 L=0.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1570 0 0 {name=l216 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l217 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1620 1630 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 1600 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {tail on vbn: 1/16 of a delay cell, about 28 uA at tt} 1540 1670 0 0 0.2 0.2 {}
