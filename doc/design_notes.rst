@@ -12,6 +12,18 @@ Whole-circuit transient too slow by a factor of twenty
    Fix: the print step is 10 ps and the maximum step is given explicitly, so the step follows
    the truncation error (the same 40 flip-flops took 7 s for 20 ns).
 
+Whole-circuit run over its CPU budget
+   Cause: the default sparse solver, and 32 whole sky130_fd_sc_hd__dfxtp_1 cells as Q loads
+   (768 of the 2143 transistors). The tdc runs took 22 to 40 CPU minutes, and in CI, where the
+   four corners share the machine with the block benches, the ff_cold run passed its
+   100-minute time-out. Fix: ``.option klu`` (40 ns of the tt run took 93 s against 181 s
+   with the default solver, run side by side), and Q loaded by the inverter that the D pin
+   of dfxtp_1 drives (60 ns took 167 s against 227 s, and crossing times after the release
+   moved by at most 1.0 ps). A maximum step of 100 ps gave no fewer time points, because
+   the truncation error sets the step. A relative tolerance of 2e-3 or a trtol of 10 saved
+   another 11 to 15 %, but moved crossing times after the release by up to 2.9 and 2.0 ps
+   (trtol by 0.7 ps on average), so the tolerances stay at their defaults.
+
 PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
    points a few hundred nanoseconds into the run collapsed onto each other.
@@ -185,10 +197,18 @@ HIT moved the loop and reversed codes at tt
    264 ps against the same deck with HIT idle. In the whole circuit, vctrl fell by 80 mV once
    HIT ran at 200 MHz, and through the sweep the loop error drifted from +2.9 to -2.1 LSB,
    which gave two backward code steps. Fix: a preamplifier ahead of each StrongARM latch, a
-   saturated NMOS pair (W/L = 2.4/0.25) with PMOS diode loads and its tail on vbn at 1/16 of
-   a delay cell. The phase node sees the same gate whether HIT is high or low, and in the
-   same deck HIT moves the tap 16 crossing by at most 7 ps and the feedback edge by at most
-   9 ps. With HIT idle, tap 16 is 2.5 ps later than with the old latch.
+   saturated NMOS pair (W/L = 2.4/0.25) with 10 kohm poly loads and its tail on vbn at 1/16
+   of a delay cell. The phase node sees the same gate whether HIT is high or low, and in the
+   same deck HIT moves the tap 16 crossing by at most 2.0 ps and the feedback edge by at most
+   2.1 ps. With HIT idle, the line keeps the timing it had with the old latch to 0.2 ps.
+
+Preamplifier with diode loads stopped the latches at ss_cold
+   Cause: PMOS diode loads held the latch inputs at VDD - abs(Vgs), about 0.8 V at 1.62 V and
+   -40 C, where the StrongARM pair hardly conducts, so no latch regenerated and every Q stayed
+   at 1 (the tdc run at ss_cold read no valid code in 128). The same loads let HIT move the
+   feedback edge by up to 9 ps at tt. Fix: 10 kohm res_high_po loads, which hold the outputs
+   one load drop below VDD (about 0.15 V at the 14 uA a side of tt). The capture bench then
+   read its four events with no wrong bit at all four corners.
 
 Gate dummies on the latch inputs did not hold the load
    Tried: on each latch input, an NMOS of the input pair's size with source and drain on the
@@ -202,7 +222,7 @@ Clocking the end dummies did not help
    that taps 0 and 16 would see the same kickback. The tt run then gave 31 codes, one missed
    code and one backward step (against 32 codes and two backward steps before), with the
    same +0.75 LSB of window error. The change was not kept, and the dummies still never
-   clock. The kickback has to be reduced at the latch input.
+   clock. The preamplifier above fixed the cause at the latch input instead.
 
 First capture run with the preamplifier read 27 wrong bits
    Cause: the capture bench took vbn from rakto_bias, which needs about 25 ns to start, and

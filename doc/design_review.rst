@@ -80,14 +80,16 @@ Findings of the first review
    * - R9
      - A core budget of 0.35 mA a cell ignored the real tap load.
      - major
-     - The cell is sized from the tap load with the latch inputs, four resistors, next cell,
+     - The cell is sized from the tap load with the latch preamplifier inputs, four resistors, next cell,
        fbbuf replica and wire estimates, with pfet_01v8_lvt loads.
      - line bench (tail_ua, core_ma); row supply_current.
    * - R10
      - One tdc run over 30 CPU minutes, and a fault aimed at a tdc row, bring CI near its
        limit.
      - major
-     - The tdc bench runs as one transient with no pre-run. No fault is planted yet.
+     - The tdc bench runs as one transient with no pre-run, with ngspice's KLU solver, and
+       loads Q with the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 drives
+       rather than the whole flop. No fault is planted yet.
      - cpu_minutes of each tdc run in the CI log.
    * - R11
      - End effects in bins 30, 31 and 0 from missing fbbuf and cell loads.

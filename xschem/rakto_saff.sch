@@ -151,18 +151,16 @@ C {devices/lab_pin.sym} 380 1600 0 0 {name=l205 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l206 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l207 sig_type=std_logic lab=VSS}
 T {preamplifier pair: W*L = 0.6 um2 for about 6 mV sigma(Vos)} 340 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MA3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l209 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 820 1630 0 0 {name=l210 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l211 sig_type=std_logic lab=VDD}
-T {diode load: gain about 2, 50 ps at the latch gate} 740 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MA4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l212 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l213 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l214 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l215 sig_type=std_logic lab=VDD}
-T {diode load} 1140 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RA1 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {load 10 kohm: gain about 2.4, output about 0.15 V below VDD, so the latch pair is fast even cold} 740 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=RA2 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l310 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l311 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {load 10 kohm} 1140 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MA5 L=0.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l216 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l217 sig_type=std_logic lab=vbn}
