@@ -184,9 +184,12 @@ Slow lock at tt with a 2 pF loop capacitor
 Static loop error of +0.73 LSB at tt
    Cause: with the latches powered, the tt run settled at +0.73 LSB (28 ps) of loop error at
    TRIM 16 by cycle 150, above the 0.5 LSB beyond which the tdc bench gives no lock figure.
-   The PFD and charge pump alone read 13 ps at 0.9 V, so the rest comes from the feedback
-   path. Fix: not built yet. The trim search is meant to cancel exactly this error, and the
-   feedback-path offset bench of the model has to account for it.
+   With the preamplifier the error is +0.75 LSB, so the line spans 1279 ps, and the wrap bin
+   shrinks to about 0.13 LSB. In an open-loop deck at tt (vctrl held at 0.875 V) the two
+   fbbufs take 525.3 and 521.5 ps, the line side being faster, which accounts for 3.8 ps.
+   About 25 ps are left for the PFD and charge pump in the loop, where the pfd_cp bench reads
+   13 ps near 0.9 V. Fix: not built yet. The trim search is meant to cancel exactly this
+   error, and the feedback-path offset bench of the model has to account for it.
 
 HIT moved the loop and reversed codes at tt
    Cause: the StrongARM input pair is off while HIT is low, with its drains precharged to

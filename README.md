@@ -1,6 +1,6 @@
 # RAKTO
 
-RAKTO is a hard-macro fine time-to-digital converter for the all-digital PLL of a 2.4 GHz radio in SKY130. A delay-locked loop stretches one 800 MHz REF period (1250 ps) over 16 differential delay cells, and a res_high_po interpolator places a midpoint between each pair of taps, so 32 phases lie one LSB (39.06 ps) apart. On the rising edge of HIT, 32 StrongARM flip-flops sample every phase at once and hold a cyclic thermometer word Q[31:0] with half ones, whose single rising transition gives the code.
+RAKTO is a hard-macro fine time-to-digital converter for the all-digital PLL of a 2.4 GHz radio in SKY130. A delay-locked loop stretches one 800 MHz REF period (1250 ps) over 16 differential delay cells, and a res_high_po interpolator places a midpoint between each pair of taps, so 32 phases lie one LSB (39.06 ps) apart. On the rising edge of HIT, 32 StrongARM flip-flops sample every phase at once and hold a cyclic thermometer word Q[31:0] with half ones, whose single rising transition gives the code. Each flip-flop sits behind a small preamplifier, so the delay line sees the same load whether HIT is high or low.
 
 ```
 REF ─▶ refin ─▶ cell A ─▶ slice0 ─▶ slice1 … slice16 ─▶ slice17 ─▶ cell 18 (input load only)
@@ -8,28 +8,30 @@ REF ─▶ refin ─▶ cell A ─▶ slice0 ─▶ slice1 … slice16 ─▶ sl
                  fbbuf(TRIM=16) ◀────┘           └────▶ fbbuf(TRIM)     equal wires to the PFD
                          └──────────▶ pfd ◀──────────────────┘
                                        └─▶ cp ─▶ vctrl (cap_mim_m3_1) ─▶ bias ─▶ vbn to every cell
-HIT ─▶ hitbuf tree ─▶ 32 saff ◀── ph[31:0] (P and N) ──▶ Q[31:0] ─▶ sky130_fd_sc_hd D pins
+HIT ─▶ hitbuf tree ─▶ 32 saff (preamp, StrongARM, SR) ◀── ph[31:0] (P and N); Q[31:0] ─▶ D pins
 EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 ```
 
 ## Results
 
-Every figure below is from the CI run of commit 1847c0e (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. The whole table of that run is doc/results.md. The run ended SIGNOFF FAIL only because the pending list did not yet name the rows that miss at tt. Those rows now stand on signoff/pending.
+Every figure below is from the CI run of commit 0a21bdc (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. Later commits change only documents and the pending list. The whole table of that run is doc/results.md. The run ended SIGNOFF FAIL only because signoff/pending still named monotonic_typical, which is now met, and gave old reasons for rows that stay open. The pending list has been brought up to that run.
 
 Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc command logs):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
-| backward steps | 0 | **2** | 0 | 0 | 0 |
-| lock cycles | at most 200 | **none** | 172 | 82 | 118 |
-| wrap bin (LSB) | 0.7 to 1.3 | **none** | 0.795 | 1.027 | 0.716 |
-| vctrl at lock (V) | at least 0.25 | **none** | 0.521 | 0.469 | 1.159 |
-| VDD minus vctrl (V) | at least 0.30 | **none** | 1.099 | 1.151 | 0.822 |
-| supply current (mA) | at most 14 at tt | **none** | 11.14 | 11.21 | 8.61 |
-| CPU minutes of the run | plan: 30 | 26.4 | 21.9 | 24.5 | 39.5 |
+| backward steps | 0 | 0 | 0 | 0 | **2** |
+| lock cycles | at most 200 | **none** | 168 | 80 | 158 |
+| wrap bin (LSB) | 0.7 to 1.3 | **none** | 0.741 | 1.109 | **0.658** |
+| vctrl at lock (V) | at least 0.25 | **none** | 0.517 | 0.471 | 1.159 |
+| VDD minus vctrl (V) | at least 0.30 | **none** | 1.103 | 1.149 | 0.821 |
+| supply current (mA) | at most 14 at tt | **none** | 12.03 | 11.45 | 8.19 |
+| CPU minutes of the run | plan: 30 | 29.7 | 24.4 | 26.9 | 43.3 |
 
-At tt the loop settles with a static error of +0.73 LSB (28 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure. Once HIT runs, the kickback of the StrongARM latches moves the loop (vctrl falls by about 80 mV), and the phases drift during the sweep, which gives two backward steps. Both are open and are described in doc/design_notes.rst.
+At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
+
+The preamplifier ahead of each latch was added because the bare StrongARM input pair switched between off (HIT low) and fully inverted (HIT high), so the phase nodes saw about 2 fF or 9 fF of gate, and HIT moved the feedback edge by up to 264 ps. It now moves it by at most 2.1 ps in the same open-loop deck at tt, and the tt sweep, which stepped back twice before, is monotonic. doc/design_notes.rst tells the whole story.
 
 ![Bin widths](doc/bins.png)
 
@@ -39,20 +41,23 @@ Blocks (schematic, same run):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| bias_stability, lock and top (deg) | at least 60 | 72.5, 73.6 | 92.4, 71.6 | 81.0, 74.8 | 70.3, 76.0 |
+| bias_stability, lock and top (deg) | at least 60 | 73.9, 75.0 | 94.0, 73.2 | 81.3, 76.1 | 71.9, 77.2 |
 | bias_startup (ns) | at most 50 | 25.8 | 30.9 | 32.2 | 21.7 |
-| line_tau_floor (ps) | at most 66 | 42.2 | 62.2 | 57.3 | 29.6 |
-| line_lock_margin (V) | at least 0 | 0.478 | 0.686 | 0.482 | 0.354 |
-| hit_skew (ps) | at most 2 | 0.07 | 0.12 | 0.14 | 0.04 |
+| line_tau_floor (ps) | at most 66 | 43.5 | 63.4 | 57.9 | 31.1 |
+| line_lock_margin (V) | at least 0 | 0.477 | 0.692 | 0.478 | 0.354 |
+| hit_skew (ps) | at most 2 | 0.05 | 0.09 | 0.12 | 0.03 |
+| capture_code_errors (bits) | 0 | 0 | 0 | 0 | 0 |
 | pfd_static_offset, worst (ps) | -25 to 25 | 13.2 | -20.5 | -11.6 | -22.5 |
 | pfd_reset_width (ps) | 100 to 200 | 143.5 | 195.5 | 190.5 | 106.5 |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 
-The restart bench (`make restart` at commit 1847c0e, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 27 and 71 cycles. After the ramp the static error was -0.59 and -0.76 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
+RESTART_PARAGRAPH
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. A tdc run took 22 to 40 CPU minutes in that run (ff_cold being the longest), against 30 minutes in the plan, and signoff runs the four corners in parallel. A later clean-clone run of the same circuits on the same machine was past 37 CPU minutes at every corner and still running, so the time depends on the machine, and the bench's time-out is 100 minutes. The levers left are the 32 kit dfxtp_1 loads on Q, which cost about a third of every run (measured on a 40 ns window: 79 s with them, 54 s without), and the 2 minutes that ngspice spends expanding the kit's subcircuits. The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner, take:
+The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (40 ns of the tt run took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 180 devices. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps.
+
+The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner at commit 1847c0e (before the preamplifier, and not measured again since), take:
 
 | Bench | CPU seconds a corner |
 |---|---|
@@ -62,7 +67,7 @@ The whole-circuit transient sets the CI time. A tdc run took 22 to 40 CPU minute
 | capture | 95 to 104 |
 | pfd_cp | 112 to 124 |
 | fbbuf | about 15 |
-| restart (not in CI) | 1423 at ss_cold, 2120 at ff_cold |
+| restart (not in CI) | RESTART_CPU |
 
 ## Ports
 
