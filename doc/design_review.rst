@@ -136,7 +136,7 @@ Cases of the second reading
      - The restart bench prints periods after the ramp and after the EN pulse (no value for
        a missing edge) and relock_cycles, and scripts/record_restart.py marks each against
        periods = 1 and relock_cycles at most 200.
-     - ``make restart`` at ss_cold and ff_cold. It costs 44 CPU minutes at ss_cold and more at ff_cold, so it
+     - ``make restart`` at ss_cold and ff_cold. It costs 44 CPU minutes at ss_cold and 63 at ff_cold, so it
        is not in CI, and its rows stand on signoff/pending.
    * - C4
      - The lock_vctrl_high row passes a lock above the usable top at ff_cold.

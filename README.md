@@ -51,7 +51,7 @@ Blocks (schematic, same run):
 | pfd_reset_width (ps) | 100 to 200 | 143.5 | 195.5 | 190.5 | 106.5 |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 
-RESTART_PARAGRAPH
+The restart bench (`make restart` on the circuits of commit 0a21bdc, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 30 and 48 cycles. After the ramp the static error was -0.62 and -0.78 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
 
 ## CPU time
 
@@ -67,7 +67,7 @@ The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner
 | capture | 95 to 104 |
 | pfd_cp | 112 to 124 |
 | fbbuf | about 15 |
-| restart (not in CI) | RESTART_CPU |
+| restart (not in CI, commit 0a21bdc) | 2638 at ss_cold, 3786 at ff_cold |
 
 ## Ports
 
