@@ -281,7 +281,7 @@ while k le 4
   let last_clk = 0
   let last_q = 0
   let bits = vector(32)*0
-  let wrong = vector(5)*0
+  let wrong = vector(3)*0
 
   * collect the branch clock arrivals
   let b = 0
@@ -299,8 +299,8 @@ while k le 4
     let skew = last_clk - first_clk
   end
 
-  * check each latch against the sign of its input from 2 LSB before to 2 LSB after its clock
-  * The preamplifier delays what the latch sees, so the word can match an instant before the clock.
+  * check each latch against the sign of its input 1 LSB before, at and 1 LSB after its clock
+  * The preamplifier delays what the latch sees by about 1 LSB, so the window starts before the clock.
   let i = 0
   while i lt 32
     let b = floor(i/4)
@@ -310,8 +310,8 @@ while k le 4
     let bit = qnew gt half
     let bits[i] = bit
     let m = 0
-    while m lt 5
-      let tsample = tclk + (m - 2)*lsb
+    while m lt 3
+      let tsample = tclk + (m - 1)*lsb
       meas tran vp find v(pp$&i) at=$&tsample > /dev/null
       meas tran vn find v(pn$&i) at=$&tsample > /dev/null
       if bit ne (vp gt vn)
@@ -347,7 +347,7 @@ while k le 4
     end
     let i = i + 1
   end
-  echo "event $&k reads code $&code with $&wrong bits off the input at -2, -1, 0, 1 and 2 LSB from the clock"
+  echo "event $&k reads code $&code with $&wrong bits off the input at -1, 0 and 1 LSB from the clock"
   let k = k + 1
 end
 

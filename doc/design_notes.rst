@@ -1,7 +1,11 @@
 Design notes
 ============
 
-Each entry is a design failure met while building RAKTO, with its cause and the fix as built.
+Each entry is a design failure met while building RAKTO, with its cause and the fix as built. Figures from a
+whole-circuit or block bench name that run. Figures called open-loop or profile are
+schematic figures from one-off decks run while debugging (the tt whole circuit cut to 40
+or 60 ns, or rakto_core with rakto_bias, the three fbbufs and rakto_capture at a fixed
+vctrl); those decks are not kept in the project, so those figures cannot be rerun from it.
 
 Simulation
 ----------
@@ -16,7 +20,7 @@ Whole-circuit run over its CPU budget
    Cause: the default sparse solver, and 32 whole sky130_fd_sc_hd__dfxtp_1 cells as Q loads
    (768 of the 2143 transistors). The tdc runs took 22 to 40 CPU minutes, and in CI, where the
    four corners share the machine with the block benches, the ff_cold run passed its
-   100-minute time-out. Fix: ``.option klu`` (40 ns of the tt run took 93 s against 181 s
+   100-minute time-out. Fix: ``.option klu`` (in profile decks, 40 ns of the tt run took 93 s against 181 s
    with the default solver, run side by side), and Q loaded by the inverter that the D pin
    of dfxtp_1 drives (60 ns took 167 s against 227 s, and crossing times after the release
    moved by at most 1.0 ps). A maximum step of 100 ps gave no fewer time points, because
@@ -194,7 +198,7 @@ Static loop error of +0.73 LSB at tt
 HIT moved the loop and reversed codes at tt
    Cause: the StrongARM input pair is off while HIT is low, with its drains precharged to
    VDD, and fully inverted while HIT is high, so each phase node saw about 2 fF or about 9 fF
-   of gate depending on HIT, besides the kickback at each edge. In a deck of rakto_core,
+   of gate depending on HIT, besides the kickback at each edge. In an open-loop deck of rakto_core,
    rakto_bias, the three fbbufs and rakto_capture at tt, with vctrl held at 0.875 V and HIT
    every 2T + 2 LSB, the tap 16 crossing moved by up to 153 ps and the feedback edge by up to
    264 ps against the same deck with HIT idle. In the whole circuit, vctrl fell by 80 mV once
@@ -231,6 +235,9 @@ First capture run with the preamplifier read 27 wrong bits
    Cause: the capture bench took vbn from rakto_bias, which needs about 25 ns to start, and
    the first HIT event came at 3 ns. Fix: the bench biases the preamplifiers from a 28 uA
    reference into a diode copy of their tail, the current that the replica bias gives at the
-   tt lock. The word is now compared with the phases from 2 LSB before to 2 LSB after the
-   clock, because the preamplifier delays what the latch sees. The four events then read
-   their codes with no wrong bit, matching the phases at the clock instant.
+   tt lock. The word is still compared with the phases at three instants 1 LSB apart, but
+   from 1 LSB before the clock to 1 LSB after it rather than from the clock to 2 LSB after
+   it, because the preamplifier delays what the latch sees by about 1 LSB. With
+   ``signoff sim ... capture`` at each corner the four events read their codes with no wrong
+   bit, matched 1 LSB before the clock at tt and ff_cold and at the clock at ss_hot and
+   ss_cold (schematic).

@@ -29,9 +29,9 @@ Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc comman
 | supply current (mA) | at most 14 at tt | **none** | 12.03 | 11.45 | 8.19 |
 | CPU minutes of the run | plan: 30 | 29.7 | 24.4 | 26.9 | 43.3 |
 
-At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
+At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt (schematic, run once while debugging and not kept in the project, see doc/design_notes.rst) puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
 
-The preamplifier ahead of each latch was added because the bare StrongARM input pair switched between off (HIT low) and fully inverted (HIT high), so the phase nodes saw about 2 fF or 9 fF of gate, and in an open-loop deck at tt HIT moved the feedback edge by up to 264 ps. It now moves it by at most 2.1 ps in the same deck, and the tt sweep, which stepped back twice before, is monotonic. doc/design_notes.rst tells the whole story.
+The preamplifier ahead of each latch was added because the bare StrongARM input pair switched between off (HIT low) and fully inverted (HIT high), so the phase nodes saw about 2 fF or 9 fF of gate, and in an open-loop deck at tt (schematic, not kept in the project) HIT moved the feedback edge by up to 264 ps. It now moves it by at most 2.1 ps in the same deck, and the tt sweep, which stepped back twice before, is monotonic. doc/design_notes.rst tells the whole story.
 
 ![Bin widths](doc/bins.png)
 
@@ -55,7 +55,7 @@ The restart bench (`make restart` on the circuits of commit 0a21bdc, schematic, 
 
 ## CPU time
 
-The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (40 ns of the tt run took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 180 devices. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
+The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 180 devices. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
 
 The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner at commit 1847c0e (before the preamplifier, and not measured again since), take:
 
