@@ -171,9 +171,9 @@ vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {perio
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
-* bias the preamplifiers with the 28 uA that the replica bias gives each tail at the tt lock
+* bias the preamplifiers with 21 uA a tail, 1/16 of the 329 uA cell tail of the line bench at tt
 * The replica bias itself takes 25 ns to start, longer than this bench runs.
-ibias vdrv vbn 28u
+ibias vdrv vbn 21u
 xbiasdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * place the array

@@ -214,7 +214,7 @@ Preamplifier with diode loads stopped the latches at ss_cold
    -40 C, where the StrongARM pair hardly conducts, so no latch regenerated and every Q stayed
    at 1 (the tdc run at ss_cold read no valid code in 128). The same loads let HIT move the
    feedback edge by up to 9 ps at tt. Fix: 10 kohm res_high_po loads, which hold the outputs
-   one load drop below VDD (about 0.15 V at the 14 uA a side of tt). The capture bench then
+   one load drop below VDD (about 0.1 V at tt, with about 10 uA a side). The capture bench then
    read its four events with no wrong bit at all four corners.
 
 Gate dummies on the latch inputs did not hold the load
@@ -233,9 +233,9 @@ Clocking the end dummies did not help
 
 First capture run with the preamplifier read 27 wrong bits
    Cause: the capture bench took vbn from rakto_bias, which needs about 25 ns to start, and
-   the first HIT event came at 3 ns. Fix: the bench biases the preamplifiers from a 28 uA
-   reference into a diode copy of their tail, the current that the replica bias gives at the
-   tt lock. The word is still compared with the phases at three instants 1 LSB apart, but
+   the first HIT event came at 3 ns. Fix: the bench biases the preamplifiers from a 21 uA
+   reference into a diode copy of their tail, 1/16 of the 329 uA cell tail that the line
+   bench reads at tt (the ratio of the two tails; an earlier 28 uA overstated it). The word is still compared with the phases at three instants 1 LSB apart, but
    from 1 LSB before the clock to 1 LSB after it rather than from the clock to 2 LSB after
    it, because the preamplifier delays what the latch sees by about 1 LSB. With
    ``signoff sim ... capture`` at each corner the four events read their codes with no wrong

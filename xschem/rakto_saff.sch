@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=dip}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {latch pair behind the preamplifier, whose gain of 2 halves its offset} 340 70 0 0 0.2 0.2 {}
+T {latch pair behind the preamplifier, whose gain of about 2 divides its offset} 340 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=an}
@@ -150,12 +150,12 @@ C {devices/lab_pin.sym} 420 1570 0 0 {name=l204 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l205 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l206 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {preamplifier pair: W*L = 0.6 um2 for about 6 mV sigma(Vos)} 340 1670 0 0 0.2 0.2 {}
+T {preamplifier pair: W*L = 0.6 um2, about 6 mV sigma(Vos) for an AVT of 5 mV um, not simulated yet} 340 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RA1 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l302 sig_type=std_logic lab=VSS}
-T {load 10 kohm: gain about 2.4, output about 0.15 V below VDD, so the latch pair is fast even cold} 740 1670 0 0 0.2 0.2 {}
+T {load 10 kohm: output about 0.1 V below VDD, so the latch pair is fast even cold} 740 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=RA2 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1570 0 0 {name=l310 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=l311 sig_type=std_logic lab=an}
@@ -166,4 +166,4 @@ C {devices/lab_pin.sym} 1620 1570 0 0 {name=l216 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l217 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l218 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {tail on vbn: 1/16 of a delay cell, about 28 uA at tt} 1540 1670 0 0 0.2 0.2 {}
+T {tail on vbn: 1/16 of a delay cell tail, about 21 uA at tt} 1540 1670 0 0 0.2 0.2 {}

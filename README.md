@@ -51,6 +51,8 @@ Blocks (schematic, same run):
 | pfd_reset_width (ps) | 100 to 200 | 143.5 | 195.5 | 190.5 | 106.5 |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 
+After that run the capture bench was rebiased from 28 uA to 21 uA a preamplifier tail, the tt current the line bench implies, and its check window was moved to 1 LSB before, at and 1 LSB after the clock. `signoff sim signoff/rakto.toml capture` at each corner (schematic, commit after 5979833) then read 0 wrong bits at all four corners and hit_skew of 0.05, 0.08, 0.11 and 0.03 ps (tt, ss_hot, ss_cold, ff_cold).
+
 The restart bench (`make restart` on the circuits of commit 0a21bdc, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 30 and 48 cycles. After the ramp the static error was -0.62 and -0.78 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
 
 ## CPU time
