@@ -25,6 +25,9 @@ Findings of the first review
      - critical
      - rakto.measure takes every bin, the wrap bin included, between differential zero
        crossings of the phase nodes at the latch inputs. Tap nodes are never used.
+       Each phase node drives a preamplifier pair ahead of its latch (W*L = 0.6 um2,
+       estimated at about 4 fF of saturated gate whatever HIT does). Its offset is estimated
+       at 6 mV sigma and has not been simulated yet; the mismatch runs come with the model.
      - tests/test_measure.py (phases lagging their taps by 20 ps give a wrap of 1.00 LSB);
        row wrap_bin from the tdc bench.
    * - R2

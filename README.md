@@ -57,7 +57,7 @@ The restart bench (`make restart` on the circuits of commit 0a21bdc, schematic, 
 
 ## CPU time
 
-The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 180 devices. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
+The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
 
 The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner at commit 1847c0e (before the preamplifier, and not measured again since), take:
 
