@@ -14,7 +14,7 @@ EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 
 ## Results
 
-Every figure below is from the CI run of commit 0a21bdc (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. Later commits change only documents and the pending list. The whole table of that run is doc/results.md. That run ended SIGNOFF FAIL only because signoff/pending still named monotonic_typical, which it met. With the pending list brought up to it, a second clean-clone run of commit fe5b540 (same circuits) gave the same figures and ended SIGNOFF OPEN, with 15 of 28 rows passed and every other one on signoff/pending. Its tdc runs took 24.7 (ss_hot), 27.2 (ss_cold), 29.7 (tt) and 41.5 (ff_cold) CPU minutes, and `.ci/run` took about 50 minutes of wall time.
+Every figure below is from the CI run of commit 09ff0c7 (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. The whole table of that run is doc/results.md. The run ended SIGNOFF OPEN, with 15 of 28 rows passed and every other one on signoff/pending. Its tdc runs took 28.0 (tt), 22.7 (ss_hot), 24.7 (ss_cold) and 38.7 (ff_cold) CPU minutes, and `.ci/run` took 40 minutes of wall time.
 
 Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc command logs):
 
@@ -27,7 +27,7 @@ Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc comman
 | vctrl at lock (V) | at least 0.25 | **none** | 0.517 | 0.471 | 1.159 |
 | VDD minus vctrl (V) | at least 0.30 | **none** | 1.103 | 1.149 | 0.821 |
 | supply current (mA) | at most 14 at tt | **none** | 12.03 | 11.45 | 8.19 |
-| CPU minutes of the run | plan: 30 | 29.7 | 24.4 | 26.9 | 43.3 |
+| CPU minutes of the run | plan: 30 | 28.0 | 22.7 | 24.7 | 38.7 |
 
 At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt (schematic, run once while debugging and not kept in the project, see doc/design_notes.rst) puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
 
@@ -45,31 +45,31 @@ Blocks (schematic, same run):
 | bias_startup (ns) | at most 50 | 25.8 | 30.9 | 32.2 | 21.7 |
 | line_tau_floor (ps) | at most 66 | 43.5 | 63.4 | 57.9 | 31.1 |
 | line_lock_margin (V) | at least 0 | 0.477 | 0.692 | 0.478 | 0.354 |
-| hit_skew (ps) | at most 2 | 0.05 | 0.09 | 0.12 | 0.03 |
+| hit_skew (ps) | at most 2 | 0.05 | 0.08 | 0.11 | 0.03 |
 | capture_code_errors (bits) | 0 | 0 | 0 | 0 | 0 |
 | pfd_static_offset, worst (ps) | -25 to 25 | 13.2 | -20.5 | -11.6 | -22.5 |
 | pfd_reset_width (ps) | 100 to 200 | 143.5 | 195.5 | 190.5 | 106.5 |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 
-After that run the capture bench was rebiased from 28 uA to 21 uA a preamplifier tail, the tt current the line bench implies, and its check window was moved to 1 LSB before, at and 1 LSB after the clock. `signoff sim signoff/rakto.toml capture` at each corner (schematic, commit after 5979833) then read 0 wrong bits at all four corners and hit_skew of 0.05, 0.08, 0.11 and 0.03 ps (tt, ss_hot, ss_cold, ff_cold).
+The capture bench biases each preamplifier tail at 21 uA, the tt current that the line bench implies, and checks each latch at 1 LSB before, at and 1 LSB after the clock.
 
-The restart bench (`make restart` on the circuits of commit 0a21bdc, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 30 and 48 cycles. After the ramp the static error was -0.62 and -0.78 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
+The restart bench (`make restart` on the circuits of commit 0a21bdc, which later commits leave unchanged, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 30 and 48 cycles. After the ramp the static error was -0.62 and -0.78 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
 
 ## CPU time
 
-The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 24 to 43 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
+The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 22.7 to 38.7 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
 
-The block benches, measured with `/usr/bin/time` on `signoff sim` at each corner at commit 1847c0e (before the preamplifier, and not measured again since), take:
+The block benches of the same CI run took the wall times below, read from the times of the files in each run folder. Each run is one ngspice thread, and signoff ran at most eight at once on the eight cores, so the CPU time of a run is at most its wall time. The block benches add up to 57 minutes over the four corners and the tdc runs to 114 CPU minutes, so CI needs about 171 CPU minutes in all.
 
-| Bench | CPU seconds a corner |
+| Bench | Seconds a corner (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|
-| line | 56 to 78 |
-| bias_loop | 53 to 73 |
-| bias_startup | 20 to 25 |
-| capture | 95 to 104 |
-| pfd_cp | 112 to 124 |
-| fbbuf | about 15 |
-| restart (not in CI, commit 0a21bdc) | 2638 at ss_cold, 3786 at ff_cold |
+| line | 143, 134, 159, 148 |
+| bias_loop | 167, 125, 205, 157 |
+| bias_startup | 60, 64, 54, 47 |
+| capture | 278, 274, 278, 269 |
+| pfd_cp | 208, 178, 168, 209 |
+| fbbuf | 25, 27, 32, 32 |
+| restart (not in CI, `make restart` at commit 0a21bdc, CPU seconds) | 2638 at ss_cold, 3786 at ff_cold |
 
 ## Ports
 
