@@ -146,3 +146,77 @@ Cases of the second reading
      - The tdc bench finds abs(Vtp) of the load PMOS at each corner and prints no
        vctrl_headroom_v when the lock vctrl is above VDD - abs(Vtp) - 0.15 V.
      - tdc bench (vctrl_headroom_v is missing in that case, so the row fails).
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+These findings came from a reading of the landed circuit and its CI logs (schematic). None of
+their fixes is built yet. Each row says what the circuit and benches do today, and the rows
+and tests that each fix needs come with that fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R13
+     - The phase detector and charge pump give about 15 times less charge gain within
+       ±20 ps than at ±100 ps at ss_cold, so the loop parks anywhere inside that zone and the
+       lock point depends on the start.
+     - critical
+     - Not built yet. The element that flattens the charge curve has not been found.
+     - Not covered yet. pfd_cp prints the static offset and pump currents, not the charge
+       curve within ±40 ps, and the restart bench does not compare its two lock points.
+   * - R14
+     - The lock figure calls any window-mean error beyond 0.5 LSB a wrong-period lock, so the
+       valid tt lock with +0.75 LSB of static error prints no lock or window figure. Lock is
+       judged against the window mean without a drift bound, invalid words are dropped before
+       reversals are counted, and the ff_cold restart window falls inside the ramp.
+     - major
+     - Not built yet. rakto.measure still uses the 0.5 LSB rule.
+     - Not covered yet. tests/test_measure.py tests the present definitions.
+   * - R15
+     - The phase runs from the interpolator to the latches are in no netlist, and the ss_hot
+       lock sits near the edge of the range where the replica bias regulates. bias_loop cannot
+       judge the V_floor point, where the amplifier sits at its rail.
+     - critical once drawn
+     - Not built yet. rakto_capture loads only the clock branches and Q.
+     - Not covered yet. bias_stability judges the lock and top points only.
+   * - R16
+     - The restart bench runs only as a make target (44 and 63 CPU minutes), so a relock to
+       two periods passes CI.
+     - major
+     - Not built yet.
+     - ``make restart`` at ss_cold and ff_cold, recorded in runs/restart.txt, not in CI.
+       Its rows stand on signoff/pending.
+   * - R17
+     - Model runs, the trim search, restart rows and the extracted core would take CI past
+       250 CPU minutes.
+     - major
+     - Partly built. Every tdc run prints cpu_minutes, and the README records the CPU and
+       wall time of every bench from the last clean-clone CI run (about 200 CPU minutes in
+       all). The vfloor follower still only sinks current.
+     - cpu_minutes of each tdc run in the CI log.
+   * - R18
+     - The supply detector in bias_ready has no hysteresis and trips 57 mV below the lowest
+       supply at ss_cold, with about 4 sigma of mismatch margin.
+     - major
+     - Not built yet.
+     - Partly. bias_startup prints the rising trip point (ready_vdd_v) at every corner,
+       with no falling trip point and no mismatch samples.
+   * - R19
+     - hit_skew cannot fail because no mismatch is drawn, and the capture bench biases the
+       preamplifiers at a fixed current.
+     - minor
+     - Not built yet. The capture bench sets 21 uA a tail from an ideal current source.
+     - Row hit_skew at the nominal sample only.
+   * - R20
+     - After release vctrl stays near 0.04 to 0.15 V for 15 to 45 cycles with the feedback
+       edge 8 to 20 LSB ahead, before the pump drives it up.
+     - major
+     - Not built yet.
+     - Not covered yet. lock_cycles counts the stall inside the 200-cycle budget.

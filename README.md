@@ -14,7 +14,7 @@ EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 
 ## Results
 
-Every figure below is from the CI run of commit 09ff0c7 (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. The whole table of that run is doc/results.md. The run ended SIGNOFF OPEN, with 15 of 28 rows passed and every other one on signoff/pending. Its tdc runs took 28.0 (tt), 22.7 (ss_hot), 24.7 (ss_cold) and 38.7 (ff_cold) CPU minutes, and `.ci/run` took 40 minutes of wall time.
+Every figure below is from the CI run of commit 9e68e86 (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. The whole table of that run is doc/results.md. The run ended SIGNOFF OPEN, with 15 of 28 rows passed and every other one on signoff/pending. Its tdc runs took 33.2 (tt), 27.3 (ss_hot), 30.1 (ss_cold) and 45.2 (ff_cold) CPU minutes, and `.ci/run` took 46 minutes of wall time. A clean-clone run of the commit before it (09ff0c7, same circuits and benches) gave the same figures with tdc runs of 28.0, 22.7, 24.7 and 38.7 CPU minutes.
 
 Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc command logs):
 
@@ -27,7 +27,7 @@ Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc comman
 | vctrl at lock (V) | at least 0.25 | **none** | 0.517 | 0.471 | 1.159 |
 | VDD minus vctrl (V) | at least 0.30 | **none** | 1.103 | 1.149 | 0.821 |
 | supply current (mA) | at most 14 at tt | **none** | 12.03 | 11.45 | 8.19 |
-| CPU minutes of the run | plan: 30 | 28.0 | 22.7 | 24.7 | 38.7 |
+| CPU minutes of the run | plan: 30 | 33.2 | 27.3 | 30.1 | 45.2 |
 
 At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt (schematic, run once while debugging and not kept in the project, see doc/design_notes.rst) puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
 
@@ -57,18 +57,18 @@ The restart bench (`make restart` on the circuits of commit 0a21bdc, which later
 
 ## CPU time
 
-The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 22.7 to 38.7 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The ff_cold run is still over the plan. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
+The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 27.3 to 45.2 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The tt, ss_cold and ff_cold runs are over the plan in that run. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
 
-The block benches of the same CI run took the wall times below, read from the times of the files in each run folder. Each run is one ngspice thread, and signoff ran at most eight at once on the eight cores, so the CPU time of a run is at most its wall time. The block benches add up to 57 minutes over the four corners and the tdc runs to 114 CPU minutes, so CI needs about 171 CPU minutes in all.
+The block benches of the same CI run took the wall times below, read from the times of the files in each run folder. Each run is one ngspice thread, and signoff ran at most eight at once on the eight cores, so the CPU time of a run is at most its wall time. The block benches add up to 64 minutes over the four corners and the tdc runs to 136 CPU minutes, so CI needed about 200 CPU minutes in all, inside the plan's 270.
 
 | Bench | Seconds a corner (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|
-| line | 143, 134, 159, 148 |
-| bias_loop | 167, 125, 205, 157 |
-| bias_startup | 60, 64, 54, 47 |
-| capture | 278, 274, 278, 269 |
-| pfd_cp | 208, 178, 168, 209 |
-| fbbuf | 25, 27, 32, 32 |
+| line | 149, 128, 157, 154 |
+| bias_loop | 176, 127, 218, 164 |
+| bias_startup | 73, 75, 72, 69 |
+| capture | 282, 276, 293, 314 |
+| pfd_cp | 261, 254, 240, 247 |
+| fbbuf | 25, 28, 25, 26 |
 | restart (not in CI, `make restart` at commit 0a21bdc, CPU seconds) | 2638 at ss_cold, 3786 at ff_cold |
 
 ## Ports
