@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/rakto_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test sim-tdc restart signoff clean
+.PHONY: all netlists logic test sim-tdc restart crossed signoff clean
 
 all: netlists logic
 
@@ -43,6 +43,24 @@ restart: all
 	done; wait
 	$(PYTHON) scripts/record_restart.py build/restart_ss_cold build/restart_ff_cold > runs/restart.txt
 	cat runs/restart.txt
+
+# block benches at the crossed corners, recorded whether they pass or not
+CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ss_hot_rc_low
+CROSSED_BENCHES := line bias_loop bias_startup capture refin fbbuf pfd_cp
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/%_$(corner).status))
+
+crossed: all
+	rm -rf build/crossed
+	$(MAKE) $(CROSSED_RUNS)
+	@mkdir -p runs
+	$(PYTHON) scripts/record_crossed.py build/crossed > runs/crossed.md
+	cat runs/crossed.md
+
+build/crossed/%.status:
+	@mkdir -p build/crossed
+	stem=$*; bench=$$(echo $$stem | sed -E 's/_(ss|ff)_.*//'); corner=$${stem#$${bench}_}; \
+	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner --out build/crossed/$* \
+	    > build/crossed/$*.log 2>&1; echo $$? > $@
 
 signoff: all
 	signoff run signoff/rakto.toml

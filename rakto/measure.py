@@ -84,13 +84,15 @@ def loop_errors(line_delays, period=PERIOD_PS):
     return (np.asarray(line_delays, dtype=float) - period) / (period / PHASES)
 
 
-def lock_cycles(errors, window=(200, 208), tolerance=0.1, wrong=0.5):
+def lock_cycles(errors, window=(200, 208), tolerance=0.1, drift=0.01):
     """First cycle after which the loop error stays within tolerance of its window mean.
 
     errors[n] is the loop error in LSB of cycle n after the loop reset is
     released. Raises MeasureError for a missing edge, a run too short for the
-    window, a window mean beyond wrong (a lock to the wrong period), or a loop
-    that was not settled by the start of the window.
+    window, a lock to the wrong period (the rounded mean line delay over the
+    window is not one period), a loop still drifting by drift LSB a cycle or
+    more over the window, or a loop that was not settled by the start of the
+    window. A static error within the trim range is a valid lock.
     """
     errors = np.asarray(errors, dtype=float)
     first, last = window
@@ -100,9 +102,18 @@ def lock_cycles(errors, window=(200, 208), tolerance=0.1, wrong=0.5):
     if not np.all(np.isfinite(span)):
         missing = int(np.nonzero(~np.isfinite(span))[0][0])
         raise MeasureError(f"an edge is missing in cycle {missing}")
+
+    # line delay over the window in periods
     mean = span[first:last].mean()
-    if abs(mean) > wrong:
-        raise MeasureError(f"window mean error {mean:.2f} LSB, beyond {wrong} LSB: wrong lock")
+    periods = line_periods(mean)
+    if periods != 1:
+        raise MeasureError(f"window mean error {mean:.2f} LSB is a line of {periods} periods: wrong lock")
+
+    # drift over the window, least-squares slope
+    slope = np.polyfit(np.arange(first, last), span[first:last], 1)[0]
+    if abs(slope) >= drift:
+        raise MeasureError(f"loop still drifting by {slope:+.3f} LSB a cycle in the window")
+
     outside = np.nonzero(np.abs(span - mean) > tolerance)[0]
     settled = 0 if outside.size == 0 else int(outside[-1]) + 1
     if settled > first:
@@ -110,18 +121,44 @@ def lock_cycles(errors, window=(200, 208), tolerance=0.1, wrong=0.5):
     return settled
 
 
-def decode(word):
-    """Code of a cyclic thermometer word: the index c with Q[c] = 1 and Q[c+1] = 0.
+def line_periods(mean_error):
+    """Rounded line delay in periods for a mean loop error in LSB."""
+    return int(np.round(1.0 + mean_error / PHASES))
 
-    Returns None when the word has no single such transition (a bubble or a
-    stuck word).
-    """
+
+def majority(word):
+    """Bubble filter of the encoder: each bit becomes the majority of itself and its two
+    cyclic neighbours."""
     bits = [1 if bit else 0 for bit in word]
     if len(bits) != PHASES:
         raise MeasureError(f"a word has {len(bits)} bits, expected {PHASES}")
-    edges = [index for index in range(PHASES)
-             if bits[index] == 1 and bits[(index + 1) % PHASES] == 0]
-    return edges[0] if len(edges) == 1 else None
+    return [1 if bits[index - 1] + bits[index] + bits[(index + 1) % PHASES] >= 2 else 0
+            for index in range(PHASES)]
+
+
+def transitions(bits):
+    """Indices c with bits[c] = 1 and bits[c+1] = 0, cyclic."""
+    return [index for index in range(PHASES)
+            if bits[index] == 1 and bits[(index + 1) % PHASES] == 0]
+
+
+def decode(word):
+    """Code of a cyclic thermometer word by the bubble rule of rakto_encode.
+
+    The word is passed through the majority filter, and the code is the lowest
+    index c with Q[c] = 1 and Q[c+1] = 0 in the filtered word. Returns None when
+    the filtered word has no such transition (a stuck word).
+    """
+    edges = transitions(majority(word))
+    return edges[0] if edges else None
+
+
+def has_bubble(word):
+    """True when the raw word has other than exactly one 1-to-0 transition."""
+    bits = [1 if bit else 0 for bit in word]
+    if len(bits) != PHASES:
+        raise MeasureError(f"a word has {len(bits)} bits, expected {PHASES}")
+    return len(transitions(bits)) != 1
 
 
 def sweep_figures(codes):

@@ -145,6 +145,39 @@ def test_lock_not_settled_by_window_gives_no_figure():
         measure.lock_cycles(errors)
 
 
+def test_static_error_inside_trim_range_is_a_lock():
+    print("lock with +0.75 LSB of static error")
+    cycles = np.arange(240)
+    errors = 0.75 + 8.0 * np.exp(-cycles / 12.0)
+    expected = int(np.ceil(12.0 * np.log(8.0 / 0.1)))
+    assert measure.lock_cycles(errors) == pytest.approx(expected, abs=1)
+
+
+def test_lock_to_two_periods_by_error_trace():
+    cycles = np.arange(240)
+    errors = 32.0 + 8.0 * np.exp(-cycles / 12.0)
+    with pytest.raises(MeasureError, match="2 periods"):
+        measure.lock_cycles(errors)
+    assert measure.line_periods(-31.0) == 0
+
+
+def test_drifting_loop_gives_no_figure():
+    print("loop creeping by 0.02 LSB a cycle through the window")
+    errors = np.zeros(240)
+    errors[150:] = 0.02 * np.arange(90)
+    errors -= errors[204]
+    with pytest.raises(MeasureError, match="drifting"):
+        measure.lock_cycles(errors)
+
+    # the same creep downwards, and a slower one that passes
+    with pytest.raises(MeasureError, match="drifting"):
+        measure.lock_cycles(-errors)
+    slow = np.zeros(240)
+    slow[150:] = 0.005 * np.arange(90)
+    slow -= slow[204]
+    assert measure.lock_cycles(slow) <= 200
+
+
 def test_short_run_gives_no_lock_figure():
     with pytest.raises(MeasureError, match="window"):
         measure.lock_cycles(np.zeros(150))
@@ -157,12 +190,39 @@ def thermometer(code):
 def test_decode_thermometer_words():
     for code in range(PHASES):
         assert measure.decode(thermometer(code)) == code
-    bubble = thermometer(10)
-    bubble[8] = 0
-    assert measure.decode(bubble) is None
+        assert not measure.has_bubble(thermometer(code))
     assert measure.decode([0] * PHASES) is None
+    assert measure.decode([1] * PHASES) is None
     with pytest.raises(MeasureError):
         measure.decode([1, 0, 1])
+
+
+def test_single_bubbles_decode_by_the_majority_rule():
+    print("single bubbles inside the ones and inside the zeros")
+    for code in [0, 10, 31]:
+        for position in [code - 8, code - 3, code + 3, code + 9]:
+            word = thermometer(code)
+            word[position % PHASES] ^= 1
+            assert measure.has_bubble(word)
+            assert measure.decode(word) == code
+
+    # a bubble beside the transition moves the code by one LSB, either way
+    word = thermometer(10)
+    word[9] = 0
+    assert measure.decode(word) == 9
+    word = thermometer(10)
+    word[12] = 1
+    assert measure.decode(word) == 11
+
+
+def test_double_bubble_takes_the_lowest_transition():
+    # two adjacent zeros inside the ones survive the filter, so the word has two
+    # transitions and the rule takes the lower index
+    word = thermometer(20)
+    word[10] = word[11] = 0
+    assert measure.has_bubble(word)
+    assert measure.transitions(measure.majority(word)) == [9, 20]
+    assert measure.decode(word) == 9
 
 
 def test_sweep_with_wrap_in_middle():

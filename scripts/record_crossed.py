@@ -1,0 +1,56 @@
+"""Crossed-corner record"""
+
+import re
+import sys
+from pathlib import Path
+
+
+def rows_at(table, corner):
+    """Rows of a signoff table.md that carry a figure, with their status."""
+    found = []
+    for line in table.read_text(errors="replace").splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] in ("Row", "---"):
+            continue
+        row, limit, worst, unit, where, _, _, status = cells
+        if worst:
+            found.append(f"| {row} | {limit} | {worst} {unit} | {status} |")
+    return found
+
+
+def main(folder):
+    root = Path(folder)
+    runs = sorted(root.glob("*.status"))
+    if not runs:
+        print(f"no runs in {folder}", file=sys.stderr)
+        return 1
+    print("# Crossed corners")
+    print()
+    print("Written by scripts/record_crossed.py from the runs of `make crossed` (schematic),")
+    print("one `signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER` each.")
+    for status_file in runs:
+        name = status_file.stem
+        bench, corner = re.match(r"(.+?)_((?:ss|ff|tt).*)", name).groups()
+        status = status_file.read_text().strip()
+        print(f"\n## {bench} at {corner}\n")
+        print(f"signoff sim exit status {status}" + ("" if status == "0" else " (FAILED)"))
+        table = root / name / "spec" / "table.md"
+        if not table.is_file():
+            print("\nno table written")
+        else:
+            lines = rows_at(table, corner)
+            if lines:
+                print("\n| Row | Limit | Figure | Status |\n|---|---|---|---|")
+                print("\n".join(lines))
+            else:
+                print("\nno row carries a figure")
+        log = root / f"{name}.log"
+        figures = re.findall(r"^\s*([a-z_0-9]+) = ([-0-9.e+]+)\s*$",
+                             log.read_text(errors="replace"), re.MULTILINE) if log.is_file() else []
+        if figures:
+            print("\nprinted: " + ", ".join(f"{key} = {value}" for key, value in figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/crossed"))
