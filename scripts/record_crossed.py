@@ -45,10 +45,9 @@ def main(folder):
             else:
                 print("\nno row carries a figure")
         log = root / f"{name}.log"
-        figures = re.findall(r"^\s*([a-z_0-9]+) = ([-0-9.e+]+)\s*$",
-                             log.read_text(errors="replace"), re.MULTILINE) if log.is_file() else []
-        if figures:
-            print("\nprinted: " + ", ".join(f"{key} = {value}" for key, value in figures))
+        lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+        printed = [line for line in lines if line.startswith(f"{bench} {corner}:")]
+        print("\n" + ("\n".join(printed) if printed else "no figures printed"))
     return 0
 
 

@@ -1,0 +1,25 @@
+"""Wall time of every bench run of a signoff run"""
+
+import sys
+from pathlib import Path
+
+
+def main(root):
+    folders = sorted({path.parent for path in Path(root).glob("*/spec/**/*.log")})
+    if not folders:
+        print(f"no bench runs under {root}", file=sys.stderr)
+        return 1
+    total = 0.0
+    print("Wall time of each bench run, from its first to its last file. A run is one")
+    print("ngspice thread at a time, so its CPU time is at most this.")
+    for folder in folders:
+        times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+        span = max(times) - min(times)
+        total += span
+        print(f"{folder.relative_to(root)}: {span / 60:.1f} min")
+    print(f"all runs: {total / 60:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
