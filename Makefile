@@ -8,9 +8,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/rakto_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test sim-tdc restart crossed signoff clean
+.PHONY: all netlists logic layout layout-plot test sim-tdc crossed signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -28,21 +28,31 @@ build/logic/rakto_ctrl.spice: rtl/rakto_ctrl.sv scripts/synth_ctrl.tcl scripts/n
 	yosys -q -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/rakto_ctrl.json rakto_ctrl $@
 
+# draw the delay line core, and its LVS netlist without the estimated wire capacitors
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/layout/rakto_core.gds build/layout/rakto_core_lvs.spice
+
+build/layout/rakto_core.gds: layout/rakto_core.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/rakto_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@grep "core size" build/layout/magic.log
+	@test -s $@ || { grep -i "error" build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+
+build/layout/rakto_core_lvs.spice: build/xschem/rakto_dcell.spice build/xschem/rakto_interp.spice \
+		spice/rakto_slice.spice spice/rakto_core.spice
+	@mkdir -p build/layout
+	sed '/^[cC]/d' $^ > $@
+
+layout-plot: build/layout/rakto_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rakto_core.gds doc/core_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 sim-tdc: all
 	signoff sim signoff/rakto.toml tdc --corner tt
-
-# ramp and EN-pulse restart at the crossed corners, recorded whether it passes or not
-restart: all
-	@mkdir -p runs
-	for corner in ss_cold ff_cold; do \
-	  signoff sim signoff/rakto.toml restart --corner $$corner --out build/restart_$$corner \
-	    > build/restart_$$corner.log 2>&1 & \
-	done; wait
-	$(PYTHON) scripts/record_restart.py build/restart_ss_cold build/restart_ff_cold > runs/restart.txt
-	cat runs/restart.txt
 
 # block benches at the crossed corners, recorded whether they pass or not
 CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ss_hot_rc_low

@@ -1,6 +1,7 @@
 bias_loop: replica bias loop gain, broken between vbn and vbr
 .include $ROOT/spice/rakto_slice.spice
 .include $ROOT/spice/rakto_core.spice
+.include $ROOT/spice/rakto_capture.spice
 
 vdd VDD 0 {vdd}
 vddb VDDB 0 {vdd}
@@ -23,7 +24,7 @@ xcpdiode icp icp VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 xcore refp refn vctrl vbn VDD VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
 * gate of the replica tail, copied onto vbn because the break takes it away
-xtailcopy VDDB vbn rtailcopy VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailcopy VDDB vbn rtailcopy VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 rtailcopy rtailcopy VSS 1k
 
 * loop break: closed at DC through the inductor, driven at AC through the capacitor
@@ -31,43 +32,8 @@ lbreak vbn vbr 1g
 cinject vinj vbr 1
 vinj vinj 0 dc 0 ac 1
 
-* capture latches, clock held low, preamplifier tails on vbn
-xsaff_ph0 ph0_p ph0_n VSS vbn q_ph0 qb_ph0 VDD VSS rakto_saff
-xsaff_ph1 ph1_p ph1_n VSS vbn q_ph1 qb_ph1 VDD VSS rakto_saff
-xsaff_ph2 ph2_p ph2_n VSS vbn q_ph2 qb_ph2 VDD VSS rakto_saff
-xsaff_ph3 ph3_p ph3_n VSS vbn q_ph3 qb_ph3 VDD VSS rakto_saff
-xsaff_ph4 ph4_p ph4_n VSS vbn q_ph4 qb_ph4 VDD VSS rakto_saff
-xsaff_ph5 ph5_p ph5_n VSS vbn q_ph5 qb_ph5 VDD VSS rakto_saff
-xsaff_ph6 ph6_p ph6_n VSS vbn q_ph6 qb_ph6 VDD VSS rakto_saff
-xsaff_ph7 ph7_p ph7_n VSS vbn q_ph7 qb_ph7 VDD VSS rakto_saff
-xsaff_ph8 ph8_p ph8_n VSS vbn q_ph8 qb_ph8 VDD VSS rakto_saff
-xsaff_ph9 ph9_p ph9_n VSS vbn q_ph9 qb_ph9 VDD VSS rakto_saff
-xsaff_ph10 ph10_p ph10_n VSS vbn q_ph10 qb_ph10 VDD VSS rakto_saff
-xsaff_ph11 ph11_p ph11_n VSS vbn q_ph11 qb_ph11 VDD VSS rakto_saff
-xsaff_ph12 ph12_p ph12_n VSS vbn q_ph12 qb_ph12 VDD VSS rakto_saff
-xsaff_ph13 ph13_p ph13_n VSS vbn q_ph13 qb_ph13 VDD VSS rakto_saff
-xsaff_ph14 ph14_p ph14_n VSS vbn q_ph14 qb_ph14 VDD VSS rakto_saff
-xsaff_ph15 ph15_p ph15_n VSS vbn q_ph15 qb_ph15 VDD VSS rakto_saff
-xsaff_ph16 ph16_p ph16_n VSS vbn q_ph16 qb_ph16 VDD VSS rakto_saff
-xsaff_ph17 ph17_p ph17_n VSS vbn q_ph17 qb_ph17 VDD VSS rakto_saff
-xsaff_ph18 ph18_p ph18_n VSS vbn q_ph18 qb_ph18 VDD VSS rakto_saff
-xsaff_ph19 ph19_p ph19_n VSS vbn q_ph19 qb_ph19 VDD VSS rakto_saff
-xsaff_ph20 ph20_p ph20_n VSS vbn q_ph20 qb_ph20 VDD VSS rakto_saff
-xsaff_ph21 ph21_p ph21_n VSS vbn q_ph21 qb_ph21 VDD VSS rakto_saff
-xsaff_ph22 ph22_p ph22_n VSS vbn q_ph22 qb_ph22 VDD VSS rakto_saff
-xsaff_ph23 ph23_p ph23_n VSS vbn q_ph23 qb_ph23 VDD VSS rakto_saff
-xsaff_ph24 ph24_p ph24_n VSS vbn q_ph24 qb_ph24 VDD VSS rakto_saff
-xsaff_ph25 ph25_p ph25_n VSS vbn q_ph25 qb_ph25 VDD VSS rakto_saff
-xsaff_ph26 ph26_p ph26_n VSS vbn q_ph26 qb_ph26 VDD VSS rakto_saff
-xsaff_ph27 ph27_p ph27_n VSS vbn q_ph27 qb_ph27 VDD VSS rakto_saff
-xsaff_ph28 ph28_p ph28_n VSS vbn q_ph28 qb_ph28 VDD VSS rakto_saff
-xsaff_ph29 ph29_p ph29_n VSS vbn q_ph29 qb_ph29 VDD VSS rakto_saff
-xsaff_ph30 ph30_p ph30_n VSS vbn q_ph30 qb_ph30 VDD VSS rakto_saff
-xsaff_ph31 ph31_p ph31_n VSS vbn q_ph31 qb_ph31 VDD VSS rakto_saff
-xsaff_dm2 dm2_p dm2_n VSS vbn q_dm2 qb_dm2 VDD VSS rakto_saff
-xsaff_dm1 dm1_p dm1_n VSS vbn q_dm1 qb_dm1 VDD VSS rakto_saff
-xsaff_d32 d32_p d32_n VSS vbn q_d32 qb_d32 VDD VSS rakto_saff
-xsaff_d33 d33_p d33_n VSS vbn q_d33 qb_d33 VDD VSS rakto_saff
+* capture array with its phase runs, HIT held low, preamplifier tails on vbn
+xcapture VSS vbn ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 hit_late VDD VSS rakto_capture
 
 * fbbuf input pairs on taps 0, 5 and 16
 xfbbuf_tap0_p VSS tap0_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -170,9 +136,58 @@ foreach vpoint 0.25 $vlock $top
     echo "phase_margin_deg = $&pm"
     echo "unity_gain_mhz = $&fmhz"
   else
-    echo "progress: amplifier at its rail at vctrl $vpoint V, loop gain below 0 dB at every frequency, so no phase margin exists"
+    echo "progress: not judged: vctrl $vpoint V lies below the regulated range, the amplifier is at its rail and the loop gain stays below 0 dB, so no phase margin exists there"
     echo "loop_gain_db = $&dcgain"
   end
 end
+
+* Find the lower edge of the regulated range, the lowest vctrl with 20 dB of loop gain at 1 kHz
+set elo = 0.25
+set ehi = $vlock
+alter vctl dc = $vlock
+ac lin 1 1k 1k
+let gain1k = db(-v(vbn) / v(vbr))
+let gnow = mean(gain1k)
+if gnow ge 20
+  set iter = 0
+  while $iter < 7
+    let vmid = ($elo + $ehi) / 2
+    set vmid = "$&vmid"
+    alter vctl dc = $vmid
+    ac lin 1 1k 1k
+    let gain1k = db(-v(vbn) / v(vbr))
+    let gnow = mean(gain1k)
+    if gnow ge 20
+      set ehi = $vmid
+    else
+      set elo = $vmid
+    end
+    let iter = $iter + 1
+    set iter = "$&iter"
+  end
+else
+  echo "progress: only $&gnow dB of loop gain at the lock point, which lies outside the regulated range"
+end
+echo "regulated_edge_v = $ehi"
+
+* Measure the cell delay at the edge with the loop closed
+alter lbreak = 1e-12
+alter cinject = 1e-18
+alter vctl dc = $ehi
+tran 10p 5.5n 0 20p
+let d0 = v(tap0_p) - v(tap0_n)
+let d16 = v(tap16_p) - v(tap16_n)
+meas tran sw16 pp d16 from=3n to=5.5n > /dev/null
+let tedge = 99999
+if sw16 > 0.2
+  meas tran t0r when d0=0 rise=3 > /dev/null
+  meas tran t16r when d16=0 rise=3 > /dev/null
+  meas tran t0f when d0=0 fall=3 > /dev/null
+  meas tran t16f when d16=0 fall=3 > /dev/null
+  let tedge = ((t16r - t0r) + (t16f - t0f)) / 32 * 1e12
+end
+let headroom = 1 - tedge / 78.125
+echo "tau_edge_ps = $&tedge"
+echo "delay_headroom = $&headroom"
 .endc
 .end

@@ -4,7 +4,7 @@ bias_startup: replica bias start-up from EN and from a supply ramp
 
 vss VSS 0 0
 
-* EN step: core held static, vctrl clamped to vfloor through a 1 kohm switch onto the 2 pF loop capacitor
+* EN step: core held static, vctrl from 0 V clamped to vfloor through a 1 kohm switch onto the 2 pF loop capacitor
 vdda VDDA 0 {vdd}
 vena enin 0 pulse({vdd} 0 20n 100p 100p 2u 4u)
 xena enin VSS VSS VDDA VDDA ena sky130_fd_sc_hd__inv_1
@@ -55,6 +55,16 @@ if tlow > tout
 end
 let settle = (tout - ten) * 1e9
 
+* vctrl reaches V_floor from 0 V before the loop could be released, 4 REF cycles after ready
+meas tran vfloor_final avg v(vctrla) from=1.1u to=1.2u > /dev/null
+let floor_miss = abs(v(vctrla) - vfloor_final) gt 0.01
+let tfloor = maximum(time * floor_miss)
+let readyhalf = v(readya) - vdd / 2
+meas tran treadya when readyhalf=0 rise=1 > /dev/null
+let floor_settle = (tfloor - ten) * 1e9
+let floor_margin = (treadya + 5e-9 - tfloor) * 1e9
+echo "progress: vctrl within 10 mV of $&vfloor_final V at $&floor_settle ns, ready at $&treadya s"
+
 * ready against the supply ramp
 let vddtop = maximum(v(VDDB))
 let half = v(readyb) - v(VDDB) / 2
@@ -66,5 +76,7 @@ let rampready = (tready - t90) * 1e9
 echo "settle_ns = $&settle"
 echo "ramp_ready_ns = $&rampready"
 echo "ready_vdd_v = $&vready"
+echo "floor_settle_ns = $&floor_settle"
+echo "floor_margin_ns = $&floor_margin"
 .endc
 .end

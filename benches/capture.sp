@@ -171,10 +171,19 @@ vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {perio
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
-* bias the preamplifiers with 21 uA a tail, 1/16 of the 329 uA cell tail of the line bench at tt
-* The replica bias itself takes 25 ns to start, longer than this bench runs.
-ibias vdrv vbn 21u
-xbiasdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bias the preamplifier tails from the replica bias, vctrl near the lock level of the corner
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+vctl vset 0 {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.15 : 0.9)}
+rctl vset vctrl 1k
+xbias en vctrl vbn vbn vfloor icp ready vdrv 0 rakto_bias
+xcpdiode icp icp vdrv vdrv sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start every output latch at q = 0, so the operating point holds no metastable latch
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0
++ v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0 v(q19)=0 v(q20)=0
++ v(q21)=0 v(q22)=0 v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0 v(q29)=0 v(q30)=0
++ v(q31)=0 v(xdut.q_dm2)=0 v(xdut.q_dm1)=0 v(xdut.q_d32)=0 v(xdut.q_d33)=0
 
 * place the array
 xdut hit vbn pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
@@ -254,13 +263,15 @@ xdp31 dq31 q31 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.121
 xlate hit_late 0 0 0 vdrv vdrv rlate sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vdut) v(hit) v(hit_late) i(vdut)
+save v(vdut) v(hit) v(hit_late) i(vdut) v(vbn)
 save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 save v(pp0) v(pn0) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7) v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14) v(pp15) v(pn15)
 save v(pp16) v(pn16) v(pp17) v(pn17) v(pp18) v(pn18) v(pp19) v(pn19) v(pp20) v(pn20) v(pp21) v(pn21) v(pp22) v(pn22) v(pp23) v(pn23) v(pp24) v(pn24) v(pp25) v(pn25) v(pp26) v(pn26) v(pp27) v(pn27) v(pp28) v(pn28) v(pp29) v(pn29) v(pp30) v(pn30) v(pp31) v(pn31)
-* start from zero, because the operating point of 36 latches is slow to converge
-tran 10p 24n uic
+option klu
+tran 10p 24n 0 10p
+let vbn_start = v(vbn)[0]
+echo "progress: vbn $&vbn_start V at the start"
 
 echo "checking four HIT events"
 

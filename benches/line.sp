@@ -1,6 +1,7 @@
 line: delay line and replica bias against vctrl
 .include $ROOT/spice/rakto_slice.spice
 .include $ROOT/spice/rakto_core.spice
+.include $ROOT/spice/rakto_capture.spice
 
 * supplies, core and bias measured apart
 vdd VDD 0 {vdd}
@@ -24,43 +25,8 @@ xbias en vctrl vbn vbn vfloor icp ready VDDB VSS rakto_bias
 xcpdiode icp icp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcore refp refn vctrl vbn VDDC VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
-* capture latches, clock held low
-xsaff_ph0 ph0_p ph0_n VSS vbn q_ph0 qb_ph0 VDD VSS rakto_saff
-xsaff_ph1 ph1_p ph1_n VSS vbn q_ph1 qb_ph1 VDD VSS rakto_saff
-xsaff_ph2 ph2_p ph2_n VSS vbn q_ph2 qb_ph2 VDD VSS rakto_saff
-xsaff_ph3 ph3_p ph3_n VSS vbn q_ph3 qb_ph3 VDD VSS rakto_saff
-xsaff_ph4 ph4_p ph4_n VSS vbn q_ph4 qb_ph4 VDD VSS rakto_saff
-xsaff_ph5 ph5_p ph5_n VSS vbn q_ph5 qb_ph5 VDD VSS rakto_saff
-xsaff_ph6 ph6_p ph6_n VSS vbn q_ph6 qb_ph6 VDD VSS rakto_saff
-xsaff_ph7 ph7_p ph7_n VSS vbn q_ph7 qb_ph7 VDD VSS rakto_saff
-xsaff_ph8 ph8_p ph8_n VSS vbn q_ph8 qb_ph8 VDD VSS rakto_saff
-xsaff_ph9 ph9_p ph9_n VSS vbn q_ph9 qb_ph9 VDD VSS rakto_saff
-xsaff_ph10 ph10_p ph10_n VSS vbn q_ph10 qb_ph10 VDD VSS rakto_saff
-xsaff_ph11 ph11_p ph11_n VSS vbn q_ph11 qb_ph11 VDD VSS rakto_saff
-xsaff_ph12 ph12_p ph12_n VSS vbn q_ph12 qb_ph12 VDD VSS rakto_saff
-xsaff_ph13 ph13_p ph13_n VSS vbn q_ph13 qb_ph13 VDD VSS rakto_saff
-xsaff_ph14 ph14_p ph14_n VSS vbn q_ph14 qb_ph14 VDD VSS rakto_saff
-xsaff_ph15 ph15_p ph15_n VSS vbn q_ph15 qb_ph15 VDD VSS rakto_saff
-xsaff_ph16 ph16_p ph16_n VSS vbn q_ph16 qb_ph16 VDD VSS rakto_saff
-xsaff_ph17 ph17_p ph17_n VSS vbn q_ph17 qb_ph17 VDD VSS rakto_saff
-xsaff_ph18 ph18_p ph18_n VSS vbn q_ph18 qb_ph18 VDD VSS rakto_saff
-xsaff_ph19 ph19_p ph19_n VSS vbn q_ph19 qb_ph19 VDD VSS rakto_saff
-xsaff_ph20 ph20_p ph20_n VSS vbn q_ph20 qb_ph20 VDD VSS rakto_saff
-xsaff_ph21 ph21_p ph21_n VSS vbn q_ph21 qb_ph21 VDD VSS rakto_saff
-xsaff_ph22 ph22_p ph22_n VSS vbn q_ph22 qb_ph22 VDD VSS rakto_saff
-xsaff_ph23 ph23_p ph23_n VSS vbn q_ph23 qb_ph23 VDD VSS rakto_saff
-xsaff_ph24 ph24_p ph24_n VSS vbn q_ph24 qb_ph24 VDD VSS rakto_saff
-xsaff_ph25 ph25_p ph25_n VSS vbn q_ph25 qb_ph25 VDD VSS rakto_saff
-xsaff_ph26 ph26_p ph26_n VSS vbn q_ph26 qb_ph26 VDD VSS rakto_saff
-xsaff_ph27 ph27_p ph27_n VSS vbn q_ph27 qb_ph27 VDD VSS rakto_saff
-xsaff_ph28 ph28_p ph28_n VSS vbn q_ph28 qb_ph28 VDD VSS rakto_saff
-xsaff_ph29 ph29_p ph29_n VSS vbn q_ph29 qb_ph29 VDD VSS rakto_saff
-xsaff_ph30 ph30_p ph30_n VSS vbn q_ph30 qb_ph30 VDD VSS rakto_saff
-xsaff_ph31 ph31_p ph31_n VSS vbn q_ph31 qb_ph31 VDD VSS rakto_saff
-xsaff_dm2 dm2_p dm2_n VSS vbn q_dm2 qb_dm2 VDD VSS rakto_saff
-xsaff_dm1 dm1_p dm1_n VSS vbn q_dm1 qb_dm1 VDD VSS rakto_saff
-xsaff_d32 d32_p d32_n VSS vbn q_d32 qb_d32 VDD VSS rakto_saff
-xsaff_d33 d33_p d33_n VSS vbn q_d33 qb_d33 VDD VSS rakto_saff
+* capture array with its phase runs, HIT held low, preamplifier tails on vbn
+xcapture VSS vbn ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 hit_late VDD VSS rakto_capture
 
 * fbbuf input pairs on taps 0, 5 and 16
 xfbbuf_tap0_p VSS tap0_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -177,8 +177,18 @@ and tests that each fix needs come with that fix.
        judged against the window mean without a drift bound, invalid words are dropped before
        reversals are counted, and the ff_cold restart window falls inside the ramp.
      - major
-     - Not built yet. rakto.measure still uses the 0.5 LSB rule.
-     - Not covered yet. tests/test_measure.py tests the present definitions.
+     - rakto.measure.lock_cycles calls a lock wrong only when the rounded mean line delay over
+       the window is not one period, refuses a window whose least-squares drift is 0.01 LSB a
+       cycle or more, and keeps the 0.1 LSB settling rule. decode applies the bubble rule
+       that rakto_encode will implement (a majority of three neighbours, then the lowest 1 to
+       0 transition), and has_bubble marks the words that needed it. The restart windows
+       start 120 cycles after each release, which lies after the ramp at the corners where
+       the restart bench runs.
+     - tests/test_measure.py: a trace that settles at +0.75 LSB gives its lock cycle, one at
+       +32 LSB and a line of two periods give none, a creep of 0.02 LSB a cycle gives none in
+       either direction while 0.005 passes, single bubbles inside the ones and zeros decode
+       to the true code, a bubble beside the transition moves it by one, and a double bubble
+       takes the lower transition.
    * - R15
      - The phase runs from the interpolator to the latches are in no netlist, and the ss_hot
        lock sits near the edge of the range where the replica bias regulates. bias_loop cannot

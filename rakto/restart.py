@@ -1,6 +1,7 @@
 """Supply ramp and EN pulse restart bench"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -11,20 +12,83 @@ from rakto import bench, measure
 from rakto.bench import (EDGE_PS, LEVELS, ROOT, BenchError, environment, log, phase_chain,
                          phase_differences, phase_saves, run_ngspice)
 from rakto.measure import PERIOD_PS, PHASES, MeasureError
+from pathlib import Path
+
 from rakto.rawfile import RawFileError, read_raw
 
 RAMP_NS = 1000.0
-RELEASE_GUESS_NS = 1040.0
-LOCK_WINDOW = (200, 208)
-PULSE_AFTER_CYCLES = 212
+RELEASE_GUESS_NS = 1000.0
+LOCK_WINDOW = (120, 128)
+PULSE_AFTER_CYCLES = 132
 PULSE_NS = 1.0
-RELOCK_CYCLES = 212
-RELEASE_AFTER_PULSE_NS = 45.0
+RELOCK_CYCLES = 132
+RELEASE_AFTER_PULSE_NS = 20.0
 TRIM_CODE = 16
+PHASE_NET = re.compile(r"^(ph\d+|dm\d|d3[23])_[pn]$", re.IGNORECASE)
+
+
+def preamplifier(netlist):
+    """The preamplifier at the front of rakto_saff, as a subcircuit of its own.
+
+    The devices are read from the simulated netlist, so the copy follows the cell. A
+    device belongs to the preamplifier when every node it touches is one of the inputs,
+    vbn, the supplies or the preamplifier's own nodes.
+    """
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(r"^\.subckt\s+rakto_saff\s+(.*?)$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError("rakto_saff is not in the netlist")
+    ports = match.group(1).split()
+    if ports[:4] != ["inp", "inn", "clk", "vbn"] or ports[-2:] != ["VDD", "VSS"]:
+        raise BenchError(f"unexpected rakto_saff ports: {' '.join(ports)}")
+    front = {"inp", "inn", "vbn", "ap", "an", "pt", "VDD", "VSS"}
+    devices = []
+    for line in match.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            continue
+        nodes = fields[1:5] if fields[0][1:2].upper() == "M" else fields[1:4]
+        if set(nodes) <= front:
+            devices.append(line)
+    gates = [line for line in devices if line.split()[2] in ("inp", "inn")]
+    if len(gates) != 2:
+        raise BenchError(f"found {len(gates)} preamplifier input devices in rakto_saff, expected 2")
+    return ".subckt restart_preamp inp inn vbn VDD VSS\n" + "\n".join(devices) + "\n.ends restart_preamp\n"
+
+
+def phase_load(netlist):
+    """rakto_capture cut down to the line's real next stage: its phase wires and preamplifiers.
+
+    HIT stays low through the whole run, so the latches and the HIT tree only cost time
+    (about half of it). Each rakto_saff becomes the preamplifier at its front, and any
+    line that touches no phase node is dropped.
+    """
+    text = re.sub(r"\n\+", " ", (ROOT / "spice/rakto_capture.spice").read_text())
+    kept = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*") or fields[0].lower().startswith(".ends"):
+            continue
+        if fields[0].lower() == ".subckt":
+            kept.append(line)
+        elif fields[-1] == "rakto_saff":
+            name, inp, inn, _, vbn, _, _, supply, ground, _ = fields
+            kept.append(f"{name} {inp} {inn} {vbn} {supply} {ground} restart_preamp")
+        elif any(PHASE_NET.match(node) for node in fields[1:3]):
+            kept.append(line)
+    if sum(1 for line in kept if line.endswith("restart_preamp")) != PHASES + 4:
+        raise BenchError("rakto_capture does not hold one rakto_saff on each of the 36 phase nodes")
+
+    # hold the outputs of the left-out latches and HIT tree low
+    outputs = [f"q{index}" for index in range(PHASES)] + ["hit_late"]
+    kept += [f"rhold_{net} {net} VSS 1meg" for net in outputs]
+    return preamplifier(netlist) + "\n".join(kept) + "\n.ends rakto_capture\n"
 
 
 def deck_text(header, netlist, vdd, pulse_ps, stop_ps, raw_name):
-    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS
+                         if level != "spice/rakto_capture.spice")
     trim = "\n".join(
         f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
@@ -49,6 +113,9 @@ vhit hit 0 0
 
 xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
+* line load: phase wires and preamplifier inputs of the capture array
+{phase_load(netlist)}
+
 * KLU runs this circuit about twice as fast as the default sparse solver
 .option klu
 
@@ -65,22 +132,23 @@ rusage all
 
 
 def lock_after(chain, release_ps, limit_ps, label):
-    """Periods spanned and lock cycles of the loop released at release_ps."""
+    """Periods spanned, lock cycles and window-mean loop error of the loop released at release_ps."""
     starts = chain[0][(chain[0] > release_ps) & (chain[0] < limit_ps)]
     table = measure.follow_wavefront(chain, starts)
-    delays = table[:, PHASES] - table[:, 0]
+    errors = measure.loop_errors(table[:, PHASES] - table[:, 0])
     first, last = LOCK_WINDOW
-    if delays.size < last or not np.all(np.isfinite(delays[first:last])):
+    if errors.size < last or not np.all(np.isfinite(errors[first:last])):
         log(f"{label}: no figure, an edge is missing or the run is short "
-            f"({delays.size} wavefronts)")
-        return None, None
-    periods = int(round(float(np.mean(delays[first:last])) / PERIOD_PS))
+            f"({errors.size} wavefronts)")
+        return None, None, None
+    mean = float(np.mean(errors[first:last]))
     try:
-        cycles = measure.lock_cycles(measure.loop_errors(delays), window=LOCK_WINDOW)
+        cycles = measure.lock_cycles(errors, window=LOCK_WINDOW)
     except MeasureError as error:
         log(f"{label}: no lock figure: {error}")
-        cycles = None
-    return periods, cycles
+        return measure.line_periods(mean), None, None
+    log(f"{label}: window-mean loop error {mean:+.3f} LSB")
+    return measure.line_periods(mean), cycles, mean
 
 
 def main():
@@ -123,18 +191,22 @@ def main():
 
         # lock after the ramp, judged on the last release before the pulse
         chain = phase_chain(vectors, time_ps)
-        periods, cycles = lock_after(chain, before[-1], pulse_ps, "ramp")
+        periods, cycles, ramp_error = lock_after(chain, before[-1], pulse_ps, "ramp")
         if periods is not None:
             print(f"periods = {periods}")
         if cycles is not None:
             print(f"ramp_lock_cycles = {cycles}")
 
         # relock after the EN pulse
-        periods, cycles = lock_after(chain, after[0], stop_ps, "pulse")
+        periods, cycles, pulse_error = lock_after(chain, after[0], stop_ps, "pulse")
         if periods is not None:
             print(f"periods = {periods}")
         if cycles is not None:
             print(f"relock_cycles = {cycles}")
+
+        # lock point after the pulse against the one after the ramp
+        if ramp_error is not None and pulse_error is not None:
+            print(f"lock_shift_lsb = {abs(pulse_error - ramp_error):.4f}")
         print(f"cpu_minutes = {cpu / 60:.2f}")
         log(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
     except (BenchError, MeasureError, subprocess.TimeoutExpired) as error:

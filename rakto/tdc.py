@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from rakto import bench, measure
+from rakto import bench, measure, model, trim
 from rakto.bench import (EDGE_PS, LEVELS, ROOT, TOP_MARGIN_V, BenchError, environment, log,
                          load_threshold, phase_chain, phase_differences, phase_saves, pwl,
                          release_time, run_ngspice)
@@ -26,7 +26,6 @@ SWEEP_POINTS = 128
 SWEEP_STEP_PS = LSB_PS / 4
 HIT_HIGH_PS = 1250.0
 SAMPLE_AFTER_HIT_PS = 1500.0
-TRIM_CODE = 16
 
 # The D pin of sky130_fd_sc_hd__dfxtp_1 drives one inverter (X5 and X21 of the kit netlist).
 # Loading Q with that inverter gives the gate load of the pin with 2 of the 24 devices.
@@ -69,10 +68,10 @@ def hit_points(vdd, release_ps):
     return points, times
 
 
-def deck_text(header, netlist, vdd, stop_ps, hit, raw_name):
+def deck_text(header, netlist, vdd, stop_ps, hit, raw_name, trim_code):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     trim = "\n".join(
-        f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
+        f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}" for bit in range(5))
     loads = "\n".join(D_PIN_LOAD.format(index=index) for index in range(PHASES))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
     differences = phase_differences()
@@ -121,10 +120,10 @@ rusage all
 """
 
 
-def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
+def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name, trim_code):
     hit, sample_times = hit_points(vdd, release_ps)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(header, netlist, vdd, stop_ps, hit, f"{name}.raw"))
+    deck.write_text(deck_text(header, netlist, vdd, stop_ps, hit, f"{name}.raw", trim_code))
     log(f"{name}: simulating {stop_ps / 1000:.0f} ns")
     cpu = run_ngspice(deck, folder / f"{name}.log", 3 * 3600)
     log(f"{name}: {cpu / 60:.1f} CPU minutes")
@@ -135,7 +134,7 @@ def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name):
     return vectors, sample_times, cpu
 
 
-def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
+def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times, predicted):
     """Print every figure that the waveforms give; say why a figure is missing."""
     time_ps = vectors["time"] * 1e12
     chain = phase_chain(vectors, time_ps)
@@ -164,6 +163,7 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
         for index, width in enumerate(widths):
             print(f"bin{index:02d}_lsb = {width:.4f}")
         print(f"wrap_lsb = {widths[-1]:.4f}")
+        print(f"agreement_lsb = {agreement(predicted['widths'], widths):.4f}")
         vctrl = window_mean(time_ps, vectors["v(xtop.vctrl)"], starts[first], starts[last])
         print(f"vctrl_v = {vctrl:.4f}")
         top = vdd - vtp - TOP_MARGIN_V
@@ -188,11 +188,13 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
         log("no sweep figures: the sweep started before its cycle")
         return
     codes = []
+    bubbles = 0
     for when in sample_times:
         sample = when + SAMPLE_AFTER_HIT_PS
         word = [np.interp(sample, time_ps, vectors[f"v(q{index})"]) > vdd / 2
                 for index in range(PHASES)]
         codes.append(measure.decode(word))
+        bubbles += measure.has_bubble(word)
     log("sweep codes: " + " ".join("-" if code is None else str(code) for code in codes))
     try:
         sweep_result = measure.sweep_figures(codes)
@@ -204,6 +206,30 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times):
         return
     for name in ["codes", "reversals", "missed_steps", "invalid_words"]:
         print(f"{name} = {sweep_result[name]}")
+    print(f"bubble_words = {bubbles}")
+
+
+def agreement(model_widths, crossing_widths):
+    """Mean absolute difference of the model's and the crossing-time bin widths."""
+    model_widths = np.asarray(model_widths, dtype=float)
+    crossing_widths = np.asarray(crossing_widths, dtype=float)
+    if model_widths.shape != (PHASES,) or crossing_widths.shape != (PHASES,):
+        raise MeasureError(f"agreement needs {PHASES} bin widths from each side")
+    if not (np.all(np.isfinite(model_widths)) and np.all(np.isfinite(crossing_widths))):
+        raise MeasureError("a bin width is not finite")
+    return float(np.mean(np.abs(model_widths - crossing_widths)))
+
+
+def predict(header, netlist, folder, vdd):
+    """Trim code and bin widths of the model at this corner, nominal sample."""
+    model_folder = folder / "model"
+    histograms = model_folder / "histograms"
+    histograms.mkdir(parents=True, exist_ok=True)
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    blocks = model.simulate_blocks(header, netlist, model_folder, vdd, process)
+    predicted = model.model_figures(blocks, folder=histograms)
+    log("model bins (LSB): " + " ".join(f"{width:.3f}" for width in predicted["widths"]))
+    return predicted
 
 
 def window_mean(time_ps, values, start, stop):
@@ -219,16 +245,23 @@ def main():
     try:
         header, netlist, folder, vdd = environment()
         corner = os.environ["SIGNOFF_CORNER"]
-        log(f"corner {corner}, VDD {vdd} V, TRIM {TRIM_CODE}")
+        log(f"corner {corner}, VDD {vdd} V")
         vtp = load_threshold(header, netlist, folder, vdd)
         started = time.time()
+
+        # find the trim code by the model's search at this corner
+        predicted = predict(header, netlist, folder, vdd)
+        trim_code = predicted["trim_code"]
+        print(f"trim_code = {trim_code}")
+        print(f"model_wrap_lsb = {predicted['wrap_lsb']:.4f}")
+        log(f"model: trim code {trim_code}, {model.cpu_seconds() / 60:.2f} CPU minutes so far")
 
         # plan the schedule from the expected release
         planned = (EN_RISE_NS + RELEASE_GUESS_NS) * 1000.0
         _, sweep = schedule(planned)
         stop_ps = sweep + SWEEP_POINTS * (2 * PERIOD_PS + SWEEP_STEP_PS) + 2000.0
-        vectors, sample_times, cpu = simulate(header, netlist, folder, vdd, stop_ps,
-                                              planned, "tdc")
+        vectors, sample_times, _ = simulate(header, netlist, folder, vdd, stop_ps,
+                                            planned, "tdc", trim_code)
 
         # check the release against the plan
         release_ps, releases = release_time(vectors, vdd)
@@ -239,10 +272,11 @@ def main():
         if not early <= release_ps <= late:
             raise BenchError(f"release at {release_ps / 1000:.1f} ns lies outside "
                              f"{early / 1000:.1f} to {late / 1000:.1f} ns, which the schedule assumes")
-        figures(vectors, vdd, vtp, release_ps, planned, sample_times)
-        print(f"cpu_minutes = {cpu / 60:.2f}")
+        figures(vectors, vdd, vtp, release_ps, planned, sample_times, predicted)
+        print(f"cpu_minutes = {model.cpu_seconds() / 60:.2f}")
         log(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
-    except (BenchError, MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, MeasureError, model.ModelError, trim.TrimError,
+            subprocess.TimeoutExpired) as error:
         log(f"failed: {error}")
         return 1
     return 0

@@ -51,6 +51,84 @@ xs_dm1 dm1_p dm1_n VSS vbn q_dm1 qb_dm1 VPWR VSS rakto_saff
 xs_d32 d32_p d32_n VSS vbn q_d32 qb_d32 VPWR VSS rakto_saff
 xs_d33 d33_p d33_n VSS vbn q_d33 qb_d33 VPWR VSS rakto_saff
 
+* Floorplan: the array sits directly below the core, one 11 um latch column under each
+* phase, so slice k (22 um pitch) feeds the two columns under it and the four dummy
+* phases feed dummy latches under slices 0 and 17. Every phase run, from the interpolator
+* track at the foot of its slice to its preamplifier input, is 15 um of metal on each side.
+* add estimated phase runs, 15 um at 0.15 fF/um, as plain capacitors
+cwire_ph0_p ph0_p VSS 2.25f
+cwire_ph0_n ph0_n VSS 2.25f
+cwire_ph1_p ph1_p VSS 2.25f
+cwire_ph1_n ph1_n VSS 2.25f
+cwire_ph2_p ph2_p VSS 2.25f
+cwire_ph2_n ph2_n VSS 2.25f
+cwire_ph3_p ph3_p VSS 2.25f
+cwire_ph3_n ph3_n VSS 2.25f
+cwire_ph4_p ph4_p VSS 2.25f
+cwire_ph4_n ph4_n VSS 2.25f
+cwire_ph5_p ph5_p VSS 2.25f
+cwire_ph5_n ph5_n VSS 2.25f
+cwire_ph6_p ph6_p VSS 2.25f
+cwire_ph6_n ph6_n VSS 2.25f
+cwire_ph7_p ph7_p VSS 2.25f
+cwire_ph7_n ph7_n VSS 2.25f
+cwire_ph8_p ph8_p VSS 2.25f
+cwire_ph8_n ph8_n VSS 2.25f
+cwire_ph9_p ph9_p VSS 2.25f
+cwire_ph9_n ph9_n VSS 2.25f
+cwire_ph10_p ph10_p VSS 2.25f
+cwire_ph10_n ph10_n VSS 2.25f
+cwire_ph11_p ph11_p VSS 2.25f
+cwire_ph11_n ph11_n VSS 2.25f
+cwire_ph12_p ph12_p VSS 2.25f
+cwire_ph12_n ph12_n VSS 2.25f
+cwire_ph13_p ph13_p VSS 2.25f
+cwire_ph13_n ph13_n VSS 2.25f
+cwire_ph14_p ph14_p VSS 2.25f
+cwire_ph14_n ph14_n VSS 2.25f
+cwire_ph15_p ph15_p VSS 2.25f
+cwire_ph15_n ph15_n VSS 2.25f
+cwire_ph16_p ph16_p VSS 2.25f
+cwire_ph16_n ph16_n VSS 2.25f
+cwire_ph17_p ph17_p VSS 2.25f
+cwire_ph17_n ph17_n VSS 2.25f
+cwire_ph18_p ph18_p VSS 2.25f
+cwire_ph18_n ph18_n VSS 2.25f
+cwire_ph19_p ph19_p VSS 2.25f
+cwire_ph19_n ph19_n VSS 2.25f
+cwire_ph20_p ph20_p VSS 2.25f
+cwire_ph20_n ph20_n VSS 2.25f
+cwire_ph21_p ph21_p VSS 2.25f
+cwire_ph21_n ph21_n VSS 2.25f
+cwire_ph22_p ph22_p VSS 2.25f
+cwire_ph22_n ph22_n VSS 2.25f
+cwire_ph23_p ph23_p VSS 2.25f
+cwire_ph23_n ph23_n VSS 2.25f
+cwire_ph24_p ph24_p VSS 2.25f
+cwire_ph24_n ph24_n VSS 2.25f
+cwire_ph25_p ph25_p VSS 2.25f
+cwire_ph25_n ph25_n VSS 2.25f
+cwire_ph26_p ph26_p VSS 2.25f
+cwire_ph26_n ph26_n VSS 2.25f
+cwire_ph27_p ph27_p VSS 2.25f
+cwire_ph27_n ph27_n VSS 2.25f
+cwire_ph28_p ph28_p VSS 2.25f
+cwire_ph28_n ph28_n VSS 2.25f
+cwire_ph29_p ph29_p VSS 2.25f
+cwire_ph29_n ph29_n VSS 2.25f
+cwire_ph30_p ph30_p VSS 2.25f
+cwire_ph30_n ph30_n VSS 2.25f
+cwire_ph31_p ph31_p VSS 2.25f
+cwire_ph31_n ph31_n VSS 2.25f
+cwire_dm2_p dm2_p VSS 2.25f
+cwire_dm2_n dm2_n VSS 2.25f
+cwire_dm1_p dm1_p VSS 2.25f
+cwire_dm1_n dm1_n VSS 2.25f
+cwire_d32_p d32_p VSS 2.25f
+cwire_d32_n d32_n VSS 2.25f
+cwire_d33_p d33_p VSS 2.25f
+cwire_d33_n d33_n VSS 2.25f
+
 * add estimated branch wire, 45 um at 0.15 fF/um, as plain capacitors
 cwire_c0 c0 VSS 7f
 cwire_c1 c1 VSS 7f

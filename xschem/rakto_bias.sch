@@ -86,33 +86,34 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l48 lab=atail}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l49 lab=nb}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 lab=vctrl}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l51 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MA4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=MA4 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l52 lab=na}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l54 lab=na}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MA5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt diodes keep the PMOS pair in saturation down to V_floor} 1660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 400 0 0 {name=MA5 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l58 lab=nb}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MA6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=MA6 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 370 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l62 lab=na}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l63 lab=VSS}
-T {x2 output, vbn gates are the dominant pole} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MA7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {x6 output: vbn slews fast enough to settle in 35 ns with the wider tails; L=0.15 keeps the mirror poles far above the loop bandwidth} 2460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MA7 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l64 lab=pu}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l66 lab=nb}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l69 lab=pu}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l70 lab=pu}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l71 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 370 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 3620 430 0 0 {name=l73 lab=vbn}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l74 lab=pu}
@@ -129,41 +130,41 @@ C {devices/lab_pin.sym} 4380 400 0 0 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 4420 400 0 0 {name=l83 lab=VSS}
 T {vbn to VSS while en is low} 4460 380 0 0 0.2 0.2 {}
 T {replica} 0 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l85 lab=rep}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l86 lab=rep}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l87 lab=VDD}
 T {one finger of the cell load, half scale} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l89 lab=rep}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=vctrl}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l91 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=rep}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rtail}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l96 lab=rtail}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbr}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
-T {gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
+T {half of a cell tail; gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
 T {floor reference} 0 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.2 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=fa}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=pb}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l103 lab=VDD}
-T {about 15 uA into the follower drain} 2060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 150 uA, short L keeps the pb start quick: charges 2.3 pF to V_floor in 5 ns} 2060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l104 lab=fa}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vfloor}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=fin}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l107 lab=VSS}
-T {follower, matched to MF5, always carries the MF1 current} 2460 780 0 0 0.2 0.2 {}
+T {follower, 7x MF5 wide for about 7x its current, so its Vgs nearly matches} 2460 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MF3 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 770 0 0 {name=l108 lab=vfloor}
 C {devices/lab_pin.sym} 2820 830 0 0 {name=l109 lab=VSS}
@@ -175,6 +176,7 @@ C {devices/lab_pin.sym} 3220 770 0 0 {name=l112 lab=VDD}
 C {devices/lab_pin.sym} 3220 830 0 0 {name=l113 lab=fin}
 C {devices/lab_pin.sym} 3180 800 0 0 {name=l114 lab=pb}
 C {devices/lab_pin.sym} 3220 800 0 0 {name=l115 lab=VDD}
+T {long L sets the floor current, about 20 uA, independent of the corner} 3260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=MF5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 770 0 0 {name=l116 lab=fin}
 C {devices/lab_pin.sym} 3620 830 0 0 {name=l117 lab=fr}
@@ -185,7 +187,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 4000 800 0 0 {name=RF1 L=18.8 model=res_hi
 C {devices/lab_pin.sym} 4000 770 0 0 {name=l120 lab=fr}
 C {devices/lab_pin.sym} 4000 830 0 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 3980 800 0 0 {name=l122 lab=VSS}
-T {15 uA through about 17 kohm sets 0.25 V at tt, and the value tracks RREF} 4040 780 0 0 0.2 0.2 {}
+T {20 uA through about 17 kohm sets 0.25 V, and the value tracks RREF} 4040 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 800 0 0 {name=MF6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 770 0 0 {name=l123 lab=fa}
 C {devices/lab_pin.sym} 4420 830 0 0 {name=l124 lab=VSS}
@@ -198,7 +200,7 @@ C {devices/lab_pin.sym} 4780 800 0 0 {name=l129 lab=enb}
 C {devices/lab_pin.sym} 4820 800 0 0 {name=l130 lab=VSS}
 T {vfloor to VSS while en is low} 4860 780 0 0 0.2 0.2 {}
 T {ready} 0 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MD1 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MD1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l131 lab=rd}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l133 lab=vbn}
@@ -261,17 +263,17 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=96.5 model=res_hi
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l175 lab=rtop}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l176 lab=dv}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l177 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=155 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=153.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l178 lab=dv}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=dh}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l180 lab=VSS}
-T {divider ratio sets the release near 1.50 V, between 1.46 V (ff_cold) and 1.56 V (ss_cold), so ss_cold keeps 60 mV below 1.62 V} 840 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {with RS1: ready rises near 1.52 V and falls near 1.46 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l181 lab=sd}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l183 lab=dv}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l184 lab=VSS}
-T {about 12 uA/sq, near the zero-tempco point of its gate voltage} 1260 1580 0 0 0.2 0.2 {}
+T {W*L = 2 um2 keeps the trip sigma near 7 mV; W/L as before} 1260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l186 lab=sd}
@@ -292,3 +294,30 @@ C {devices/lab_pin.sym} 2820 1570 0 0 {name=l197 lab=vok}
 C {devices/lab_pin.sym} 2820 1630 0 0 {name=l198 lab=VSS}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l199 lab=sd}
 C {devices/lab_pin.sym} 2820 1600 0 0 {name=l200 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RS3 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1870 0 0 {name=l201 lab=dh}
+C {devices/lab_pin.sym} 0 1930 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l203 lab=VSS}
+T {shorted while the supply is low, which raises the rising trip by about 50 mV} -60 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MSH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l204 lab=dh}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l205 lab=vokb}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l207 lab=VSS}
+T {hysteresis switch} -60 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MS6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l208 lab=vokb}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l209 lab=vok}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l211 lab=VSS}
+T {static signal} -60 2550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MS7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l212 lab=VDD}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l213 lab=vok}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l214 lab=vokb}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l215 lab=VDD}
+T {static signal} -60 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CSF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3070 0 0 {name=l216 lab=dv}
+C {devices/lab_pin.sym} 0 3130 0 0 {name=l217 lab=VSS}
+T {about 10 ns with the divider: a supply glitch of a few ns does not trip ready, and ready waits for vctrl to reach V_floor at EN} -60 3150 0 0 0.2 0.2 {}

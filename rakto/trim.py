@@ -1,0 +1,125 @@
+"""Production trim search"""
+
+import re
+import sys
+from pathlib import Path
+
+CODES = 32
+BINS = 32
+WRAP_BIN = BINS - 1
+MID_CODE = 16
+TARGET_LSB = 1.0
+
+# A higher TRIM code adds delay to the line-side feedback buffer. The loop then
+# locks with a shorter line, so the last midpoint moves away from the next REF
+# edge and the wrap bin widens: the wrap width must rise with the code.
+SIGN = +1
+
+
+class TrimError(Exception):
+    """The trim search cannot give a code."""
+
+
+def parse_histogram(text, name="histogram"):
+    """Counts of output codes 0 to 31, one non-negative integer a line."""
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if len(lines) != BINS:
+        raise TrimError(f"{name}: {len(lines)} lines, expected {BINS} (truncated or padded)")
+    counts = []
+    for number, line in enumerate(lines, start=1):
+        field = line.strip()
+        if not re.fullmatch(r"[0-9]+", field):
+            raise TrimError(f"{name}: line {number} holds {field!r}, not a non-negative integer count")
+        counts.append(int(field))
+    if sum(counts) == 0:
+        raise TrimError(f"{name}: empty histogram, no hits counted")
+    return counts
+
+
+def read_histogram(folder, code):
+    path = Path(folder) / f"code_{code:02d}.txt"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TrimError(f"{path}: missing histogram for trim code {code}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TrimError(f"{path}: unreadable ({error})") from None
+    return parse_histogram(text, str(path))
+
+
+def wrap_width(counts):
+    """Width of the wrap bin in LSB: its share of the hits times the number of bins."""
+    total = sum(counts)
+    if total == 0:
+        raise TrimError("empty histogram, no hits counted")
+    return counts[WRAP_BIN] * BINS / total
+
+
+def search(histogram, report=None, sign=SIGN):
+    """Binary search over the trim codes for the wrap width nearest 1 LSB.
+
+    histogram(code) returns the 32 counts taken at that code, and report(code,
+    width) is called for every code read. The search starts at mid range and
+    never reads the end codes unless the target lies there, because a trim far
+    past the lock can overlap the last phase with the next REF edge. The widths
+    read must rise with the code in the direction that sign gives, or the trim
+    moves the wrap bin against the design.
+    """
+    widths = {}
+
+    def read(code):
+        if code not in widths:
+            widths[code] = wrap_width(histogram(code))
+            if report:
+                report(code, widths[code])
+            check_order(code)
+        return widths[code]
+
+    def check_order(code):
+        codes = sorted(widths)
+        for lower, higher in zip(codes, codes[1:]):
+            if sign * (widths[higher] - widths[lower]) <= 0:
+                raise TrimError(f"trim moves the wrap bin against the design's sign at code {code}: "
+                                f"{widths[lower]:.3f} LSB at code {lower}, "
+                                f"{widths[higher]:.3f} LSB at code {higher}")
+
+    # find the lowest code at or above the target
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if sign * (read(middle) - TARGET_LSB) < 0:
+            low = middle + 1
+        else:
+            high = middle
+
+    # take the nearer of it and the code below
+    code = low
+    if code > 0 and abs(read(code - 1) - TARGET_LSB) <= abs(read(code) - TARGET_LSB):
+        return code - 1
+    read(code)
+    return code
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m rakto.trim FOLDER", file=sys.stderr)
+        return 2
+    folder = Path(argv[0])
+
+    def report(code, width):
+        print(f"code {code:2d}: wrap {width:.4f} LSB", flush=True)
+
+    try:
+        code = search(lambda code: read_histogram(folder, code), report)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
