@@ -161,12 +161,18 @@ let margin = $top - $vlock
 echo "progress: lock point measured"
 
 echo "tau_floor_ps = $tfloor"
-echo "vctrl_lock_v = $vlock"
 echo "vtp_v = $vtp"
 echo "usable_top_v = $top"
-echo "lock_margin_v = $&margin"
-echo "tail_ua = $&tail"
-echo "core_ma = $&total"
+
+* print no lock point when the line is slower than T/16 even at the floor
+if $taulo > 78.125
+  echo "progress: no lock point, $taulo ps at the lowest vctrl tried"
+else
+  echo "vctrl_lock_v = $vlock"
+  echo "lock_margin_v = $&margin"
+  echo "tail_ua = $&tail"
+  echo "core_ma = $&total"
+end
 echo "vfloor_v = $vfl"
 echo "clamp_settle_ns = $clampns"
 .endc

@@ -241,3 +241,128 @@ First capture run with the preamplifier read 27 wrong bits
    ``signoff sim ... capture`` at each corner the four events read their codes with no wrong
    bit, matched 1 LSB before the clock at tt and ff_cold and at the clock at ss_hot and
    ss_cold (schematic).
+
+Charge pump dead zone and start-up stall
+----------------------------------------
+
+Dead zone near zero phase error
+   Cause: the steering latches of the charge pump were built from 0.84 um make-before-break
+   gates that needed 150 to 230 ps to swing at ss_cold, longer than the 145 to 195 ps PFD
+   pulses, so the dump switch never opened for short pulses and the charge gain within
+   ±20 ps was about 15 times lower than outside (pfd_cp gain_ratio -0.16 to 0.03 at
+   ss_cold). Sizing the latches up by 2 to 3 times with stronger PFD drivers was tried and
+   left the dump switch on for the whole reset pulse, with an offset of +80 ps. Fix: the
+   output switches are driven directly by up (sink) and dnb (source), and the dump switches
+   by upb and a local inverse of dnb, one inverter later. The transmission-gate halves were
+   removed. pfd_cp now reads a gain ratio of 0.997 to 1.115 at every corner and at V_floor,
+   the lock vctrl and the usable top.
+
+Dump node drifted between pulses
+   Cause: a 20 uA PMOS-pair follower held the dump node with a state that drifted by 2 to
+   3 fC over about 10 cycles and could not follow vctrl at the top of the range. Fix: a
+   40 uA PMOS pair with a 40 uA NMOS pair for the upper range. An 80 uA version also worked
+   but cost current.
+
+Loop stalled after release
+   Cause: the floor follower only sank current, so vctrl started near 0 V rather than at
+   V_floor, and the pump gave little net charge at large lead. Fix: the pump fix above, and
+   a floor follower that carries about 150 uA and both sources and sinks the loop capacitor's
+   charge. The pump now delivers 53 to 60 fC a cycle at 620 ps of lead or lag at every
+   corner, and the tt loop locks in 77 to 78 cycles (tdc bench, schematic). Moving the floor
+   reference device to L = 0.2 um put vfloor between 0.26 and 0.44 V across corners, so it
+   stays at L = 1 um (vfloor 0.19 to 0.24 V). At ff_cold vctrl first reached the floor 1.8 ns
+   after the loop reset could end; a 10 ns filter on the supply divider delays bias_ready
+   enough.
+
+Delay headroom and the supply detector
+--------------------------------------
+
+Lock near the edge of the regulated range at ss_hot
+   Cause: the lower edge of the regulated range is set by the cell tail leaving saturation,
+   not by the amplifier rail, and the phase runs add load. Tails of 16 or 24 um gave 0 to
+   19 % of headroom at ss_hot, loads of 7.5 um about 12 %, loads of 9 um with tails of 16 to
+   24 um 10 to 24.6 %. With 30 um phase runs the ss_hot lock fell to 0.28 V and tau(V_floor)
+   rose to 74 to 77 ps. Fix: a tail of W = 40 um L = 0.15 um, a pair of 8 um and loads of
+   9 um, with the capture array directly below the core so that the phase runs are 15 um.
+   bias_loop reads 26.1 % of headroom at ss_hot.
+
+Bias amplifier slow with the doubled vbn load
+   Cause: the wider cell tails doubled the load on vbn, and start-up settled in 63 to 130 ns.
+   A 6x output stage settled in 31 ns with 37 to 53 degrees of phase margin, a 3x stage
+   gave 65 degrees and 57 ns, and a longer input L gave 56 degrees. Fix: lvt first-stage
+   diodes with a 6x output stage at L = 0.15 um, which settles in 21 to 37 ns with 72
+   degrees or more.
+
+Supply detector trips spread over mismatch
+   Cause: the comparator's reference current follows the supply through a resistor, which
+   amplifies the divider step and the mismatch. The hysteresis came out at 62 to 94 mV at tt
+   and the slow corners and 91 to 239 mV at ff_cold, and over 8 mismatch samples the falling
+   trip spreads by about 40 mV sigma (88 mV at ff_cold), so its worst samples fall below the
+   supply at which the start delay reaches one period at ss_hot, ss_cold and ff_cold. A
+   larger input device (W = 4 um, L = 8 um) moved both trips down by about 200 mV and was
+   not kept. Still open: a reference that does not track the supply.
+
+HIT skew over 2 ps in one mismatch sample
+   Cause: the branch drivers of the HIT tree are small, so their mismatch moves one branch by
+   more than 2 ps. Doubling the root and branch drivers cut the worst ss_cold sample from
+   2.72 to 2.51 ps. Still open: more area or a longer L in the branches.
+
+Model and trim
+--------------
+
+Static phase error beyond the trim range
+   Cause: the fbbufs, PFD and charge pump settle with tap 16 early by 14 ps at tt (nominal),
+   and by -80 to +30 ps over mismatch samples, against the ±30 ps of the plan. Trim below
+   mid code reaches only about -58 ps, so ss_cold sample 1 of the model cannot be trimmed
+   (single shot 0.460 LSB). Still open: less pump and fbbuf mismatch (separate instances,
+   longer mirror devices) or more trim range below mid code.
+
+Latch offsets three to four times the budget
+   Cause: the preamplifier gain is only about 1.7 (0.35 um res_high_po loads, a small tail on
+   vbn), so the StrongARM's own offset comes through. The model measures 17 to 25 mV sigma
+   against the 6 mV budget, with one sample past 90 mV at ff_cold, beyond the range of the
+   model's offset measurement, so that sample gives no figure. Still open: more preamplifier
+   gain or larger latch input and cross-coupled devices.
+
+StrongARM remembered its last decision with a short HIT
+   Cause: a first capture deck of the model drove HIT high and low for 625 ps, and the
+   latches read non-monotonically. HIT must stay low for the 1 ns of its port rule. Fix: the
+   model's capture deck drives HIT with the port's 1 ns high and low.
+
+Trim step read on the first edge after a code change
+   Cause: the switched-off trim capacitor plates float, so the first edge after a trim change
+   is up to 10 ps off. The first tdc run used a trim code from that reading and read a wrap
+   of 1.44 LSB at tt. Fix: the trim deck reads the second edge after each change. The step
+   at the major carry (15 to 16) is about 7 ps against 3.6 ps on average, and the bit
+   capacitors are m = 2, 4, 8 and 16 copies, which share one mismatch draw each, so trim
+   DNL under mismatch is understated.
+
+Model wrap off the transistors by 0.22 to 0.39 LSB at tt
+   Cause: not found yet. The model takes the feedback-path offset from an open-loop deck
+   that drives the fbbufs from piecewise-linear taps, and its open-loop span still drifts by
+   1 to 4 ps a cycle on the measured wavefront. Still open: measure the pump charge on the
+   real taps in the line deck, or on a later wavefront.
+
+Restart and CI time
+-------------------
+
+Restart bench over its CPU budget
+   Cause: the restart bench simulated the whole macro, 1.6 us of it, in 44 CPU minutes at
+   ss_cold (63 at ff_cold), and the idle latches and HIT tree cost about half of every time
+   step (100 ns of the locked loop at ss_hot took 176 s with the capture array and 83 s with
+   the preamplifiers alone, in one-off decks not kept in the project). ngspice's device
+   bypass saved 21 % but moved crossing times by up to 4 ps, so it was not taken. Fix: the
+   restart bench loads the line with the preamplifiers that rakto_capture puts on each phase
+   node, copied from the simulated rakto_saff netlist, with the phase runs, and judges each
+   lock in a window 120 to 128 cycles after its release. A run took 18.1 and 18.2 CPU
+   minutes at ss_hot and ss_cold.
+
+Drawn tap wiring five times the estimate
+   Cause: each tap of the drawn core spans one 18.5 um bus, four resistor heads, metal3
+   jumpers and risers across a tail row 9 to 11 um tall, so it extracts 23 to 26 fF against
+   the 5 fF of the schematic estimate, 4.3 fF of it between p and n of the same tap. The
+   first draft at a 22 um pitch read 81 ps of tau(V_floor) at tt; compacting it to an
+   18.5 um pitch with p and n apart and the jumpers on metal3 brought that to 58.6 ps (line
+   bench in a trial tree, committed cell). With the resized cell the extracted core reads
+   69.2 to 69.4 ps at the slow corners (limit 66) and draws about 16 mA at tt. Still open:
+   size the cell against the extracted netlist, or cut the swing.

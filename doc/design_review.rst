@@ -25,9 +25,11 @@ Findings of the first review
      - critical
      - rakto.measure takes every bin, the wrap bin included, between differential zero
        crossings of the phase nodes at the latch inputs. Tap nodes are never used.
-       Each phase node drives a preamplifier pair ahead of its latch (W*L = 0.6 um2,
-       estimated at about 4 fF of saturated gate whatever HIT does). Its offset is estimated
-       at 6 mV sigma and has not been simulated yet; the mismatch runs come with the model.
+       Each phase node drives a preamplifier pair ahead of its latch (W*L = 0.6 um2, about
+       4 fF of saturated gate whatever HIT does). Over 8 mismatch samples the preamplifier
+       offset is 7.7 to 9.2 mV sigma (hit_skew bench) and the whole latch offset that the
+       model measures 17 to 25 mV, against the 6 mV of the plan, because the preamplifier
+       gain is only about 1.7.
      - tests/test_measure.py (phases lagging their taps by 20 ps give a wrap of 1.00 LSB);
        row wrap_bin from the tdc bench.
    * - R2
@@ -52,7 +54,7 @@ Findings of the first review
      - rakto_bias gives bias_ready, and rakto_ctrl holds lf_rst at once while EN or
        bias_ready is low and releases it through four REF flops.
      - logic bench and reset test in Icarus (rows logic_bench and logic_reset); restart
-       bench (``make restart``, not in CI).
+       bench at ss_hot and ss_cold (rows restart_periods and restart_relock).
    * - R5
      - A 64-cycle counter at 800 MHz misses setup at the slow corner.
      - major
@@ -77,36 +79,45 @@ Findings of the first review
      - The model left out the feedback-path offset, so the trimmed wrap bin can land near 0.5
        or 1.5 LSB unnoticed.
      - major
-     - Taps 0 and 16 reach the PFD over equal estimated wires in rakto_top. The model and its
-       feedback-path bench are not built yet.
-     - Pending with the model and the agreement row.
+     - The model's feedback-path deck holds both fbbufs with the ref_clk and fb_clk wires read
+       from rakto_top, the PFD, the charge pump and the bias, and the model locks the line on
+       that offset. Taps 0, 5 and 16 leave the drawn core on identical metal3 routes. The tdc
+       bench prints model_wrap_lsb beside wrap_lsb. The two differ by 0.22 to 0.39 LSB at tt
+       in the development runs, so the fix is not complete.
+     - tdc bench (model_wrap_lsb against wrap_lsb); row wrap_bin, on signoff/pending.
    * - R9
      - A core budget of 0.35 mA a cell ignored the real tap load.
      - major
      - The cell is sized from the tap load with the latch preamplifier inputs, four resistors, next cell,
-       fbbuf replica and wire estimates, with pfet_01v8_lvt loads.
-     - line bench (tail_ua, core_ma); row supply_current.
+       fbbuf replica and wire estimates, with pfet_01v8_lvt loads. The drawn core extracts
+       about 25 fF of wiring a tap against the 5 fF estimate, which moves the core current at
+       tt to about 16 mA on the extraction, so the cell must be resized before the extraction
+       replaces the schematic core (core_extracted on signoff/pending).
+     - line bench (tail_ua, core_ma); row supply_current; core bench of rakto_core
+       (row core_tau_floor).
    * - R10
      - One tdc run over 30 CPU minutes, and a fault aimed at a tdc row, bring CI near its
        limit.
      - major
      - The tdc bench runs as one transient with no pre-run, with ngspice's KLU solver, and
        loads Q with the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 drives
-       rather than the whole flop. No fault is planted yet.
+       rather than the whole flop. The one planted fault so far (the layout fault) is
+       caught by LVS of rakto_core, which takes seconds.
      - cpu_minutes of each tdc run in the CI log.
    * - R11
      - End effects in bins 30, 31 and 0 from missing fbbuf and cell loads.
      - minor
      - Gate-only fbbuf input replicas on taps 1 to 15 (a real fbbuf on tap 5), dummy slices
-       0 and 17, and a load-only cell 18.
-     - Bin widths bin00_lsb to bin31_lsb of the tdc bench, printed at each corner where the
-       loop settles (ss_hot, ss_cold and ff_cold in the last CI run, not tt). The comparison
-       with the model waits for the model.
+       0 and 17, and a load-only cell 18, in the schematic and in the drawn core, where taps
+       1 to 15 extract equal to within 0.1 fF.
+     - Bin widths bin00_lsb to bin31_lsb of the tdc bench against the model's bins (row
+       agreement at tt); LVS of rakto_core.
    * - R12
      - Rows with samples and no corners run at the typical corner alone.
      - critical
-     - The locked mismatch rows list all four corners.
-     - Pending with the model bench.
+     - The locked mismatch rows list all four corners, and the model bench runs each sample
+       at each of them.
+     - The sign-off report lists 32 model runs (8 samples at 4 corners).
 
 Cases of the second reading
 ---------------------------
@@ -122,37 +133,38 @@ Cases of the second reading
    * - C1
      - A supply ramp with EN high lets bias_ready rise near 1.1 V, where the line is slower
        than one period, so the loop can lock to two periods.
-     - rakto_bias gates bias_ready with a supply detector that releases between 1.466 V
-       (ff_cold) and 1.563 V (ss_cold). rakto_ctrl also samples tap 5 (through a third
-       fbbuf) on the rising edge of the tap 0 buffer. The sample is high only when the line
-       spans two periods, and then lf_rst is asserted again and the synchroniser restarts.
-     - bias_startup (ready_vdd_v at every corner); logic bench (wrong-period events); restart
-       bench (``make restart``, ss_cold and ff_cold, recorded in runs/restart.txt, not in
-       CI).
+     - rakto_bias gates bias_ready with a supply detector with hysteresis, and rakto_ctrl
+       samples tap 5 (through a third fbbuf) on the rising edge of the tap 0 buffer and
+       restarts the loop when the line spans two periods. Already handled by the circuit.
+       The restart bench now runs in CI at ss_hot and ss_cold and judges the period count
+       after a 1 us ramp with EN high.
+     - Row restart_periods (ss_hot, ss_cold); logic bench (wrong-period events).
    * - C2
      - HIT skew between latches changes DNL, but no judged figure sees it.
-     - rakto_hitbuf is a balanced tree, and the capture bench measures the arrival at all 32
-       latch clocks with wire loads. Feeding each skew into the model waits for the model.
-     - capture bench (hit_skew_ps, project row hit_skew).
+     - The model measures the HIT arrival at each latch's clock node on rakto_capture with
+       its wire loads, at its corner and mismatch sample, and subtracts each latch's skew from
+       that latch's code boundary. The hit_skew bench takes the skew over 8 mismatch samples.
+     - tests/test_model.py (branch 8 to 15 late by 25 ps gives bins of 14.06 and 64.06 ps
+       and a DNL of 0.64 LSB); rows dnl and inl; row hit_skew with 8 samples at four corners.
    * - C3
      - The restart bench has no limits, so a relock to two periods passes.
-     - The restart bench prints periods after the ramp and after the EN pulse (no value for
-       a missing edge) and relock_cycles, and scripts/record_restart.py marks each against
-       periods = 1 and relock_cycles at most 200.
-     - ``make restart`` at ss_cold and ff_cold. It costs 44 CPU minutes at ss_cold and 63 at ff_cold, so it
-       is not in CI, and its rows stand on signoff/pending.
+     - The restart bench runs in CI at ss_hot and ss_cold, loaded by the preamplifiers of the
+       capture array. It prints the period count after the ramp and after the EN pulse (no
+       value for a missing edge), relock_cycles and the shift between the two lock points.
+     - Rows restart_periods (exactly 1), restart_relock (at most 200) and
+       restart_lock_repeat (at most 0.15 LSB) at ss_hot and ss_cold.
    * - C4
      - The lock_vctrl_high row passes a lock above the usable top at ff_cold.
-     - The tdc bench finds abs(Vtp) of the load PMOS at each corner and prints no
-       vctrl_headroom_v when the lock vctrl is above VDD - abs(Vtp) - 0.15 V.
-     - tdc bench (vctrl_headroom_v is missing in that case, so the row fails).
+     - Already handled. The tdc bench finds abs(Vtp) of the load PMOS at each corner and
+       prints no vctrl_headroom_v when the lock vctrl is above VDD - abs(Vtp) - 0.15 V.
+     - tdc bench (vctrl_headroom_v is missing in that case, so the row fails); row
+       line_lock_margin.
 
 Findings of the review of the first whole circuit
 -------------------------------------------------
 
-These findings came from a reading of the landed circuit and its CI logs (schematic). None of
-their fixes is built yet. Each row says what the circuit and benches do today, and the rows
-and tests that each fix needs come with that fix.
+These findings came from a reading of the landed circuit and its CI logs (schematic). Each row
+gives the fix as built and the row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +180,13 @@ and tests that each fix needs come with that fix.
        ±20 ps than at ±100 ps at ss_cold, so the loop parks anywhere inside that zone and the
        lock point depends on the start.
      - critical
-     - Not built yet. The element that flattens the charge curve has not been found.
-     - Not covered yet. pfd_cp prints the static offset and pump currents, not the charge
-       curve within ±40 ps, and the restart bench does not compare its two lock points.
+     - The steering latches of the pump needed 150 to 230 ps to swing at ss_cold, longer than
+       the PFD pulses, so the dump switch never opened for short pulses. The output switches
+       are now driven directly by up and dnb, the dump switches one inverter later, and the
+       dump node follows vctrl through complementary 40 uA pairs.
+     - pfd_cp in 5 ps steps over ±40 ps at V_floor, the lock vctrl and the usable top (row
+       pfd_dead_zone, at least 0.5, and pfd_static_offset); restart bench (row
+       restart_lock_repeat, the lock points after the ramp and after the EN pulse).
    * - R14
      - The lock figure calls any window-mean error beyond 0.5 LSB a wrong-period lock, so the
        valid tt lock with +0.75 LSB of static error prints no lock or window figure. Lock is
@@ -194,39 +210,56 @@ and tests that each fix needs come with that fix.
        lock sits near the edge of the range where the replica bias regulates. bias_loop cannot
        judge the V_floor point, where the amplifier sits at its rail.
      - critical once drawn
-     - Not built yet. rakto_capture loads only the clock branches and Q.
-     - Not covered yet. bias_stability judges the lock and top points only.
+     - The capture array is placed directly below the core, one 11 um column a phase, and
+       rakto_capture carries a 15 um run (2.25 fF) on every phase node. The delay cell has a
+       tail of W = 40 um L = 0.15 um, a pair of 8 um and loads of 9 um, which keeps 26 % of
+       delay headroom inside the regulated range at ss_hot. bias_loop prints the lower edge
+       of the regulated range (20 dB of loop gain) and names the V_floor point it cannot
+       judge in its log.
+     - Row bias_headroom (at least 0.25) at every corner.
    * - R16
      - The restart bench runs only as a make target (44 and 63 CPU minutes), so a relock to
        two periods passes CI.
      - major
-     - Not built yet.
-     - ``make restart`` at ss_cold and ff_cold, recorded in runs/restart.txt, not in CI.
-       Its rows stand on signoff/pending.
+     - The restart bench loads the line with its real next stage, the preamplifiers of the
+       capture array with their phase runs (the latches and HIT tree, idle with HIT low, cost
+       half the run), and judges each lock in a window 120 to 128 cycles after its release.
+       A run took 18.1 and 18.2 CPU minutes at ss_hot and ss_cold.
+     - Rows restart_periods, restart_relock and restart_lock_repeat at ss_hot and ss_cold.
    * - R17
      - Model runs, the trim search, restart rows and the extracted core would take CI past
        250 CPU minutes.
      - major
-     - Partly built. Every tdc run prints cpu_minutes, and the README records the CPU and
-       wall time of every bench from the last clean-clone CI run (about 200 CPU minutes in
-       all). The vfloor follower still only sinks current.
-     - cpu_minutes of each tdc run in the CI log.
+     - The floor follower now sources and sinks the loop capacitor's charge (about 150 uA),
+       so the loop starts from V_floor and locks at tt in 77 to 78 cycles. Every tdc, model
+       and restart run prints cpu_minutes, and .ci/run prints the wall time of every bench
+       run. The budget is not met: a tdc run took 35 to 42 CPU minutes at tt with its trim
+       search and a model run up to 4.0 at ff_cold.
+     - Row floor_before_release; cpu_minutes in the CI log; cpu_budget on signoff/pending.
    * - R18
      - The supply detector in bias_ready has no hysteresis and trips 57 mV below the lowest
        supply at ss_cold, with about 4 sigma of mismatch margin.
      - major
-     - Not built yet.
-     - Partly. bias_startup prints the rising trip point (ready_vdd_v) at every corner,
-       with no falling trip point and no mismatch samples.
+     - The detector has 60 to 90 mV of hysteresis (a divider resistor shorted while the supply
+       is low) and a 10 ns filter on the divider. Its reference current follows the supply,
+       which spreads the falling trip by about 40 mV sigma over mismatch, so the falling trip
+       misses its bound in the worst samples at ss_hot, ss_cold and ff_cold.
+     - bias_trip with 8 mismatch samples at every corner (rows ready_trip_rise and
+       ready_trip_fall at each corner).
    * - R19
      - hit_skew cannot fail because no mismatch is drawn, and the capture bench biases the
        preamplifiers at a fixed current.
      - minor
-     - Not built yet. The capture bench sets 21 uA a tail from an ideal current source.
-     - Row hit_skew at the nominal sample only.
+     - The capture and hit_skew benches take vbn from rakto_bias at their corner, and
+       hit_skew and the preamplifier offsets are taken with 8 mismatch samples. The model
+       takes the latch offsets and HIT arrivals from rakto_capture at its own sample.
+     - Row hit_skew with 8 samples at four corners (2.51 ps worst, on signoff/pending).
    * - R20
      - After release vctrl stays near 0.04 to 0.15 V for 15 to 45 cycles with the feedback
        edge 8 to 20 LSB ahead, before the pump drives it up.
      - major
-     - Not built yet.
-     - Not covered yet. lock_cycles counts the stall inside the 200-cycle budget.
+     - The pump fix of R13 and the sourcing floor follower. The pump delivers 53 to 60 fC a
+       cycle at 620 ps of lead or lag at every corner and vctrl level, with no sign error
+       from -T/2 to +T/2.
+     - Rows pfd_charge_monotonic, pfd_charge_lead and pfd_charge_lag at every corner;
+       lock_cycles with the drift rule of R14.

@@ -82,11 +82,31 @@ The block benches of the same CI run took the wall times below, read from the ti
 | TRIM[4:0] | input | feedback delay trim, binary, 16 is mid code |
 | Q[31:0] | output | thermometer word, valid from 0.5 ns after HIT rises until the next HIT rises |
 
+## Trim
+
+The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it by adding 3.5 to 4 ps a step to the line-side feedback buffer. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a binary search on the width of the wrap bin in code-density histograms, one histogram a trim code:
+
+```
+python3 -m rakto.trim FOLDER
+```
+
+FOLDER holds code_NN.txt (NN from 00 to 31), each 32 lines with the count of output codes 0 to 31 at trim code NN. The search reads only the codes that it tries, prints each with its wrap width, and ends with `trim_code = N`. It stops with a one-line reason on a missing or truncated file, a count that is not a non-negative integer, an empty histogram, or a wrap bin that moves against the trim.
+
+The model (`python3 -m rakto.model`, the model bench) feeds the same search. At its corner and mismatch sample it simulates the loaded line at its lock point, the capture array (latch offsets and HIT arrival at each latch), the trim step, the feedback path and a .noise estimate of the cell jitter, then runs a code-density test of 2^20 hits at each trim code it needs. The tdc bench calls the model at its corner (nominal sample) and runs the whole circuit at the trim code that the model finds.
+
+## Layout
+
+rakto_core, the delay line with its interpolator, is drawn by `layout/rakto_core.tcl` in Magic with the PDK's device generators: cell A, dummy slice 0, slices 1 to 16, dummy slice 17 and the load-only cell 18 in one row at an 18.5 um pitch, 407.0 x 43.6 um in all. Each slice holds one delay cell (input pair drawn ABBA) and its eight interpolator resistors in common-centroid order. vctrl, vbn and the supplies run through the row on metal2, the phase pins leave on metal1 at the bottom edge toward the capture array, and taps 0, 5 and 16 leave on identical metal3 routes at the top edge.
+
+![Core layout](doc/core_layout.png)
+
+The plot is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes. signoff/rakto_core.toml is the configuration of kind analog for the drawn core: zero DRC errors, an LVS match against the core without its estimated wire capacitors, and the core bench (benches/core.sp) on the extracted netlist at the four corners. The models configuration still simulates the schematic core, because the drawn taps carry about 25 fF of wiring against the 5 fF estimate and the cell must be resized first (signoff/pending).
+
 ## Using the project
 
-You need the tools of the machine image: ngspice, xschem, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
+You need the tools of the machine image: ngspice, xschem, Magic, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
-Run the tests of the measurement code:
+Run the tests of the measurement code, the model and the trim search:
 
 ```
 make test
@@ -98,7 +118,9 @@ Run the main job, the whole-circuit bench at the typical corner:
 make sim-tdc
 ```
 
-`make all` netlists the xschem leaf cells and synthesises rakto_ctrl, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending and runs `signoff run signoff/rakto.toml`.
+`make all` netlists the xschem leaf cells, synthesises rakto_ctrl and draws the core, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending, runs `signoff run` on signoff/rakto.toml and signoff/rakto_core.toml, and prints the wall time of every bench run.
+
+`make crossed` runs the block benches outside CI at four crossings of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md.
 
 ## Layout of the sources
 
@@ -107,8 +129,11 @@ make sim-tdc
 | xschem | leaf cells, one block a file |
 | spice | hand-written levels above the leaves: rakto_slice, rakto_core, rakto_capture, rakto_top |
 | rtl | rakto_ctrl in SystemVerilog |
+| layout | the Magic script that draws rakto_core |
 | benches | plain ngspice decks of the block benches |
-| rakto | measurement code and the whole-circuit bench (`python3 -m rakto.tdc`) |
-| scripts | synthesis, netlist conversion and the logic bench |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| rakto | measurement code, the model, the trim search and the whole-circuit and restart benches |
+| scripts | synthesis, netlist conversion, the logic bench, tables and plots |
+| signoff | the sign-off configurations, the locked limits, the crossed corners and the pending list |
+| tests | unit tests, their cases, and the planted faults |
+| runs | records of make targets that run outside CI |
+| doc | design review, design notes, results and plots |
