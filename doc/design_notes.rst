@@ -366,3 +366,10 @@ Drawn tap wiring five times the estimate
    bench in a trial tree, committed cell). With the resized cell the extracted core reads
    69.2 to 69.4 ps at the slow corners (limit 66) and draws about 16 mA at tt. Still open:
    size the cell against the extracted netlist, or cut the swing.
+
+Loop reset released after the tdc schedule at ss_hot
+   Cause: the 10 ns filter on the supply divider and the slower bias start-up moved the
+   release of lf_rst at ss_hot to 61.4 ns, past the 50 ns that the tdc schedule accepted,
+   so the whole ss_hot run (29.9 CPU minutes) printed no figure. Fix: the schedule accepts a
+   release up to 75 ns after time zero (28 cycles after the planned 40 ns), which adds 25 ns
+   of simulation; the windows and the sweep still count from the actual release.
