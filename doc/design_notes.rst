@@ -268,7 +268,7 @@ Loop stalled after release
    V_floor, and the pump gave little net charge at large lead. Fix: the pump fix above, and
    a floor follower that carries about 150 uA and both sources and sinks the loop capacitor's
    charge. The pump now delivers 53 to 60 fC a cycle at 620 ps of lead or lag at every
-   corner, and the tt loop locks in 77 to 78 cycles (tdc bench, schematic). Moving the floor
+   corner, and the loop locks in 72 to 117 cycles at the four corners (tdc bench, schematic, CI run of commit c240666 and two later runs at ss_hot and ss_cold). Moving the floor
    reference device to L = 0.2 um put vfloor between 0.26 and 0.44 V across corners, so it
    stays at L = 1 um (vfloor 0.19 to 0.24 V). At ff_cold vctrl first reached the floor 1.8 ns
    after the loop reset could end; a 10 ns filter on the supply divider delays bias_ready
@@ -354,8 +354,8 @@ Restart bench over its CPU budget
    bypass saved 21 % but moved crossing times by up to 4 ps, so it was not taken. Fix: the
    restart bench loads the line with the preamplifiers that rakto_capture puts on each phase
    node, copied from the simulated rakto_saff netlist, with the phase runs, and judges each
-   lock in a window 120 to 128 cycles after its release. A run took 18.1 and 18.2 CPU
-   minutes at ss_hot and ss_cold.
+   lock in a window 120 to 128 cycles after its release. A run took 16.7 and 16.9 CPU
+   minutes at ss_hot and ss_cold in the CI run of commit c240666.
 
 Drawn tap wiring five times the estimate
    Cause: each tap of the drawn core spans one 18.5 um bus, four resistor heads, metal3

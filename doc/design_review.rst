@@ -224,14 +224,14 @@ gives the fix as built and the row or test that covers it.
      - The restart bench loads the line with its real next stage, the preamplifiers of the
        capture array with their phase runs (the latches and HIT tree, idle with HIT low, cost
        half the run), and judges each lock in a window 120 to 128 cycles after its release.
-       A run took 18.1 and 18.2 CPU minutes at ss_hot and ss_cold.
+       A run took 16.7 and 16.9 CPU minutes at ss_hot and ss_cold in the CI run of commit c240666.
      - Rows restart_periods, restart_relock and restart_lock_repeat at ss_hot and ss_cold.
    * - R17
      - Model runs, the trim search, restart rows and the extracted core would take CI past
        250 CPU minutes.
      - major
      - The floor follower now sources and sinks the loop capacitor's charge (about 150 uA),
-       so the loop starts from V_floor and locks at tt in 77 to 78 cycles. Every tdc, model
+       so the loop starts from V_floor and locks in 72 to 117 cycles at the four corners. Every tdc, model
        and restart run prints cpu_minutes, and .ci/run prints the wall time of every bench
        run. The budget is not met: a tdc run took 35 to 42 CPU minutes at tt with its trim
        search and a model run up to 4.0 at ff_cold.

@@ -5,13 +5,16 @@ from pathlib import Path
 
 
 def main(root):
-    folders = sorted({path.parent for path in Path(root).glob("*/spec/**/*.log")})
+    found = {path.parent for path in Path(root).glob("*/spec/**/*.log")}
+
+    # count a command bench's own subfolders within its run
+    folders = sorted(folder for folder in found if not any(parent in found for parent in folder.parents))
     if not folders:
         print(f"no bench runs under {root}", file=sys.stderr)
         return 1
     total = 0.0
-    print("Wall time of each bench run, from its first to its last file. A run is one")
-    print("ngspice thread at a time, so its CPU time is at most this.")
+    print("Wall time of each bench run, from its first to its last file. A deck run is one")
+    print("ngspice thread, so its CPU time is at most this; the model runs up to three at once.")
     for folder in folders:
         times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
         span = max(times) - min(times)

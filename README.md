@@ -14,62 +14,93 @@ EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 
 ## Results
 
-Every figure below is from the CI run of commit 9e68e86 (`.ci/run` on a clean clone, `signoff run signoff/rakto.toml`), simulated on the schematic: xschem leaf cells with junction areas and estimated wire loads, and rakto_ctrl as kit transistor cells. The whole table of that run is doc/results.md. The run ended SIGNOFF OPEN, with 15 of 28 rows passed and every other one on signoff/pending. Its tdc runs took 33.2 (tt), 27.3 (ss_hot), 30.1 (ss_cold) and 45.2 (ff_cold) CPU minutes, and `.ci/run` took 46 minutes of wall time. A clean-clone run of the commit before it (09ff0c7, same circuits and benches) gave the same figures with tdc runs of 28.0, 22.7, 24.7 and 38.7 CPU minutes.
+The figures below come from two runs, both simulated on the schematic (xschem leaf cells with junction areas, estimated wire loads and 15 um phase runs, and rakto_ctrl as kit transistor cells). Run A is `.ci/run` on a clean clone of commit c240666 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml). In run A the tdc bench at ss_hot and ss_cold stopped without figures, because the loop reset was released at 61.4 and 62.5 ns, after the 50 ns that its schedule accepted. Run B is `signoff sim signoff/rakto.toml tdc --corner ss_hot` and `--corner ss_cold` at commit 24a6b86, whose schedule accepts a release up to 75 ns. The rakto_core rows are on the extracted core. The whole table of run A is doc/results.md, and every row that either run missed stands on signoff/pending.
 
-Whole circuit (tdc bench, TRIM at mid code 16, figures from the run's tdc command logs):
+Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Figure | Limit | tt (A) | ss_hot (B) | ss_cold (B) | ff_cold (A) |
 |---|---|---|---|---|---|
+| trim code | | 15 | 15 | 15 | 15 |
+| lock cycles | at most 200 | 81 | 112 | 117 | 72 |
+| wrap bin (LSB) | 0.7 to 1.3 | **1.313** | 0.850 | **0.549** | 0.979 |
+| model's wrap bin (LSB) | | 0.938 | 0.895 | 0.927 | 1.038 |
+| vctrl at lock (V) | at least 0.25 | 0.917 | 0.661 | 0.554 | 1.193 |
+| VDD minus vctrl (V) | at least 0.30 | 0.883 | 0.959 | 1.066 | 0.787 |
 | codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
-| backward steps | 0 | 0 | 0 | 0 | **2** |
-| lock cycles | at most 200 | **none** | 168 | 80 | 158 |
-| wrap bin (LSB) | 0.7 to 1.3 | **none** | 0.741 | 1.109 | **0.658** |
-| vctrl at lock (V) | at least 0.25 | **none** | 0.517 | 0.471 | 1.159 |
-| VDD minus vctrl (V) | at least 0.30 | **none** | 1.103 | 1.149 | 0.821 |
-| supply current (mA) | at most 14 at tt | **none** | 12.03 | 11.45 | 8.19 |
-| CPU minutes of the run | plan: 30 | 33.2 | 27.3 | 30.1 | 45.2 |
+| backward steps | 0 | 0 | 0 | 0 | **1** |
+| supply current (mA) | at most 14 at tt | 11.47 | 12.45 | 12.13 | 10.54 |
+| agreement (LSB) | at most 0.15 at tt | 0.026 | 0.022 | 0.026 | 0.010 |
+| CPU minutes of the run | plan: 30 | 38.9 | 28.4 | 28.4 | 54.7 |
 
-At tt the sweep is monotonic over all 32 codes. The loop settles with a static error of +0.75 LSB (29 ps) at TRIM 16, above the 0.5 LSB beyond which the bench prints no lock figure and no window figure, and one word of the sweep is invalid. Q15 and Q31 sample the same differential signal half a period apart, and with the line spanning 1279 ps rather than 1250 ps both read 1 for a few sweep steps near code 16. An open-loop deck at tt (schematic, run once while debugging and not kept in the project, see doc/design_notes.rst) puts 3.8 ps of that error on the two feedback buffers and the rest on the phase detector and charge pump. The trim search is meant to cancel it and is not built yet. At ff_cold the wrap bin is 0.658 LSB, and the sweep steps back twice and misses one code, all at the 31 to 0 wrap. These rows stand on signoff/pending.
-
-The preamplifier ahead of each latch was added because the bare StrongARM input pair switched between off (HIT low) and fully inverted (HIT high), so the phase nodes saw about 2 fF or 9 fF of gate, and in an open-loop deck at tt (schematic, not kept in the project) HIT moved the feedback edge by up to 264 ps. It now moves it by at most 2.1 ps in the same deck, and the tt sweep, which stepped back twice before, is monotonic. doc/design_notes.rst tells the whole story.
+The loop locks from V_floor in 72 to 117 cycles. At tt the wrap bin is 0.013 LSB over its limit and at ss_cold 0.151 LSB under it, because the model's wrap bin, from which the trim code comes, misses the transistors' by 0.38 LSB either way (up to 15 ps of static phase error). At ff_cold the sweep steps back once next to a code boundary at its start (codes 24 24 24 25 24 25). Even and odd bins alternate by about 0.27 LSB, which is the midpoint error of the interpolator (about 5 ps against the 2 ps budget).
 
 ![Bin widths](doc/bins.png)
 
-The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of the same run, schematic) shows the 32 crossing-time bin widths at the corners where the loop settled. Even and odd bins alternate by about 0.1 LSB, which is the midpoint error of the resistive interpolation (about 4 ps against the 2 ps budget).
+The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of runs A and B, schematic) shows the 32 crossing-time bin widths at each corner.
 
-Blocks (schematic, same run):
+Model (run A, from the model's command logs, 8 mismatch samples at each corner, after trim):
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| runs with figures | 8 | 6 | 5 | 6 | 4 |
+| DNL (LSB) | at most 0.6 | 0.34 to 0.50 | 0.30 to 0.38 | 0.25 to **0.90** | 0.39 to 0.54 |
+| INL (LSB) | at most 1.0 | 0.34 to 0.49 | 0.30 to 0.39 | 0.23 to **1.005** | 0.46 to 0.53 |
+| single shot (LSB rms) | at most 0.45 | 0.33 to 0.37 | 0.32 to 0.34 | 0.31 to **0.66** | 0.35 to 0.38 |
+| DNL before trim (LSB) | | 0.34 to 0.98 | 0.37 to 1.59 | 0.35 to 2.41 | 0.39 to 0.54 |
+| jitter estimate from .noise (ps rms) | | 0.86 to 1.39 | 1.02 to 1.97 | 0.59 to 0.95 | 1.18 to 1.28 |
+
+The jitter is an estimate from .noise, because ngspice devices are silent in transient. Eleven of the 32 model runs printed no figure: five samples have a latch whose offset lies beyond the ±90 mV that the model's offset measurement covers, three a latch that reads non-monotonically over its input levels, and three a wrap bin that moves against the trim. ss_cold samples 1 and 4 need a trim below code 0, because their static phase error lies beyond the trim range. The latch offsets (17 to 25 mV sigma against the 6 mV budget) are the largest term after trim.
+
+Restart (run A, line loaded by the preamplifiers of the capture array, TRIM 16):
+
+| Figure | Limit | ss_hot | ss_cold |
+|---|---|---|---|
+| periods after the ramp and after the EN pulse | exactly 1 | 1, 1 | 1, 1 |
+| relock cycles after the EN pulse | at most 200 | 111 | 105 |
+| lock-point shift, pulse against ramp (LSB) | at most 0.15 | **none** | 0.003 |
+| CPU minutes | plan: 20 | 16.7 | 16.9 |
+
+At ss_hot the loop is released 77 ns before the supply ramp ends and still drifts by 0.033 LSB a cycle in the window 120 to 128 cycles after its release, so no lock point after the ramp is printed.
+
+Blocks (run A):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| bias_stability, lock and top (deg) | at least 60 | 73.9, 75.0 | 94.0, 73.2 | 81.3, 76.1 | 71.9, 77.2 |
-| bias_startup (ns) | at most 50 | 25.8 | 30.9 | 32.2 | 21.7 |
-| line_tau_floor (ps) | at most 66 | 43.5 | 63.4 | 57.9 | 31.1 |
-| line_lock_margin (V) | at least 0 | 0.477 | 0.692 | 0.478 | 0.354 |
-| hit_skew (ps) | at most 2 | 0.05 | 0.08 | 0.11 | 0.03 |
+| pfd_dead_zone, floor, lock and top | at least 0.5 | 1.04 to 1.11 | 1.00 to 1.11 | 1.01 to 1.09 | 1.09 to 1.11 |
+| pfd_static_offset at lock (ps) | -25 to 25 | -7.6 | -4.5 | -2.5 | -8.5 |
+| pfd_charge_lead, lag at 620 ps (fC) | at least 31 | 53.6, 49.8 | 54.6, 48.0 | 53.2, 49.6 | 53.4, 50.2 |
+| pfd_reset_width (ps) | 100 to 200 | 146.9 | 198.8 | 194.3 | 108.9 |
+| bias_stability, worst (deg) | at least 60 | 77.2 | 72.0 | 73.8 | 75.8 |
+| bias_headroom | at least 0.25 | 0.495 | 0.261 | 0.350 | 0.657 |
+| bias_startup (ns) | at most 50 | 22.5 | 37.2 | 20.9 | 25.2 |
+| floor_before_release (ns) | at least 0 | 15.5 | 33.7 | 34.5 | 6.0 |
+| line_tau_floor (ps) | at most 66 | 35.2 | 51.6 | 50.7 | 23.9 |
+| line_lock_margin (V) | at least 0 | 0.459 | 0.577 | 0.434 | 0.345 |
+| ready_trip_rise, 8 samples (V) | at most 1.59 | 1.40 to 1.49 | 1.38 to 1.48 | 1.46 to 1.54 | 1.37 to 1.48 |
+| ready_trip_fall, 8 samples (V) | per corner | 1.31 to 1.42 (1.28) | **1.32** to 1.42 (1.34) | **1.37** to 1.47 (1.41) | **1.17** to 1.39 (1.22) |
+| hit_skew, 8 samples (ps) | at most 2 | 0.28 to 1.17 | 0.43 to 1.93 | 0.48 to **2.51** | 0.21 to 0.68 |
 | capture_code_errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| pfd_static_offset, worst (ps) | -25 to 25 | 13.2 | -20.5 | -11.6 | -22.5 |
-| pfd_reset_width (ps) | 100 to 200 | 143.5 | 195.5 | 190.5 | 106.5 |
-| logic_bench, logic_reset | 0 | 0, 0 | | | |
+| core_tau_floor, extracted core (ps) | at most 66 | 46.7 | **69.4** | **69.2** | 31.3 |
 
-The capture bench biases each preamplifier tail at 21 uA, the tt current that the line bench implies, and checks each latch at 1 LSB before, at and 1 LSB after the clock.
+logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS.
 
-The restart bench (`make restart` on the circuits of commit 0a21bdc, which later commits leave unchanged, schematic, not in CI) locked to one period after the 1 us supply ramp and after the 1 ns EN pulse at ss_cold and ff_cold, and relocked in 30 and 48 cycles. After the ramp the static error was -0.62 and -0.78 LSB at TRIM 16, so no lock figure was printed there. runs/restart.txt records each run, failures too.
+`make crossed` (commit 906e831, schematic, runs/crossed.md) ran the seven block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. 27 of the 28 runs met their rows. The capture bench read 10 wrong bits at slow, cold and 1.98 V, which stands on signoff/pending.
 
 ## CPU time
 
-The whole-circuit transient sets the CI time, and signoff runs the four corners in parallel. In the run above a tdc run took 27.3 to 45.2 CPU minutes (ff_cold being the longest), against 30 minutes in the plan. Two levers have been taken. ngspice's KLU solver replaces the default sparse solver (in profile decks of the tt circuit, not kept in the project, 40 ns took 93 s against 181 s, run side by side), and Q drives the input inverter that the D pin of sky130_fd_sc_hd__dfxtp_1 connects to, rather than 32 whole flops (60 ns took 167 s against 227 s, and crossing times moved by at most 1.0 ps). The preamplifiers added 108 transistors and 72 poly resistors. CPU time on this machine varies by up to a factor of two from day to day, so the table gives what each run printed. The bench's time-out is 100 minutes. Looser simulator tolerances were tried and not taken, because they moved crossing times by 2 to 3 ps. The tt, ss_cold and ff_cold runs are over the plan in that run. The lever left is a shorter run: a vfloor follower that can source current would release the loop from V_floor rather than from near 0 V, which saves 40 to 70 cycles of lock, and a revised plan could then move the windows and the sweep earlier. It costs no accuracy, but it changes the plan's schedule.
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run after sign-off, and the tdc, model and restart benches print their own CPU minutes. In run A the bench runs took the wall times below, with at most eight at once on the eight cores, and run A took 70 minutes of wall time in all.
 
-The block benches of the same CI run took the wall times below, read from the times of the files in each run folder. Each run is one ngspice thread, and signoff ran at most eight at once on the eight cores, so the CPU time of a run is at most its wall time. The block benches add up to 64 minutes over the four corners and the tdc runs to 136 CPU minutes, so CI needed about 200 CPU minutes in all, inside the plan's 270.
+| Bench | Runs | Minutes of wall time in all | Plan |
+|---|---|---|---|
+| tdc (model and trim search included) | 4 | 194.3 (40.2 to 62.8 a run; CPU 38.9 at tt, 54.7 at ff_cold) | 30 CPU minutes a run |
+| model | 32 | 105.3 (2.6 to 4.4 a run) | 3 CPU minutes a run |
+| restart | 2 | 34.7 (CPU 16.7 and 16.9) | 20 CPU minutes a run |
+| hit_skew, bias_trip | 64 | 23.4 | |
+| line, bias_loop, bias_startup, capture, pfd_cp, fbbuf | 24 | 53.4 | |
+| rakto_core core bench (extracted) | 4 | 1.7 | |
+| all | | about 414 | 270 CPU minutes |
 
-| Bench | Seconds a corner (tt, ss_hot, ss_cold, ff_cold) |
-|---|---|
-| line | 149, 128, 157, 154 |
-| bias_loop | 176, 127, 218, 164 |
-| bias_startup | 73, 75, 72, 69 |
-| capture | 282, 276, 293, 314 |
-| pfd_cp | 261, 254, 240, 247 |
-| fbbuf | 25, 28, 25, 26 |
-| restart (not in CI, `make restart` at commit 0a21bdc, CPU seconds) | 2638 at ss_cold, 3786 at ff_cold |
+The tdc runs are over the plan's 30 CPU minutes (28.4 at ss_hot in run B, on an idle machine), and all of CI is over the plan's 270, which stands on signoff/pending as cpu_budget. The model runs three block simulations at once, so its CPU time can exceed its wall time. The tdc bench's time-out is 100 minutes.
 
 ## Ports
 
