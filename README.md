@@ -84,7 +84,7 @@ Blocks (run A):
 
 logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS.
 
-`make crossed` (commit 906e831, schematic, runs/crossed.md) ran the seven block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. 27 of the 28 runs met their rows. The capture bench read 10 wrong bits at slow, cold and 1.98 V, which stands on signoff/pending.
+`make crossed` (commit 24a6b86, schematic, runs/crossed.md) ran the seven block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. 27 of the 28 runs met their rows. The capture bench read 10 wrong bits at slow, cold and 1.98 V, which stands on signoff/pending.
 
 ## CPU time
 
