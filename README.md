@@ -32,7 +32,7 @@ Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 | agreement (LSB) | at most 0.15 at tt | 0.026 | 0.022 | 0.026 | 0.010 |
 | CPU minutes of the run | plan: 30 | 38.9 | 28.4 | 28.4 | 54.7 |
 
-The loop locks from V_floor in 72 to 117 cycles. At tt the wrap bin is 0.013 LSB over its limit and at ss_cold 0.151 LSB under it, because the model's wrap bin, from which the trim code comes, misses the transistors' by 0.38 LSB either way (up to 15 ps of static phase error). At ff_cold the sweep steps back once next to a code boundary at its start (codes 24 24 24 25 24 25). Even and odd bins alternate by about 0.27 LSB, which is the midpoint error of the interpolator (about 5 ps against the 2 ps budget).
+The loop locks from V_floor in 72 to 117 cycles. At tt the wrap bin is 0.013 LSB over its limit and at ss_cold 0.151 LSB under it, because the model's wrap bin, from which the trim code comes, misses the transistors' by 0.38 LSB either way (up to 15 ps of static phase error). At ff_cold the sweep steps back once next to a code boundary (codes 24 24 24 25 24 25 at its start in run A, and 19 21 19 20 in a rerun on the final schedule at commit 4fda93b, whose other figures matched run A). Even and odd bins alternate by about 0.27 LSB, which is the midpoint error of the interpolator (about 5 ps against the 2 ps budget).
 
 ![Bin widths](doc/bins.png)
 
