@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 4420 1230 0 0 {name=l172 lab=VSS}
 C {devices/lab_pin.sym} 4380 1200 0 0 {name=l173 lab=rdc}
 C {devices/lab_pin.sym} 4420 1200 0 0 {name=l174 lab=VSS}
 T {supply detector} 0 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=96.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=97.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l175 lab=rtop}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l176 lab=dv}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l177 lab=VSS}
@@ -267,18 +267,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=153.6 model=res_h
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l178 lab=dv}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=dh}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l180 lab=VSS}
-T {with RS1: ready rises near 1.52 V and falls near 1.46 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {with RS1: ready rises near 1.55 V and falls near 1.46 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l181 lab=sd}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l183 lab=dv}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l184 lab=VSS}
-T {W*L = 2 um2 keeps the trip sigma near 7 mV; W/L as before} 1260 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W*L = 8 um2: with MS8, MS2 and MS9 the trips spread by about 15 mV sigma} 1260 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l186 lab=sd}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l187 lab=pb}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l187 lab=spd}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l188 lab=VDD}
+T {half of MS9: 10 uA into the comparator} 1660 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1570 0 0 {name=l189 lab=VDD}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l190 lab=sd}
@@ -294,6 +295,24 @@ C {devices/lab_pin.sym} 2820 1570 0 0 {name=l197 lab=vok}
 C {devices/lab_pin.sym} 2820 1630 0 0 {name=l198 lab=VSS}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l199 lab=sd}
 C {devices/lab_pin.sym} 2820 1600 0 0 {name=l200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1600 0 0 {name=MS8 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1570 0 0 {name=l218 lab=spd}
+C {devices/lab_pin.sym} 3220 1630 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 3180 1600 0 0 {name=l220 lab=nref}
+C {devices/lab_pin.sym} 3220 1600 0 0 {name=l221 lab=VSS}
+T {own mirror of the reference, 20 uA; L=2 for matching} 3260 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1600 0 0 {name=MS9 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1570 0 0 {name=l222 lab=VDD}
+C {devices/lab_pin.sym} 3620 1630 0 0 {name=l223 lab=spd}
+C {devices/lab_pin.sym} 3580 1600 0 0 {name=l224 lab=spd}
+C {devices/lab_pin.sym} 3620 1600 0 0 {name=l225 lab=VDD}
+T {wide diode with short L: the mirror stays saturated down to 1.1 V, so the comparator never reads a starved supply as good} 3660 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1600 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1570 0 0 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 4020 1630 0 0 {name=l227 lab=spd}
+C {devices/lab_pin.sym} 3980 1600 0 0 {name=l228 lab=en}
+C {devices/lab_pin.sym} 4020 1600 0 0 {name=l229 lab=VDD}
+T {holds the detector mirror off while en is low} 4060 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RS3 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l201 lab=dh}
 C {devices/lab_pin.sym} 0 1930 0 0 {name=l202 lab=VSS}
@@ -317,7 +336,7 @@ C {devices/lab_pin.sym} -20 2800 0 0 {name=l213 lab=vok}
 C {devices/lab_pin.sym} 20 2830 0 0 {name=l214 lab=vokb}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l215 lab=VDD}
 T {static signal} -60 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CSF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CSF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3070 0 0 {name=l216 lab=dv}
 C {devices/lab_pin.sym} 0 3130 0 0 {name=l217 lab=VSS}
-T {about 10 ns with the divider: a supply glitch of a few ns does not trip ready, and ready waits for vctrl to reach V_floor at EN} -60 3150 0 0 0.2 0.2 {}
+T {about 14 ns with the divider: a supply glitch of a few ns does not trip ready, and ready waits for vctrl to reach V_floor at EN} -60 3150 0 0 0.2 0.2 {}
