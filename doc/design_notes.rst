@@ -300,7 +300,21 @@ Supply detector trips spread over mismatch
    trip spreads by about 40 mV sigma (88 mV at ff_cold), so its worst samples fall below the
    supply at which the start delay reaches one period at ss_hot, ss_cold and ff_cold. A
    larger input device (W = 4 um, L = 8 um) moved both trips down by about 200 mV and was
-   not kept. Still open: a reference that does not track the supply.
+   not kept.
+
+   The cause was found at 1.37 V at ss_cold: the shared PMOS diode of the bias mirrors
+   (W = 4 um, L = 1 um) took 1.28 V of gate drive, which left the NMOS mirror that feeds it
+   at 0.09 V of drain voltage, deep in triode. Below about 1.45 V the comparator's current
+   therefore fell steeply with the supply and followed every mismatch of the mirror chain.
+   Scaling MS1, the chain and the divider one at a time in a bench without the core showed
+   that no single device carried the spread. Fix: the comparator has its own mirror (MS8)
+   into a wide PMOS diode (MS9, W = 64 um, L = 1 um) and a wider MS2, MS1 is four times
+   larger at the same W/L, RS1 moves the trips up by about 20 mV, and the divider filter
+   grows to about 14 ns. A trial with L = 2 um in the PMOS mirror let the mirror starve at
+   1.14 V at ff_cold, where the comparator read the low supply as good, so the mirror keeps
+   L = 1 um. The falling trips now spread by 13 to 16 mV sigma and meet every row (bias_trip
+   with 8 samples at each corner, schematic, commit b817251); bias_startup still settles in
+   22 to 36 ns.
 
 HIT skew over 2 ps in one mismatch sample
    Cause: the branch drivers of the HIT tree are small, so their mismatch moves one branch by

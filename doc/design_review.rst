@@ -240,10 +240,13 @@ gives the fix as built and the row or test that covers it.
      - The supply detector in bias_ready has no hysteresis and trips 57 mV below the lowest
        supply at ss_cold, with about 4 sigma of mismatch margin.
      - major
-     - The detector has 60 to 90 mV of hysteresis (a divider resistor shorted while the supply
-       is low) and a 10 ns filter on the divider. Its reference current follows the supply,
-       which spreads the falling trip by about 40 mV sigma over mismatch, so the falling trip
-       misses its bound in the worst samples at ss_hot, ss_cold and ff_cold.
+     - The detector has 80 to 105 mV of hysteresis (a divider resistor shorted while the
+       supply is low) and a 14 ns filter on the divider. Its comparator is fed by its own
+       mirror with a wide PMOS diode, which stays saturated down to 1.1 V, and its matched
+       devices are four times larger, so the trips spread by 13 to 16 mV sigma over mismatch.
+       The falling trip is 1.397 V or higher at tt, 1.414 V at ss_hot, 1.433 V at ss_cold and
+       1.392 V at ff_cold, and the rising trip at most 1.558 V (signoff sim of bias_trip with
+       8 samples at each corner, schematic, commit b817251).
      - bias_trip with 8 mismatch samples at every corner (rows ready_trip_rise and
        ready_trip_fall at each corner).
    * - R19
