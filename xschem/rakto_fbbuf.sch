@@ -163,3 +163,29 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=t4}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l99 lab=VSS}
 T {bottom plate to VSS x16, off leaves the cap floating} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPF0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l201 lab=bot0}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l202 lab=t0}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l203 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MPF1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l205 lab=bot1}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l206 lab=t1}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l207 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MPF2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l209 lab=bot2}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l210 lab=t2}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l211 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MPF3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l212 lab=VDD}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l213 lab=bot3}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l214 lab=t3}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l215 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPF4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l216 lab=VDD}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l217 lab=bot4}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l218 lab=t4}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l219 lab=VDD}
+T {bottom plates to VDD while the bit is clear: a floating plate kept its charge, so the lock point depended on the start} -60 1550 0 0 0.2 0.2 {}
