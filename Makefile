@@ -28,7 +28,7 @@ build/logic/rakto_ctrl.spice: rtl/rakto_ctrl.sv scripts/synth_ctrl.tcl scripts/n
 	yosys -q -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/rakto_ctrl.json rakto_ctrl $@
 
-# draw the delay line core, and its LVS netlist without the estimated wire capacitors
+# draw the delay line core, and its LVS netlist from the schematic levels
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: build/layout/rakto_core.gds build/layout/rakto_core_lvs.spice
 
@@ -43,7 +43,7 @@ build/layout/rakto_core.gds: layout/rakto_core.tcl
 build/layout/rakto_core_lvs.spice: build/xschem/rakto_dcell.spice build/xschem/rakto_interp.spice \
 		spice/rakto_slice.spice spice/rakto_core.spice
 	@mkdir -p build/layout
-	sed '/^[cC]/d' $^ > $@
+	cat $^ > $@
 
 layout-plot: build/layout/rakto_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rakto_core.gds doc/core_layout.png

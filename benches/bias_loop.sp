@@ -1,6 +1,4 @@
 bias_loop: replica bias loop gain, broken between vbn and vbr
-.include $ROOT/spice/rakto_slice.spice
-.include $ROOT/spice/rakto_core.spice
 .include $ROOT/spice/rakto_capture.spice
 
 vdd VDD 0 {vdd}

@@ -1,6 +1,4 @@
 bias_startup: replica bias start-up from EN and from a supply ramp
-.include $ROOT/spice/rakto_slice.spice
-.include $ROOT/spice/rakto_core.spice
 
 vss VSS 0 0
 

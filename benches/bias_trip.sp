@@ -1,6 +1,4 @@
 bias_trip: supply detector of bias_ready, falling and rising trip points
-.include $ROOT/spice/rakto_slice.spice
-.include $ROOT/spice/rakto_core.spice
 
 vss VSS 0 0
 

@@ -1,6 +1,4 @@
 line: delay line and replica bias against vctrl
-.include $ROOT/spice/rakto_slice.spice
-.include $ROOT/spice/rakto_core.spice
 .include $ROOT/spice/rakto_capture.spice
 
 * supplies, core and bias measured apart

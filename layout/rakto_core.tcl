@@ -1,7 +1,7 @@
 # RAKTO delay line core layout
 
 # Device sizes, equal to rakto_dcell, rakto_interp and rakto_core (W is the total width)
-set load_w 9.0
+set load_w 11.0    ;# tau(V_floor) under 63 ps at ss with the drawn tap wiring
 set load_l 0.35
 set load_nf 2
 set pair_w 8.0
@@ -29,8 +29,8 @@ set pair_left 11.85
 set load_left 8.2
 set jumper_in_p 11.45
 set jumper_in_n 8.6
-set tap_route_p 14.0
-set tap_route_n 17.6
+set tap_route_p 4.0
+set tap_route_n 6.0
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "."}]
 
 units internal
@@ -149,6 +149,20 @@ proc riser {x from track net} {
     connect $track $net $x
 }
 
+# Take a strip down on metal3 through the device to a track below it. The load drains leave
+# this way because the gate strap blocks metal1 below them, and a rise over the loads to a
+# track beside the supply rail costs more tap capacitance.
+proc drop {x from track net} {
+    set y $::track_y($track)
+    set via_y [expr {$from - 0.45}]
+    via via1 $x $from $net
+    vwire metal2 $x [expr {$via_y - 0.25}] [expr {$from + 0.25}] 0.4 $net
+    via via2 $x $via_y $net
+    vwire metal3 $x [expr {$y - 0.2}] [expr {$via_y + 0.2}] 0.4 $net
+    via via2 $x $y $net
+    extend $track $net $x
+}
+
 # Place a device by its bottom edge; source and drain strips, gate and guard ring to tracks
 proc place {dev x bottom strips strip_tracks gate gate_track guard guard_track} {
     lassign $dev cell width height l nf
@@ -159,7 +173,13 @@ proc place {dev x bottom strips strip_tracks gate gate_track guard guard_track} 
 
     # run each source and drain strip to its track
     for {set i 0} {$i <= $nf} {incr i} {
-        riser [expr {$x + ($i - $nf / 2.0) * $finger}] $y [lindex $strip_tracks $i] [lindex $strips $i]
+        set strip_x [expr {$x + ($i - $nf / 2.0) * $finger}]
+        set track [lindex $strip_tracks $i]
+        if {[string match drop:* $track]} {
+            drop $strip_x $y [string range $track 5 end] [lindex $strips $i]
+        } else {
+            riser $strip_x $y $track [lindex $strips $i]
+        }
     }
 
     # join the gate contacts and run them to the gate track
@@ -227,16 +247,22 @@ set track_y(VSS) [expr {$y + 2.95}]
 set track_y(tail) [expr {$y + 3.75}]
 set nmos_bottom [expr {$y + 4.25}]
 set nmos_height [expr {max([lindex $pair 2], [lindex $tail 2])}]
+
+# Keep the input tracks just above the pair, clear of vbn, so the gate risers stay short
+set pair_top [expr {$nmos_bottom + [lindex $pair 2]}]
+set track_y(inn) [expr {$pair_top + 0.45}]
+set track_y(inp) [expr {$pair_top + 1.35}]
+
+# Stack the gate tracks and the loads. The load drains drop to g_out, so no track runs above them.
 set y [expr {$nmos_bottom + $nmos_height + 0.6}]
-foreach name {inn vbn inp g_out vctrl} gap {0.7 0.7 0.9 0.7 0.6} {
+foreach name {vbn g_out vctrl} gap {0.9 0.7 0.6} {
     set track_y($name) $y
     set y [expr {$y + $gap}]
 }
 set pmos_bottom $y
-set y [expr {$y + [lindex $load 2] + 0.6}]
-set track_y(d_out) $y
-set track_y(VPWR) [expr {$y + 1.0}]
-set core_top [expr {$y + 1.7}]
+set y [expr {$y + [lindex $load 2]}]
+set track_y(VPWR) [expr {$y + 0.7}]
+set core_top [expr {$y + 1.4}]
 set rails [list VPWR 0.8 vctrl 0.3 vbn 0.3 VSS 0.8]
 
 # Check that the rows fit the pitch and the jumpers sit on their own bus segments
@@ -253,12 +279,8 @@ check {$res_x + $res_width / 2.0 + 0.5 < $pitch} "resistor array reaches the nex
 check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && $jumper_out_p - 0.45 > $split} \
     "bus split between the jumpers"
 check {$load_nf % 2 == 0 && $pair_nf % 2 == 0} "loads and input pair need an even finger count"
-check {$tap_route_n + 0.5 < $pitch} "tap route runs past the slice"
-foreach route [list $tap_route_p $tap_route_n] {
-    foreach jumper [list $jumper_out_p $jumper_out_n] {
-        check {abs($route - $jumper) > 0.75} "tap route on an output jumper"
-    }
-}
+check {$tap_route_p > 0.6 && $tap_route_n + 0.75 < $jumper_in_n && abs($tap_route_p - $tap_route_n) > 0.8} \
+    "tap routes off the input bus segments"
 
 # Draw the delay cell: loads mirrored, input pair ABBA, tail, jumpers and tap bus
 cellname create rakto_dcell
@@ -274,12 +296,11 @@ set x [expr {$load_left + $load_width / 2.0}]
 foreach net {p p n n} gate {out_p vctrl vctrl out_n} {
     set gate_track [expr {$gate eq "vctrl" ? "vctrl" : "g_out_$net"}]
     set track_y(g_out_$net) $track_y(g_out)
-    set track_y(d_out_$net) $track_y(d_out)
     set strips {}
     set tracks {}
     for {set i 0} {$i <= $load_nf} {incr i} {
         lappend strips [expr {$i % 2 ? "out_$net" : "VPWR"}]
-        lappend tracks [expr {$i % 2 ? "d_out_$net" : "VPWR"}]
+        lappend tracks [expr {$i % 2 ? "drop:g_out_$net" : "VPWR"}]
     }
     place $load $x $pmos_bottom $strips $tracks $gate $gate_track VPWR VPWR
     set x [expr {$x + $load_width}]
@@ -306,11 +327,9 @@ for {set i 0} {$i < $tail_nf} {incr i} {
 
 # join the output tracks to the bus right of the split, the input tracks left of it
 foreach net {p n} jumper [list $jumper_out_p $jumper_out_n] {
-    vwire metal3 $jumper [expr {$track_y(bus_$net) - 0.2}] [expr {$track_y(d_out) + 0.2}] 0.4 out_$net
-    foreach track [list d_out_$net g_out_$net] {
-        extend $track out_$net $jumper
-        via via2 $jumper $track_y($track) out_$net
-    }
+    vwire metal3 $jumper [expr {$track_y(bus_$net) - 0.2}] [expr {$track_y(g_out) + 0.2}] 0.4 out_$net
+    extend g_out_$net out_$net $jumper
+    via via2 $jumper $track_y(g_out) out_$net
     via via2 $jumper $track_y(bus_$net) out_$net
 }
 foreach net {p n} jumper [list $jumper_in_p $jumper_in_n] track {inp inn} {
@@ -410,9 +429,9 @@ set x [expr {$end + $pitch + 4.0}]
 gate_loads $endlatch [list $x [expr {$x + [lindex $endlatch 1] + 0.45}]] 3.0 {endr_p endr_n} {pe_p pe_n}
 array unset track_x
 
-# bring taps 0, 5 and 16 up to the top edge over equal routes
+# bring taps 0, 5 and 16 up to the top edge over equal routes, from the input bus of the next slice
 foreach k {0 5 16} {
-    set base [expr {($k + 1) * $pitch}]
+    set base [expr {($k + 2) * $pitch}]
     foreach net {p n} route [list $tap_route_p $tap_route_n] {
         vwire metal3 [expr {$base + $route}] [expr {$track_y(bus_$net) - 0.2}] $core_top 0.5 tap${k}_$net
         via via2 [expr {$base + $route}] $track_y(bus_$net) tap${k}_$net
@@ -438,7 +457,7 @@ foreach net {vctrl vbn VPWR VSS} {
 }
 foreach k {0 5 16} {
     foreach net {p n} route [list $tap_route_p $tap_route_n] {
-        set x [expr {($k + 1) * $pitch + $route}]
+        set x [expr {($k + 2) * $pitch + $route}]
         pin tap${k}_$net metal3 [expr {$x - 0.25}] [expr {$core_top - 0.5}] [expr {$x + 0.25}] $core_top
     }
 }

@@ -11,8 +11,8 @@ from rakto import measure
 from rakto.measure import PHASES
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/rakto_slice.spice", "spice/rakto_core.spice",
-          "spice/rakto_capture.spice", "spice/rakto_top.spice",
+# rakto_core is the extracted layout, in $SIGNOFF_NETLIST
+LEVELS = ["spice/rakto_capture.spice", "spice/rakto_top.spice",
           "build/logic/rakto_ctrl.spice"]
 VTP_CURRENT_PER_SQUARE = 100e-9
 TOP_MARGIN_V = 0.15

@@ -1,4 +1,5 @@
 * RAKTO delay line core
+* Wire loads come from the extraction of layout/rakto_core.tcl.
 
 .subckt rakto_core refp refn vctrl vbn VPWR VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n
 + ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n
@@ -33,17 +34,12 @@ xs16 tap15_p tap15_n tap16_p tap16_n ph30_p ph30_n ph31_p ph31_n vctrl vbn VPWR 
 xs17 tap16_p tap16_n tap17_p tap17_n d32_p d32_n d33_p d33_n vctrl vbn VPWR VSS rakto_slice
 xcell18 tap17_p tap17_n end_p end_n vctrl vbn VPWR VSS rakto_dcell
 
-* load cell 18 like a tap: four resistor heads, a gate pair and wire
-* cell A output wire is estimated like a tap
+* load cell 18 like a tap: four resistor heads and a gate pair
 xendres end_p end_n end_p end_n endr_p endr_n endr_p endr_n VSS rakto_interp
 xendgate_p VSS end_p VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xendgate_n VSS end_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-cend_p end_p VSS 5f
-cend_n end_n VSS 5f
 xendlatch_p VSS endr_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xendlatch_n VSS endr_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cwire_a_p a_p VSS 5f
-cwire_a_n a_n VSS 5f
 
 * fbbuf input replicas on taps without a real fbbuf
 * The gate-only pair is always inverted, so it slightly over-estimates the

@@ -130,13 +130,13 @@ C {devices/lab_pin.sym} 4380 400 0 0 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 4420 400 0 0 {name=l83 lab=VSS}
 T {vbn to VSS while en is low} 4460 380 0 0 0.2 0.2 {}
 T {replica} 0 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l85 lab=rep}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l86 lab=rep}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l87 lab=VDD}
 T {one finger of the cell load, half scale} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l89 lab=rep}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=vctrl}
