@@ -174,10 +174,35 @@ rnd33 snd33 pnd33 1k
 * bias the preamplifier tails from the replica bias, vctrl near the lock level of the corner
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-vctl vset 0 {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.15 : 0.9)}
+* A corner that the supply alone does not name, such as slow and cold at 1.98 V, sets
+* vctrl_lock among its params, because the loop locks near 0.9 V there and not at 1.15 V.
+.param vctrl_lock = {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.15 : 0.9)}
+vctl vset 0 {vctrl_lock}
 rctl vset vctrl 1k
 xbias en vctrl vbn vbn vfloor icp ready vdrv 0 rakto_bias
 xcpdiode icp icp vdrv vdrv sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load vbn with the tails of the 19 powered cells of the line, as in the macro
+* Without them the replica-bias amplifier drives a fraction of its load and can ring.
+xtail0 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail1 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail2 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail3 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail4 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail5 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail6 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail7 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail8 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail9 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail10 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail11 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail12 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail13 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail14 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail15 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail16 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail17 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xtail18 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * start every output latch at q = 0, so the operating point holds no metastable latch
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0

@@ -129,15 +129,26 @@ cwire_d32_n d32_n VSS 2.25f
 cwire_d33_p d33_p VSS 2.25f
 cwire_d33_n d33_n VSS 2.25f
 
-* add estimated branch wire, 45 um at 0.15 fF/um, as plain capacitors
-cwire_c0 c0 VSS 7f
-cwire_c1 c1 VSS 7f
-cwire_c2 c2 VSS 7f
-cwire_c3 c3 VSS 7f
-cwire_c4 c4 VSS 7f
-cwire_c5 c5 VSS 7f
-cwire_c6 c6 VSS 7f
-cwire_c7 c7 VSS 7f
+* strap the far ends of the branches on met2
+* The strap averages the eight branch drivers, so the mismatch of one branch inverter no
+* longer shows as HIT skew. Each span runs 44 um, 0.5 um wide, between latch groups.
+rstrap0 c0 c1 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap1 c1 c2 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap2 c2 c3 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap3 c3 c4 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap4 c4 c5 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap5 c5 c6 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+rstrap6 c6 c7 sky130_fd_pr__res_generic_m2 W=0.5 L=44 m=1
+
+* add estimated branch wire, 45 um, and strap, 44 um, at 0.15 fF/um, as plain capacitors
+cwire_c0 c0 VSS 10.3f
+cwire_c1 c1 VSS 13.6f
+cwire_c2 c2 VSS 13.6f
+cwire_c3 c3 VSS 13.6f
+cwire_c4 c4 VSS 13.6f
+cwire_c5 c5 VSS 13.6f
+cwire_c6 c6 VSS 13.6f
+cwire_c7 c7 VSS 10.3f
 
 * add estimated wire to the encoder register, 60 um at 0.15 fF/um
 cwire_q0 q0 VSS 9f

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {branch inverter: 4 latch clocks and 45 um of wire, about 40 fF; W=6 halves the skew from mismatch} 740 70 0 0 0.2 0.2 {}
+T {branch inverter: 4 latch clocks, 45 um of wire and its share of the strap, about 50 fF} 740 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=root}
@@ -164,4 +164,4 @@ C {devices/lab_pin.sym} 380 1600 0 0 {name=l102 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {hit_late driver} 340 1670 0 0 0.2 0.2 {}
-T {The eight branch inverters sit together at the root, so each branch wire is on its own output} -400 -200 0 0 0.3 0.3 {}
+T {The eight branch inverters sit together at the root, and a met2 strap in rakto_capture ties the far ends of their wires} -400 -200 0 0 0.3 0.3 {}
