@@ -319,7 +319,42 @@ Supply detector trips spread over mismatch
 HIT skew over 2 ps in one mismatch sample
    Cause: the branch drivers of the HIT tree are small, so their mismatch moves one branch by
    more than 2 ps. Doubling the root and branch drivers cut the worst ss_cold sample from
-   2.72 to 2.51 ps. Still open: more area or a longer L in the branches.
+   2.72 to 2.51 ps. In a deck of the tree alone at ss_cold, a 32 um root with branches of
+   N 8 and P 24 um gave 0.84 to 1.29 ps over 8 samples, and branches of N 12 and P 32 um
+   0.78 to 1.21 ps with 20 ps more delay, because the branch PMOS mismatch still sets the
+   skew. Fix: a metal2 strap (res_generic_m2, 0.5 um wide) ties the far ends of the eight
+   branches, so the drivers average. hit_skew reads 0.03 to 0.12 ps over 8 samples at the
+   four corners (signoff sim at commit 768cda9, schematic).
+
+Ringing vbn in a one-latch deck
+   Cause: a latch-offset deck biased a single preamplifier from a replica bias with almost
+   no load on vbn, and vbn rang between 0.58 and 0.93 V with a period of about 1 ns, which
+   gave up to 40 decisions that flipped back as the input rose. Fix: every deck that biases
+   the capture array from rakto_bias loads vbn with the gates of the 19 tails of the line,
+   as the circuit does (capture and hit_skew benches). The 36-latch capture bench at ss_cold
+   holds vbn within 0.862 to 0.868 V.
+
+Slow Q at ss_cold
+   Cause: at 1.62 V and -40 C the StrongARM regenerated with a time constant of about 66 ps,
+   so a latch with a small input held both outputs near 0.75 V for 800 ps and Q came 1220 ps
+   after HIT. Low-threshold cross-coupled devices changed nothing (412 to 498 ps against 416
+   to 503 ps at 3 mV of input in a regeneration deck). Fix: preamplifier gain raised from 1.6
+   to 2.7 at tt (3.8 at ss_cold) with a 4 um tail and 16 um loads, and the StrongARM's tail,
+   input pair and cross-coupled pairs doubled, which brings the time constant to about 30 ps
+   and the capture bench to 590 ps at ss_cold and 557 ps at ss_hot. A larger output SR stage
+   saved only 10 to 16 ps and was not kept. Still open: the latches that are slow now are
+   those whose phase crosses 20 to 60 ps after HIT, because the preamplifier output reverses
+   while the StrongARM regenerates and its input pair, still connected, pulls against the
+   decision. A double-tail latch, which cuts the input off after integration, is the next
+   step.
+
+Wrong bits at ss, 1.98 V, -40 C
+   Cause: the capture bench took its vctrl from the supply alone, 1.15 V at 1.98 V, while the
+   loop locks near 0.90 V at this crossing (bias_loop), so the preamplifiers ran at a current
+   that the circuit never sees and sampled more than 1 LSB early. Fix: the capture and
+   hit_skew benches take vctrl_lock as a parameter, which this crossed corner sets to 0.90 V;
+   the bench then reads 0 wrong bits and 348 ps from HIT to Q (signoff sim of
+   signoff/crossed/crossed.toml, commit 682dd1f, schematic).
 
 Model and trim
 --------------
@@ -335,8 +370,15 @@ Latch offsets three to four times the budget
    Cause: the preamplifier gain is only about 1.7 (0.35 um res_high_po loads, a small tail on
    vbn), so the StrongARM's own offset comes through. The model measures 17 to 25 mV sigma
    against the 6 mV budget, with one sample past 90 mV at ff_cold, beyond the range of the
-   model's offset measurement, so that sample gives no figure. Still open: more preamplifier
-   gain or larger latch input and cross-coupled devices.
+   model's offset measurement, so that sample gives no figure. Fix: the preamplifier gain and
+   StrongARM above (see Slow Q at ss_cold), with the preamplifier pair narrowed and lengthened
+   to 1.6/0.375 um so its gate area, and the charge it takes from a phase node (2.91 and
+   3.05 fF rising and falling at tt, against 2.97 and 2.99 fF before), stays the same. A
+   one-latch deck reads 12 mV sigma over 8 samples at tt and at ff_cold, all within +-20 mV.
+   A gain of 4.7 to 6 gave 10.5 to 11.8 mV, and two or three times the StrongARM area changed
+   nothing at a gain of 3, so the preamplifier pair (about 9 mV sigma in the array) is now the
+   limit. The 6 mV budget needs more gate area on the phase nodes, which the line would pay
+   for in current.
 
 StrongARM remembered its last decision with a short HIT
    Cause: a first capture deck of the model drove HIT high and low for 625 ps, and the
@@ -378,8 +420,70 @@ Drawn tap wiring five times the estimate
    first draft at a 22 um pitch read 81 ps of tau(V_floor) at tt; compacting it to an
    18.5 um pitch with p and n apart and the jumpers on metal3 brought that to 58.6 ps (line
    bench in a trial tree, committed cell). With the resized cell the extracted core reads
-   69.2 to 69.4 ps at the slow corners (limit 66) and draws about 16 mA at tt. Still open:
-   size the cell against the extracted netlist, or cut the swing.
+   69.2 to 69.4 ps at the slow corners (limit 66) and draws about 16 mA at tt.
+
+   A diagnostic extraction with the tap vias cut, so that each wire piece is a net of its
+   own, split the 25 fF of tap p: metal2 bus 5.0 fF, four resistor heads with risers 4.9,
+   input-pair drain risers 3.8, metal3 jumpers 3.5, load drain strips 2.9 (2.6 of it to
+   VPWR), input gate risers 2.5, straps and tracks about 3, and the fbbuf replica gate 0.7.
+   Magic charges about 40 aF/um of fringe on every wire edge whatever its layer, so only a
+   shorter wire helps; moving a bus up or shielding it does not. Fixes, in order:
+   input tracks lowered next to the pair (gate risers 8.7 to 1.8 um), load drains dropped
+   on metal3 to the output track, tap routes 0, 5 and 16 taken from the next slice's input
+   bus: 25.2 to 22.3 fF. A VSS shield between the p and n buses cut their coupling from
+   4.17 to 3.62 fF but added 1.15 fF to VSS, so it was removed. Reordering the heads to part
+   p from n breaks the common-centroid phase pairs. Loads widened from 9 to 11 um (replica
+   5.5 um) bring tau(V_floor) to 60.2 ps at ss_hot and 59.2 ps at ss_cold (core_tau_floor,
+   signoff run of signoff/rakto_core.toml at commit 1782afe). Every bench of
+   signoff/rakto.toml now simulates this extraction.
+
+Supply current over its limit on the extracted core
+   Cause: at lock the cell current is about the tap capacitance times the swing over the
+   cell delay, and 22 to 23 fF of drawn wiring on about 57 fF of devices needs about 45 %
+   more current than the schematic estimate. Attempts: the wiring cut above (core and bias
+   on the line bench at tt 15.42 mA), loads W = 11 um (15.28 mA), an input pair of W = 6 um
+   (15.04 mA, but tau at the floor rose from 41.1 to 43.0 ps at tt, not kept). The whole
+   circuit draws about 17.0 mA at tt in a tdc run at commit 1782afe (limit 14). Still open:
+   14 mA needs about 12 fF of wiring a tap, which takes a narrower slice (the 18.5 um bus,
+   the four head risers and the loads 16 um above the bus set the present figure).
+
+Delay headroom at ss_hot on the extracted core
+   Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair
+   leave regulation earlier. bias_headroom fell from 0.261 to 0.100 at ss_hot (bias_loop,
+   regulated edge at 0.411 V with 70.3 ps of cell delay). Attempts in a working tree: loads 14
+   and tail 56 um (0.163); loads 14, pair 12, tail 56 um (0.219, with 16.79 mA of core current
+   at tt); loads 14, pair 12, tail 72 um (0.230). None was kept, because each adds current to
+   a row that is already 3 mA over. Still open, with the supply current.
+
+Restart lock judged inside the loop's slow tail
+   Cause: at ss_hot the loop, released during the supply ramp, still drifted by 0.033 LSB a
+   cycle 120 to 128 cycles after its release, so no lock point after the ramp was printed.
+   The supply detector of commit b817251 releases the loop at 1.599 V, 7 ns before the ramp
+   ends, and the loop still drifted by 0.021 LSB a cycle in that window, because the loop
+   approaches its lock with a time constant of about 30 cycles at ss_hot. Fix: the restart
+   windows lie 200 to 208 cycles after each release, the same window and lock budget as the
+   tdc bench. At ss_hot the two lock points then agree within 0.038 LSB (restart on the tree
+   of commit 9bc6f52 without its trim plate change), and within 0.0016 LSB at commit 9bc6f52
+   (ramp lock 151 cycles, relock 104). A run takes 20 to 21 CPU
+   minutes against the 20 of the plan.
+
+Two lock points at ss_cold
+   Cause: not found. With the 200-cycle window the ss_cold loop locks at +0.016 LSB after the
+   ramp and +0.235 LSB after the EN pulse (restart on the tree of commit 9bc6f52 without its
+   trim plate change), and at -0.560 and +0.201 LSB at commit 9bc6f52, each flat for more than 100
+   cycles. A copy of that run which saves the pump nodes shows REF and feedback 29.4 ps apart
+   at the PFD after the ramp, with up and dn pulses of 178 and 216 ps, and 2.8 ps apart after
+   the pulse, with 189 and 191 ps, while vctrl (0.542 and 0.552 V), the dump node, the pump
+   sources, vfloor, vbn and icp differ by 10 mV or less. The open-loop pfd_cp bench finds no
+   dead zone at this corner (gain ratio 1.01 to 1.09), so the pump's charge for a given pair
+   of pulse widths must depend on a state that this run did not save. Still open, with the
+   lock-repeat row at ss_cold on the pending list.
+
+Floating trim plates
+   Cause: a trim capacitor whose bit is clear had its bottom plate floating, so its charge,
+   and the delay of the feedback buffer, depended on the history of the node (see Trim step
+   read on the first edge after a code change). Fix: a minimum PMOS ties each bottom plate to
+   VDD while its bit is clear.
 
 Loop reset released after the tdc schedule at ss_hot
    Cause: the 10 ns filter on the supply divider and the slower bias start-up moved the
