@@ -25,18 +25,19 @@ Findings of the first review
      - critical
      - rakto.measure takes every bin, the wrap bin included, between differential zero
        crossings of the phase nodes at the latch inputs. Tap nodes are never used.
-       Each phase node drives a preamplifier pair ahead of its latch (W*L = 0.6 um2, about
-       4 fF of saturated gate whatever HIT does). Over 8 mismatch samples the preamplifier
-       offset is 7.7 to 9.2 mV sigma (hit_skew bench) and the whole latch offset that the
-       model measures 17 to 25 mV, against the 6 mV of the plan, because the preamplifier
-       gain is only about 1.7.
+       Each phase node drives a preamplifier pair ahead of its latch (1.6/0.375 um, W*L =
+       0.6 um2, about 3 fF of charge per edge whatever HIT does). The preamplifier gain is
+       2.7 at tt and the StrongARM twice its first size, so a one-latch deck reads 12 mV
+       sigma of latch offset over 8 samples at tt and ff_cold, against 32 to 38 mV before and
+       the 6 mV of the plan. The preamplifier pair is now the limit (see the design notes).
      - tests/test_measure.py (phases lagging their taps by 20 ps give a wrap of 1.00 LSB);
        row wrap_bin from the tdc bench.
    * - R2
      - With tau = 66 ps at vctrl = 0 the loop locks below the floor or needs over 200 cycles.
      - critical
-     - The line is sized so that tau(V_floor = 0.25 V) stays under 66 ps with full load, and
-       lf_rst clamps vctrl to vfloor from rakto_bias.
+     - The line is sized so that tau(V_floor = 0.25 V) stays under 66 ps with full load on the
+       extracted core (loads W = 11 um; 60.2 ps at ss_hot, 59.2 ps at ss_cold), and lf_rst
+       clamps vctrl to vfloor from rakto_bias.
      - line bench (tau_floor_ps, project row line_tau_floor); rows lock_cycles and
        lock_vctrl_low.
    * - R3
@@ -89,10 +90,11 @@ Findings of the first review
      - A core budget of 0.35 mA a cell ignored the real tap load.
      - major
      - The cell is sized from the tap load with the latch preamplifier inputs, four resistors, next cell,
-       fbbuf replica and wire estimates, with pfet_01v8_lvt loads. The drawn core extracts
-       about 25 fF of wiring a tap against the 5 fF estimate, which moves the core current at
-       tt to about 16 mA on the extraction, so the cell must be resized before the extraction
-       replaces the schematic core (core_extracted on signoff/pending).
+       fbbuf replica and wire estimates, with pfet_01v8_lvt loads. Every bench now simulates
+       the extracted core, whose taps carry 22 to 23 fF of drawn wiring against the 5 fF
+       estimate, so the whole circuit draws about 17 mA at tt against the 14 mA limit. The
+       row stays open (signoff/pending): 14 mA needs about 12 fF a tap, which takes a
+       narrower slice.
      - line bench (tail_ua, core_ma); row supply_current; core bench of rakto_core
        (row core_tau_floor).
    * - R10
@@ -108,8 +110,9 @@ Findings of the first review
      - End effects in bins 30, 31 and 0 from missing fbbuf and cell loads.
      - minor
      - Gate-only fbbuf input replicas on taps 1 to 15 (a real fbbuf on tap 5), dummy slices
-       0 and 17, and a load-only cell 18, in the schematic and in the drawn core, where taps
-       1 to 15 extract equal to within 0.1 fF.
+       0 and 17, and a load-only cell 18 with its resistor and gate loads, in the schematic
+       and in the drawn core, where taps 1 to 15 extract equal to within 0.1 fF and taps 0 and
+       16 carry equal routes of 25.2 fF.
      - Bin widths bin00_lsb to bin31_lsb of the tdc bench against the model's bins (row
        agreement at tt); LVS of rakto_core.
    * - R12
@@ -212,10 +215,12 @@ gives the fix as built and the row or test that covers it.
      - critical once drawn
      - The capture array is placed directly below the core, one 11 um column a phase, and
        rakto_capture carries a 15 um run (2.25 fF) on every phase node. The delay cell has a
-       tail of W = 40 um L = 0.15 um, a pair of 8 um and loads of 9 um, which keeps 26 % of
-       delay headroom inside the regulated range at ss_hot. bias_loop prints the lower edge
-       of the regulated range (20 dB of loop gain) and names the V_floor point it cannot
-       judge in its log.
+       tail of W = 40 um L = 0.15 um, a pair of 8 um and loads of 11 um. On the schematic this
+       kept 26 % of delay headroom at ss_hot; on the extracted core the heavier taps leave
+       regulation at 0.411 V and the headroom is 0.100, which stays open on signoff/pending,
+       because the wider tail and pair that restore it cost current that the supply row
+       cannot spare. bias_loop prints the lower edge of the regulated range (20 dB of loop
+       gain) and names the V_floor point it cannot judge in its log.
      - Row bias_headroom (at least 0.25) at every corner.
    * - R16
      - The restart bench runs only as a make target (44 and 63 CPU minutes), so a relock to
@@ -223,8 +228,10 @@ gives the fix as built and the row or test that covers it.
      - major
      - The restart bench loads the line with its real next stage, the preamplifiers of the
        capture array with their phase runs (the latches and HIT tree, idle with HIT low, cost
-       half the run), and judges each lock in a window 120 to 128 cycles after its release.
-       A run took 16.7 and 16.9 CPU minutes at ss_hot and ss_cold in the CI run of commit c240666.
+       half the run), and judges each lock in a window 200 to 208 cycles after its release,
+       the lock budget of the tdc bench. A run takes 20 to 21 CPU minutes. At ss_cold the loop
+       settles at two lock points 0.2 to 0.8 LSB apart after the ramp and after the EN pulse,
+       whose cause is not found (restart_lock_repeat at ss_cold on signoff/pending).
      - Rows restart_periods, restart_relock and restart_lock_repeat at ss_hot and ss_cold.
    * - R17
      - Model runs, the trim search, restart rows and the extracted core would take CI past
@@ -253,10 +260,12 @@ gives the fix as built and the row or test that covers it.
      - hit_skew cannot fail because no mismatch is drawn, and the capture bench biases the
        preamplifiers at a fixed current.
      - minor
-     - The capture and hit_skew benches take vbn from rakto_bias at their corner, and
-       hit_skew and the preamplifier offsets are taken with 8 mismatch samples. The model
-       takes the latch offsets and HIT arrivals from rakto_capture at its own sample.
-     - Row hit_skew with 8 samples at four corners (2.51 ps worst, on signoff/pending).
+     - The capture and hit_skew benches take vbn from rakto_bias at their corner, loaded by
+       the gates of the line's 19 tails, and vctrl from the corner (vctrl_lock), and hit_skew
+       and the preamplifier offsets are taken with 8 mismatch samples. A metal2 strap ties the
+       ends of the eight HIT branches, so their drivers average. The model takes the latch
+       offsets and HIT arrivals from rakto_capture at its own sample.
+     - Row hit_skew with 8 samples at four corners.
    * - R20
      - After release vctrl stays near 0.04 to 0.15 V for 15 to 45 cycles with the feedback
        edge 8 to 20 LSB ahead, before the pump drives it up.
