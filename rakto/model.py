@@ -36,18 +36,27 @@ RELEASE_PS = 1300.0
 LINE_STOP_PS = 4950.0
 MEASURED_WAVEFRONT = 2
 
-# tap 16 lag behind the next tap 0 for the feedback path, two cycles each
-FEEDBACK_OFFSETS_PS = [-200.0, -120.0, -70.0, -40.0, -20.0, -10.0, 0.0, 10.0, 20.0, 40.0, 70.0,
-                       120.0, 200.0]
+# closed-loop run: hold time after the loop reset, free cycles, and the settling fit
+LOOP_HOLD_PS = 4375.0
+LOOP_CYCLES = 24
+LOOP_FIT_CYCLES = 16
+LOOP_DRIFT_PS = 0.2
+LOOP_SWING_PS = 12.0
+LOOP_RATIO_MAX = 0.985
+LOOP_REACH_PS = 30.0
 
-# input edges for each trim code
+# input edges for each trim code, the last one timed
 TRIM_PERIOD_PS = 2000.0
 TRIM_EDGES = 2
 
-# latch offset levels, differential mV, one HIT event each, dense near zero
+# latch offset search, differential mV, one HIT event a step, then two checks
 # HIT keeps the port's 1 ns high and low, because a shorter reset leaves the
 # StrongARM with memory of its last decision.
-OFFSET_LEVELS_MV = np.array([-90.0, -50.0, -28.0, -14.0, -5.0, 5.0, 14.0, 28.0, 50.0, 90.0])
+SEARCH_EVENTS = 7
+SEARCH_FIRST_STEP_MV = 128.0
+VERIFY_MV = 24.0
+MEMORY_MV = 16.0
+LEVEL_CHANGE_PS = 400.0
 EVENT_PS = 2000.0
 HIT_HIGH_PS = 1000.0
 FIRST_EVENT_PS = 1000.0
@@ -81,7 +90,7 @@ class LineRun:
 class Blocks:
     """Everything the model takes from the block simulations."""
     runs: list
-    feedback_offset_ps: float     # tap 16 lag behind the next tap 0 with no pump charge
+    feedback_offset_ps: float     # tap 16 lag behind the next tap 0 where the loop settles
     trim_delay_ps: np.ndarray     # line-side fbbuf delay at each trim code
     arrival_ps: np.ndarray        # HIT arrival at each latch, less the mean
     offset_mv: np.ndarray         # latch input offsets, differential
@@ -270,11 +279,14 @@ def subckt_ports(text, name):
     return match.group(1).split()
 
 
-def open_loop_top(netlist):
-    """rakto_top with the pump on its own held node and the loop reset as a port.
+def open_loop_top(netlist, closed=False):
+    """rakto_top with the loop reset and vctrl as ports.
 
-    The pump output vcp is held by the bench, so the line runs at the vctrl that
-    the bench sets while the pump charge can still be measured.
+    Open, the pump drives its own node vcp, which the bench holds, so the line
+    runs at the vctrl that the bench sets while the pump charge can still be
+    measured, and rakto_ctrl is left out. Closed, the pump drives vctrl and
+    rakto_ctrl stays as the load on ref_clk and tap5_clk, its own reset output
+    on a node of its own.
     """
     text = (ROOT / "spice/rakto_top.spice").read_text()
     joined = re.sub(r"\n\+", " ", text)
@@ -283,6 +295,8 @@ def open_loop_top(netlist):
     if not body:
         raise BenchError("rakto_top not found in spice/rakto_top.spice")
     pump_ports = [port.lower() for port in subckt_ports(Path(netlist).read_text(), "rakto_cp")]
+    control_ports = [port.lower() for port in
+                     subckt_ports((ROOT / LEVELS[-1]).read_text(), "rakto_ctrl")]
     output = pump_ports.index("vctrl")
     lines = []
     pumps = controls = 0
@@ -290,16 +304,21 @@ def open_loop_top(netlist):
         fields = line.split()
         if fields and fields[-1].lower() == "rakto_ctrl":
             controls += 1
-            continue
-        if fields and fields[-1].lower() == "rakto_cp":
-            fields[1 + output] = "vcp"
+            if not closed:
+                continue
+            fields[1 + control_ports.index("lf_rst")] = "ctrl_rst"
             line = " ".join(fields)
+        if fields and fields[-1].lower() == "rakto_cp":
+            if not closed:
+                fields[1 + output] = "vcp"
+                line = " ".join(fields)
             pumps += 1
         lines.append(line)
     if pumps != 1 or controls != 1:
         raise BenchError("rakto_top must hold one rakto_cp and one rakto_ctrl")
-    ports = body.group(1).split() + ["vctrl", "vcp", "lf_rst"]
-    return f".subckt rakto_open {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends rakto_open\n"
+    name = "rakto_loop" if closed else "rakto_open"
+    ports = body.group(1).split() + (["vctrl", "lf_rst"] if closed else ["vctrl", "vcp", "lf_rst"])
+    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
 
 def top_loads(nodes):
@@ -486,32 +505,38 @@ def line_result(vectors, vctrl, vdd):
                    tap_swing_v=swing)
 
 
-def trim_deck(header, netlist, vdd, raw_name, swing=0.9):
-    """Line-side fbbuf at every trim code, TRIM_EDGES input edges each."""
+def trim_deck(header, netlist, vdd, swing=0.9):
+    """Line-side fbbuf at every trim code, each code a transient of its own.
+
+    Every code starts from its own operating point, as a static TRIM word does
+    in the macro, so no code inherits the capacitor charge of the one before.
+    The second of two input edges is timed.
+    """
     first = 400.0
     period = TRIM_PERIOD_PS
-
-    # each code set 300 ps before its first input edge, while the buffer is idle
-    bits = []
-    for bit in range(5):
-        points = [(0.0, 0.0)]
-        for code in range(1, TRIM_CODES):
-            change = first + code * TRIM_EDGES * period - 300.0
-            points += [(change, vdd * ((code - 1) >> bit & 1)), (change + 50.0, vdd * (code >> bit & 1))]
-        text = " ".join(f"{when:.1f}p {level}" for when, level in points)
-        bits.append(f"vtrim{bit} trim{bit} 0 pwl({text})")
-    stop = first + TRIM_CODES * TRIM_EDGES * period
+    stop = first + TRIM_EDGES * period
+    runs = []
+    for code in range(TRIM_CODES):
+        bits = "\n".join(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}"
+                         for bit in range(5))
+        runs.append(f"""{bits}
+tran 5p {stop}p 0 10p
+meas tran input when v(inp)=v(inn) rise={TRIM_EDGES}
+meas tran output when v(fb_clk)={vdd / 2} rise={TRIM_EDGES}
+let delay = (output - input) * 1e12
+echo "trim: code {code} delay $&delay ps"
+""")
     return f"""model trim step
 {includes(header, netlist)}
 vdut vdut 0 {vdd}
 vbench vbench 0 {vdd}
 
-* tap-like input, 90 ps edges through 1 kohm, one rising edge per code
+* tap-like input, 90 ps edges through 1 kohm
 vinp inp_src 0 pulse({vdd - swing} {vdd} {first}p 90p 90p {period / 2 - 90}p {period}p)
 vinn inn_src 0 pulse({vdd} {vdd - swing} {first}p 90p 90p {period / 2 - 90}p {period}p)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
-{chr(10).join(bits)}
+{chr(10).join(f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(5))}
 
 * line-side buffer with its wire and the PFD input as load
 xdut inp inn trim0 trim1 trim2 trim3 trim4 fb_clk vdut 0 rakto_fbbuf
@@ -521,150 +546,131 @@ xload 0 fb_clk vbench up upb dn dnb vbench 0 rakto_pfd
 .control
 set num_threads=1
 save inp inn fb_clk
-tran 5p {stop}p 0 10p
-let din = v(inp) - v(inn)
-write {raw_name} din v(fb_clk)
+{"".join(runs)}
 rusage all
 .endc
 .end
 """
 
 
-def trim_result(vectors, vdd):
-    """Delay of the line-side buffer at every code, from the last edge of each code.
+def trim_result(text):
+    """Delay of the line-side buffer at every code, from the trim log."""
+    found = re.findall(r"^trim: code (\d+) delay ([-0-9.e+]+) ps\s*$", text, re.MULTILINE)
+    delays = {int(code): float(delay) for code, delay in found}
+    if len(found) != TRIM_CODES or sorted(delays) != list(range(TRIM_CODES)):
+        raise ModelError(f"trim run: {len(found)} codes timed, expected {TRIM_CODES}")
+    delays = np.array([delays[code] for code in range(TRIM_CODES)])
+    if np.any(delays <= 0) or np.any(delays >= TRIM_PERIOD_PS / 2):
+        raise ModelError("trim run: a buffer delay lies outside 0 to half the input period")
+    return delays
 
-    The bottom plates of the switched-off capacitors float, so the first edge
-    after a code change is not the delay that a static TRIM gives.
+
+def loop_deck(header, netlist, vdd, vctrl, code, raw_name):
+    """The loop closed on its own line from a vctrl held near lock, TRIM at code.
+
+    The bench holds vctrl through a transmission gate while the loop reset ends
+    and the PFD arms, then lets go, so the loop settles from close to its lock
+    point in a few tens of cycles instead of the full lock from V_floor.
     """
-    time_ps = vectors["time"] * 1e12
-    inputs = measure.crossings(time_ps, vectors["din"])
-    outputs = measure.crossings(time_ps, vectors["v(fb_clk)"], level=vdd / 2)
-    if inputs.size < TRIM_CODES * TRIM_EDGES:
-        raise ModelError(f"trim run: {inputs.size} input edges, expected {TRIM_CODES * TRIM_EDGES}")
-    delays = []
-    for code in range(TRIM_CODES):
-        edge = inputs[(code + 1) * TRIM_EDGES - 1]
-        later = outputs[outputs > edge]
-        if later.size == 0 or later[0] > edge + TRIM_PERIOD_PS / 2:
-            raise ModelError(f"trim run: no output edge at code {code}")
-        delays.append(later[0] - edge)
-    return np.array(delays)
-
-
-def feedback_deck(header, netlist, vdd, vctrl, tap_high, tap_swing, tap_edge, buffer_ps,
-                  raw_name):
-    """Both feedback buffers with their wires, the PFD and the pump, at a set of tap offsets.
-
-    Tap 16 leads tap 0 of the next REF edge by 300 ps for two cycles, as after a
-    loop reset, so the PFD arms and pairs as in the loop; then each cycle has its
-    own offset.
-    """
-    first = 1000.0
-    edges = [-300.0, -300.0] + [offset for offset in FEEDBACK_OFFSETS_PS for _ in range(2)]
-    stop = first + (len(edges) + 2) * PERIOD_PS
-    low = tap_high - tap_swing
-
-    def tap_points(times):
-        plus, minus = [(0.0, low)], [(0.0, tap_high)]
-        for rise in times:
-            fall = rise + PERIOD_PS / 2
-            plus += [(rise - tap_edge / 2, low), (rise + tap_edge / 2, tap_high),
-                     (fall - tap_edge / 2, tap_high), (fall + tap_edge / 2, low)]
-            minus += [(rise - tap_edge / 2, tap_high), (rise + tap_edge / 2, low),
-                      (fall - tap_edge / 2, low), (fall + tap_edge / 2, tap_high)]
-        return (" ".join(f"{when:.2f}p {level:.4f}" for when, level in plus),
-                " ".join(f"{when:.2f}p {level:.4f}" for when, level in minus))
-
-    reference = [first + cycle * PERIOD_PS for cycle in range(len(edges) + 2)]
-    line = [reference[cycle + 1] + edges[cycle] for cycle in range(len(edges))]
-    ref_plus, ref_minus = tap_points(reference)
-    line_plus, line_minus = tap_points(line)
-    release = reference[0] + buffer_ps + 350.0
-    return f"""model feedback path offset
+    q_ports = " ".join(f"q{index}" for index in range(PHASES))
+    free = RELEASE_PS + LOOP_HOLD_PS
+    stop = free + LOOP_CYCLES * PERIOD_PS
+    return f"""model closed loop
 {includes(header, netlist)}
-vsupply vsupply 0 {vdd}
+{open_loop_top(netlist, closed=True)}
+vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
 
-* taps 0 and 16, tap swing and edges, through the cell output impedance
-vt0p t0ps 0 pwl({ref_plus})
-vt0n t0ns 0 pwl({ref_minus})
-vt16p t16ps 0 pwl({line_plus})
-vt16n t16ns 0 pwl({line_minus})
-rt0p t0ps tap0_p 1k
-rt0n t0ns tap0_n 1k
-rt16p t16ps tap16_p 1k
-rt16n t16ns tap16_n 1k
-{trim_sources(MID_CODE, vdd)}
-
-* loop reset released 350 ps after a REF edge, as from the synchroniser
-vrstsource rstsource 0 pwl(0 {vdd} {release}p {vdd} {release + EDGE_PS}p 0)
+* REF through a kit buffer with 100 ps source edges; HIT held low
+vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
+xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+vhitsource hitsource 0 0
+xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
+vensource ensource 0 {vdd}
+xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
+vrstsource rstsource 0 pwl(0 {vdd} {RELEASE_PS}p {vdd} {RELEASE_PS + EDGE_PS}p 0)
 xrstdriver rstsource 0 0 vbench vbench lf_rst sky130_fd_sc_hd__clkbuf_4
+{trim_sources(code, vdd)}
 
-xfbref tap0_p tap0_n 0 0 0 0 vsupply ref_clk vsupply 0 rakto_fbbuf
-xfbline tap16_p tap16_n trim0 trim1 trim2 trim3 trim4 fb_clk vsupply 0 rakto_fbbuf
-{top_loads(["ref_clk", "fb_clk"])}
-xpfd ref_clk fb_clk lf_rst up upb dn dnb vsupply 0 rakto_pfd
-xcp up upb dn dnb lf_rst en icp vfloor vctrl vsupply 0 rakto_cp
+* hold vctrl near lock, then open the gate mid-cycle
+vstart vstart 0 {vctrl:.5f}
+vholdn holdn 0 pwl(0 {vdd} {free}p {vdd} {free + EDGE_PS}p 0)
+vholdp holdp 0 pwl(0 0 {free}p 0 {free + EDGE_PS}p {vdd})
+xholdn vstart holdn vctrl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdp vstart holdp vctrl vbench sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vctrl held at the lock level through 100 ohm
-ven en 0 {vdd}
-vhold hold 0 {vctrl}
-rhold hold vctrl 100
-xbias en vctrl vbn vbn vfloor icp ready vsupply 0 rakto_bias
+xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 vctrl lf_rst rakto_loop
 
 .option klu
 
 .control
 set num_threads=1
-save v(ref_clk) v(fb_clk) i(vhold)
-tran 5p {stop}p 0 10p
-write {raw_name} v(ref_clk) v(fb_clk) i(vhold)
+save v(xtop.tap0_p) v(xtop.tap0_n) v(xtop.tap16_p) v(xtop.tap16_n) v(vctrl)
+tran 10p {stop}p 0 40p
+let dtap0 = v(xtop.tap0_p) - v(xtop.tap0_n)
+let dtap16 = v(xtop.tap16_p) - v(xtop.tap16_n)
+write {raw_name} dtap0 dtap16 v(vctrl)
 rusage all
 .endc
 .end
 """
 
 
-def feedback_result(vectors, vdd):
-    """Offset at which the pump delivers no charge, from the charge of each cycle."""
-    time_ps = vectors["time"] * 1e12
-    references = measure.crossings(time_ps, vectors["v(ref_clk)"], level=vdd / 2)
-    count = len(FEEDBACK_OFFSETS_PS)
-    if references.size < 2 * count + 3:
-        raise ModelError(f"feedback run: {references.size} REF edges, expected {2 * count + 3}")
-
-    # average two cycles at each offset, because the pump alternates slightly
-    charges = []
-    for cycle in range(count):
-        start = references[2 * cycle + 3] - PERIOD_PS / 2
-        inside = (time_ps >= start) & (time_ps <= start + 2 * PERIOD_PS)
-        charges.append(float(np.trapezoid(vectors["i(vhold)"][inside], time_ps[inside])) * 1e3 / 2)
-    log("feedback: charge per cycle (fC) " + " ".join(
-        f"{offset:+.0f} ps {charge:+.2f}" for offset, charge in zip(FEEDBACK_OFFSETS_PS, charges)))
-    return zero_charge_offset(FEEDBACK_OFFSETS_PS, charges)
+def loop_errors(time_ps, tap0, tap16, after_ps):
+    """Lag of each tap 16 crossing behind the nearest tap 0 crossing, from after_ps on."""
+    first = measure.crossings(time_ps, tap0)
+    last = measure.crossings(time_ps, tap16)
+    last = last[last > after_ps]
+    if first.size < 2 or last.size < LOOP_FIT_CYCLES + 1:
+        raise ModelError(f"loop run: {last.size} tap 16 edges after the hold, expected at least "
+                         f"{LOOP_FIT_CYCLES + 1}")
+    nearest = np.abs(last[:, None] - first[None, :]).argmin(axis=1)
+    errors = last - first[nearest]
+    if np.any(np.abs(errors) > PERIOD_PS / 4):
+        raise ModelError("loop run: tap 16 is more than a quarter period from every tap 0 edge")
+    return errors
 
 
-def zero_charge_offset(offsets, charges):
-    """Offset where the charge per cycle crosses zero, interpolated in its bracket.
+def settled_error(errors):
+    """Error that the loop settles to, from its last LOOP_FIT_CYCLES cycles.
 
-    Positive charge raises vctrl and slows the line, so the charge must fall
-    through zero as the tap 16 lag grows.
+    A loop whose error no longer drifts (a straight line through the cycles
+    rises or falls by less than LOOP_DRIFT_PS a cycle) has settled, possibly
+    into a small limit cycle, and its mean is taken. Otherwise it is still
+    approaching, and pairs of cycles are averaged, because the pump alternates
+    slightly; each pair then removes the same fraction of what is left,
+    m[k+1] = r m[k] + (1 - r) m_inf, so a straight line through the pairs
+    (m[k], m[k+1]) gives r and m_inf.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if not (charges[0] > 0 > charges[-1]):
-        raise ModelError(f"the pump charge does not fall from positive to negative over "
-                         f"{offsets[0]:.0f} to {offsets[-1]:.0f} ps")
-    falls = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
-    if falls.size != 1:
-        # In a dead zone the charge wanders around zero, so take the zero of a line
-        # fitted through every offset.
-        slope, intercept = np.polyfit(offsets, charges, 1)
-        log(f"feedback: charge crosses zero {falls.size} times, zero taken from a fitted line")
-        return float(-intercept / slope)
-    index = falls[0]
-    return float(offsets[index] + (offsets[index + 1] - offsets[index])
-                 * charges[index] / (charges[index] - charges[index + 1]))
+    errors = np.asarray(errors, dtype=float)[-LOOP_FIT_CYCLES:]
+    if errors.size < LOOP_FIT_CYCLES or not np.all(np.isfinite(errors)):
+        raise ModelError(f"loop run: {errors.size} cycles to fit, expected {LOOP_FIT_CYCLES}")
+    drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    pairs = errors.reshape(-1, 2).mean(axis=1)
+    if abs(drift) < LOOP_DRIFT_PS or np.ptp(pairs) < LOOP_DRIFT_PS:
+        if np.ptp(errors) > LOOP_SWING_PS:
+            raise ModelError(f"loop run: the error swings over {np.ptp(errors):.1f} ps, "
+                             f"more than {LOOP_SWING_PS:.0f} ps")
+        return float(np.mean(errors)), 0.0
+    ratio, intercept = np.polyfit(pairs[:-1], pairs[1:], 1)
+    if not 0.0 <= ratio < LOOP_RATIO_MAX ** 2:
+        raise ModelError(f"loop run: the error drifts by {drift:+.2f} ps a cycle and shrinks by "
+                         f"a ratio of {ratio:.3f} every two cycles, not a settling loop")
+    settled = intercept / (1.0 - ratio)
+    if abs(settled - pairs[-1]) > LOOP_REACH_PS:
+        raise ModelError(f"loop run: the error would settle {settled - pairs[-1]:+.1f} ps "
+                         f"from its last value, more than {LOOP_REACH_PS:.0f} ps")
+    return float(settled), float(np.sqrt(ratio))
+
+
+def loop_result(vectors):
+    time_ps = vectors["time"] * 1e12
+    errors = loop_errors(time_ps, vectors["dtap0"], vectors["dtap16"],
+                         RELEASE_PS + LOOP_HOLD_PS + EDGE_PS)
+    settled, ratio = settled_error(errors)
+    log("loop: tap 16 lag (ps) " + " ".join(f"{error:+.2f}" for error in errors))
+    log(f"loop: settles at {settled:+.2f} ps, ratio {ratio:.3f} a cycle")
+    return settled
 
 
 def clock_nodes():
@@ -684,10 +690,20 @@ def clock_nodes():
     return [nodes[index] for index in range(PHASES)]
 
 
+def search_levels():
+    """Steps of the offset search in mV, the first level being 0."""
+    return [SEARCH_FIRST_STEP_MV / 2 ** index for index in range(SEARCH_EVENTS)]
+
+
 def capture_deck(header, netlist, vdd, vctrl, common_v, raw_name):
-    """Capture array with held phases: one HIT event for each offset level."""
-    levels = OFFSET_LEVELS_MV / 1000.0
-    events = [FIRST_EVENT_PS + index * EVENT_PS for index in range(levels.size)]
+    """Capture array with held phases, searching each latch's offset one HIT event at a time.
+
+    A first event at the bottom of the range leaves every latch in a known
+    state, whatever its operating point was. After each event the deck stops, reads each Q and moves
+    that latch's input down if it read 1 and up if it read 0, by a step that
+    halves each time. Two last events check the result VERIFY_MV below and above.
+    """
+    events = [FIRST_EVENT_PS + index * EVENT_PS for index in range(SEARCH_EVENTS + 3)]
     stop = events[-1] + EVENT_PS
 
     # drive HIT through a kit buffer, one pulse an event
@@ -695,22 +711,13 @@ def capture_deck(header, netlist, vdd, vctrl, common_v, raw_name):
     for edge in events:
         hit += [(edge, 0.0), (edge + EDGE_PS, vdd), (edge + HIT_HIGH_PS, vdd),
                 (edge + HIT_HIGH_PS + EDGE_PS, 0.0)]
+    hit_text = " ".join(f"{when:.1f}p {level}" for when, level in hit)
 
-    # change the phase levels while HIT is low
-    def differential(when_level):
-        points = [(0.0, levels[0])]
-        for index, level in enumerate(levels[1:], start=1):
-            change = events[index] - 400.0
-            points += [(change, levels[index - 1]), (change + EDGE_PS, level)]
-        return points
-
-    steps = differential(levels)
+    # phase sources, moved by the search while HIT is low
     sources = []
     for index in range(PHASES):
-        plus = " ".join(f"{when:.1f}p {common_v + level / 2:.5f}" for when, level in steps)
-        minus = " ".join(f"{when:.1f}p {common_v - level / 2:.5f}" for when, level in steps)
-        sources.append(f"vp{index} sp{index} 0 pwl({plus})\nrp{index} sp{index} pp{index} "
-                       f"{PHASE_SOURCE_OHM}\nvn{index} sn{index} 0 pwl({minus})\n"
+        sources.append(f"vp{index} sp{index} 0 dc {common_v:.5f}\nrp{index} sp{index} pp{index} "
+                       f"{PHASE_SOURCE_OHM}\nvn{index} sn{index} 0 dc {common_v:.5f}\n"
                        f"rn{index} sn{index} pn{index} {PHASE_SOURCE_OHM}")
     for name in ["dm2", "dm1", "d32", "d33"]:
         sources.append(f"vp{name} pp{name} 0 {common_v:.5f}\nvn{name} pn{name} 0 {common_v:.5f}")
@@ -720,7 +727,48 @@ def capture_deck(header, netlist, vdd, vctrl, common_v, raw_name):
     clocks = sorted(set(clock_nodes()))
     saves = " ".join(f"v({node})" for node in clocks) + " " + \
         " ".join(f"v(q{index})" for index in range(PHASES))
-    hit_text = " ".join(f"{when:.1f}p {level}" for when, level in hit)
+
+    # one stop before each next event: read Q, report, and set the next level
+    # Readings are kept in vectors and printed at the end, because ngspice writes its
+    # breakpoint messages into the log while the run goes on. A bare > in a let line
+    # would redirect the output, so the comparison is gt.
+    steps = search_levels()
+    bottom = -2 * SEARCH_FIRST_STEP_MV
+    control = [f"let level{index} = {bottom}" for index in range(PHASES)]
+    control += [f"alter vp{index} dc = {common_v + bottom / 2000:.5f}\n"
+                f"alter vn{index} dc = {common_v - bottom / 2000:.5f}" for index in range(PHASES)]
+    control += [f"let levels{index} = vector({len(events)})\nlet reads{index} = vector({len(events)})"
+                for index in range(PHASES)]
+    control += [f"stop when time = {edge + EVENT_PS - LEVEL_CHANGE_PS:.1f}p" for edge in events[:-1]]
+    control.append(f"stop when time = {events[-1] + EVENT_PS - LEVEL_CHANGE_PS:.1f}p")
+    control.append(f"tran 10p {stop}p 0 20p")
+    for event in range(len(events)):
+        for index in range(PHASES):
+            control.append(f"let read = v(q{index})[length(v(q{index})) - 1] gt {vdd / 2}")
+            control.append(f"let levels{index}[{event}] = level{index}")
+            control.append(f"let reads{index}[{event}] = read")
+            step = event - 1
+            if event == 0:
+                control.append(f"let level{index} = 0")
+            elif step < SEARCH_EVENTS:
+                control.append(f"let estimate{index} = level{index} + {steps[step]} * (1 - 2 * read)")
+                if step == SEARCH_EVENTS - 1:
+                    control.append(f"let level{index} = estimate{index} - {VERIFY_MV}")
+                else:
+                    control.append(f"let level{index} = estimate{index}")
+            elif step == SEARCH_EVENTS:
+                control.append(f"let level{index} = estimate{index} + {VERIFY_MV}")
+            if event < len(events) - 1:
+                control.append(f"let plus = {common_v:.5f} + level{index} / 2000")
+                control.append(f"let minus = {common_v:.5f} - level{index} / 2000")
+                control.append(f"alter vp{index} dc = $&plus")
+                control.append(f"alter vn{index} dc = $&minus")
+        control.append("resume")
+    for event in range(len(events)):
+        for index in range(PHASES):
+            control.append(f"let level = levels{index}[{event}]\nlet read = reads{index}[{event}]")
+            control.append(f'echo "search: event {event} latch {index} level $&level reads $&read"')
+    control_text = "\n".join(control)
     return f"""model capture offsets and HIT arrival
 {includes(header, netlist)}
 vdut vdut 0 {vdd}
@@ -747,7 +795,7 @@ xcapture hit vbn {phase_ports} {dummy_ports} {q_ports} hit_late vdut 0 rakto_cap
 .control
 set num_threads=1
 save {saves}
-tran 10p {stop}p 0 20p
+{control_text}
 write {raw_name} {saves}
 rusage all
 .endc
@@ -755,36 +803,73 @@ rusage all
 """
 
 
-def capture_result(vectors, vdd):
+def search_readings(text):
+    """Level and reading of every latch at every event, from the capture log."""
+    found = re.findall(r"^search: event (\d+) latch (\d+) level ([-0-9.e+]+) reads ([-0-9.e+]+)\s*$",
+                       text, re.MULTILINE)
+    events = SEARCH_EVENTS + 3
+    levels = np.full((events, PHASES), np.nan)
+    reads = np.full((events, PHASES), -1, dtype=int)
+    for event, latch, level, read in found:
+        levels[int(event), int(latch)] = float(level)
+        reads[int(event), int(latch)] = int(round(float(read)))
+    if len(found) != events * PHASES or np.any(np.isnan(levels)) or np.any(reads < 0):
+        raise ModelError(f"capture run: {len(found)} latch readings, expected {events * PHASES}")
+    return levels, reads
+
+
+def latch_offset(levels, reads, index=0):
+    """Offset of one latch from all its readings.
+
+    A latch reads 1 above its offset and 0 below. The first reading only clears
+    the state that the operating point left, so it is not used, and the search
+    must have followed its own steps. The offset lies between the highest level
+    read 0 and the lowest level read 1. A StrongARM with a 1 ns reset keeps
+    some memory of its last decision, so these two may overlap, and the middle
+    of the overlap is then taken when it is at most MEMORY_MV wide (about 2 ps
+    at the phase slope). A latch whose readings overlap by more cannot be given
+    an offset and fails the run.
+    """
+    steps = search_levels()
+    if abs(levels[0] + 2 * SEARCH_FIRST_STEP_MV) > 1e-6:
+        raise ModelError(f"latch {index}: first level {levels[0]:.1f} mV is not the bottom "
+                         f"of the search")
+    estimate = 0.0
+    for step, size in enumerate(steps):
+        if abs(levels[step + 1] - estimate) > 1e-6:
+            raise ModelError(f"latch {index}: level {levels[step + 1]:.1f} mV at event {step + 1} "
+                             f"is not the search's {estimate:.1f} mV")
+        estimate += size * (1 - 2 * reads[step + 1])
+    if abs(estimate) >= 2 * SEARCH_FIRST_STEP_MV - steps[-1]:
+        raise ModelError(f"latch {index}: offset at the end of the search range, "
+                         f"{estimate:+.0f} mV")
+    zeros = levels[1:][reads[1:] == 0]
+    ones = levels[1:][reads[1:] == 1]
+    below, above = float(np.max(zeros)), float(np.min(ones))
+    if below - above > MEMORY_MV + 1e-6:
+        raise ModelError(f"latch {index} flips back: reads 0 at {below:+.1f} mV and 1 at "
+                         f"{above:+.1f} mV, more than {MEMORY_MV:.0f} mV apart")
+    return (below + above) / 2
+
+
+def capture_result(vectors, vdd, text):
     time_ps = vectors["time"] * 1e12
-    levels = OFFSET_LEVELS_MV
-    events = [FIRST_EVENT_PS + index * EVENT_PS for index in range(levels.size)]
+    events = [FIRST_EVENT_PS + index * EVENT_PS for index in range(SEARCH_EVENTS + 3)]
 
     # average the HIT arrival at each latch clock over the events
     clocks = clock_nodes()
     arrival = []
     for node in clocks:
         rises = measure.crossings(time_ps, vectors[f"v({node})"], level=vdd / 2)
-        if rises.size != levels.size:
+        if rises.size != len(events):
             raise ModelError(f"capture run: {rises.size} clock edges at {node}, "
-                             f"expected {levels.size}")
+                             f"expected {len(events)}")
         arrival.append(np.mean(rises - np.array(events)))
     arrival = np.array(arrival)
 
-    # place each offset between the last level read as 0 and the first read as 1
-    offsets = []
-    for index in range(PHASES):
-        # read Q just before the next event, because HIT reaches the latches up to 0.5 ns late
-        bits = np.array([np.interp(edge + EVENT_PS - 50.0, time_ps, vectors[f"v(q{index})"]) > vdd / 2
-                         for edge in events])
-        zeros = int(np.count_nonzero(~bits))
-        if not np.array_equal(bits, np.arange(levels.size) >= zeros):
-            raise ModelError(f"latch {index} reads {bits.astype(int).tolist()} over rising "
-                             "input levels, not one step")
-        if zeros == 0 or zeros == levels.size:
-            raise ModelError(f"latch {index} offset lies beyond the levels "
-                             f"{levels[0]:.0f} to {levels[-1]:.0f} mV")
-        offsets.append((levels[zeros - 1] + levels[zeros]) / 2)
+    # offsets from the search of each latch
+    levels, reads = search_readings(text)
+    offsets = [latch_offset(levels[:, index], reads[:, index], index) for index in range(PHASES)]
     return arrival - arrival.mean(), np.array(offsets)
 
 
@@ -855,6 +940,26 @@ def noise_result(text):
 
 # Running the blocks
 
+def run_with_stops(deck_path, log_path, cpu_seconds):
+    """Run a deck that pauses at breakpoints of its own.
+
+    ngspice reports every pause at a breakpoint as an interrupted simulation,
+    so exactly one such line is accepted after each met breakpoint, and any
+    other error fails as in run_ngspice.
+    """
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
+                                timeout=cpu_seconds)
+    text = Path(log_path).read_text(errors="replace")
+    met = len(re.findall(r"condition met: stop", text))
+    paused = len(re.findall(r"^\s*(?:tran )?simulation interrupted\s*$", text, re.MULTILINE))
+    rest = re.sub(r"^\s*(?:tran )?simulation interrupted\s*$", "", text, flags=re.MULTILINE)
+    if result.returncode != 0 or paused != met or \
+            re.search(r"^\s*Error|simulation interrupted|aborted", rest, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
+
+
 class Runner:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
@@ -863,11 +968,14 @@ class Runner:
         self.pool = ThreadPoolExecutor(max_workers=max(1, min(parallel, PARALLEL_RUNS)))
         self.line_batches = 0
 
-    def simulate(self, name, text, raw=True):
+    def simulate(self, name, text, raw=True, stops=False):
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
         started = time.time()
-        run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
+        if stops:
+            run_with_stops(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
+        else:
+            run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
         log(f"{name}: done in {time.time() - started:.0f} s")
         if not raw:
             return (self.folder / f"{name}.log").read_text(errors="replace")
@@ -898,6 +1006,7 @@ class Runner:
             runs.append(run)
         return runs
 
+    # Every simulation goes through the pool, so RAKTO_PARALLEL_RUNS bounds them all.
     def submit(self, function, *arguments):
         return self.pool.submit(function, *arguments)
 
@@ -928,7 +1037,7 @@ def refine_lock(runner, runs, span):
             log(f"lock at {span:.1f} ps is not within {LOCK_NEAR_PS} ps of a line run")
             break
         vctrl = float(np.clip(next_vctrl(runs, span), 0.1, runner.vdd - 0.2))
-        runs = check_runs(runs + runner.lines([vctrl], secant=False))
+        runs = check_runs(runs + runner.submit(runner.lines, [vctrl], False).result())
     return runs
 
 
@@ -1023,28 +1132,29 @@ def simulate_blocks(header, netlist, folder, vdd, process):
 
     # run the trim step alongside the first line runs
     trim_job = runner.submit(lambda: trim_result(
-        runner.simulate("trim", trim_deck(header, netlist, vdd, "trim.raw")), vdd))
+        runner.simulate("trim", trim_deck(header, netlist, vdd), raw=False)))
     guess = VCTRL_GUESS.get(process, 0.9)
-    runs = check_runs(runner.lines([guess - VCTRL_STEP / 2, guess + VCTRL_STEP / 2], secant=True))
+    runs = check_runs(runner.submit(runner.lines, [guess - VCTRL_STEP / 2, guess + VCTRL_STEP / 2],
+                                    True).result())
 
-    # run capture, noise and feedback path at the vctrl of one period
+    # run capture, noise and the closed loop from the vctrl of one period
     vctrl = float(fit_in_span(runs, [run.vctrl for run in runs], PERIOD_PS))
     common = float(fit_in_span(runs, [run.phase_common_v for run in runs], PERIOD_PS))
     tap_common = float(fit_in_span(runs, [run.tap_common_v for run in runs], PERIOD_PS))
     swing = float(fit_in_span(runs, [run.tap_swing_v for run in runs], PERIOD_PS))
     tap_slope = float(fit_in_span(runs, [run.tap_slope for run in runs], PERIOD_PS))
     log(f"blocks at vctrl {vctrl:.3f} V, tap swing {swing:.3f} V, slope {tap_slope * 1e3:.1f} mV/ps")
+    loop_job = runner.submit(lambda: loop_result(runner.simulate(
+        "loop", loop_deck(header, netlist, vdd, vctrl, MID_CODE, "loop.raw"))))
     capture_job = runner.submit(lambda: capture_result(runner.simulate(
-        "capture", capture_deck(header, netlist, vdd, vctrl, common, "capture.raw")), vdd))
+        "capture", capture_deck(header, netlist, vdd, vctrl, common, "capture.raw"), stops=True),
+        vdd, (folder / "capture.log").read_text(errors="replace")))
     noise_job = runner.submit(lambda: noise_result(runner.simulate(
         "noise", noise_deck(header, netlist, vdd, vctrl, tap_common, common), raw=False)))
     delays = trim_job.result()
-    feedback_job = runner.submit(lambda: feedback_result(runner.simulate(
-        "feedback", feedback_deck(header, netlist, vdd, vctrl, tap_common + swing / 2, swing,
-                                  2 * swing / tap_slope, delays[MID_CODE], "feedback.raw")), vdd))
 
     # add a closer line run if the lock lies far from the runs
-    offset = feedback_job.result()
+    offset = loop_job.result()
     span = lock_span(offset)
     runs = refine_lock(runner, runs, span)
     arrival, offsets = capture_job.result()
@@ -1064,7 +1174,7 @@ def simulate_blocks(header, netlist, folder, vdd, process):
     log(f"jitter estimate from .noise at balance (ngspice devices are silent in transient): "
         f"cell {jitter.cell_ps:.3f} ps, shared {jitter.common_ps:.3f} ps, "
         f"latch input up to {np.max(jitter.latch_ps):.3f} ps rms")
-    log(f"feedback path offset {offset:+.2f} ps")
+    log(f"closed-loop offset at mid code {offset:+.2f} ps")
     return Blocks(runs=runs, feedback_offset_ps=offset, trim_delay_ps=delays, arrival_ps=arrival, offset_mv=offsets,
                   jitter=jitter)
 

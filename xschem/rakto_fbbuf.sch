@@ -108,58 +108,88 @@ C {devices/lab_pin.sym} 920 570 0 0 {name=l60 lab=bot0}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l61 lab=slow}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l62 lab=bot0}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l63 lab=VSS}
-T {unit MOS cap x1, about 3.6 ps a unit at tt} 840 650 0 0 0.2 0.2 {}
+T {unit MOS cap x1, about 5.4 ps a unit at tt} 840 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MSW0 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l64 lab=bot0}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l65 lab=t0}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l67 lab=VSS}
-T {bottom plate to VSS x1, off leaves the cap floating} 1140 650 0 0 0.2 0.2 {}
+T {bottom plate to VSS x1 while the bit is set} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MCAP1 L=0.25 W=0.84 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l68 lab=bot1}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l69 lab=slow}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l70 lab=bot1}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l71 lab=VSS}
-T {unit MOS cap x2, about 3.6 ps a unit at tt} 1440 650 0 0 0.2 0.2 {}
+T {unit MOS cap x2, about 5.4 ps a unit at tt} 1440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MSW1 L=0.15 W=0.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l72 lab=bot1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l73 lab=t1}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l75 lab=VSS}
-T {bottom plate to VSS x2, off leaves the cap floating} -60 950 0 0 0.2 0.2 {}
+T {bottom plate to VSS x2 while the bit is set} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MCAP2 L=0.25 W=0.84 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l76 lab=bot2}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l77 lab=slow}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l78 lab=bot2}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l79 lab=VSS}
-T {unit MOS cap x4, about 3.6 ps a unit at tt} 240 950 0 0 0.2 0.2 {}
+T {unit MOS cap x4, about 5.4 ps a unit at tt} 240 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MSW2 L=0.15 W=0.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l80 lab=bot2}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l81 lab=t2}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l83 lab=VSS}
-T {bottom plate to VSS x4, off leaves the cap floating} 540 950 0 0 0.2 0.2 {}
+T {bottom plate to VSS x4 while the bit is set} 540 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MCAP3 L=0.25 W=0.84 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l84 lab=bot3}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l85 lab=slow}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l86 lab=bot3}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l87 lab=VSS}
-T {unit MOS cap x8, about 3.6 ps a unit at tt} 840 950 0 0 0.2 0.2 {}
+T {unit MOS cap x8, about 5.4 ps a unit at tt} 840 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MSW3 L=0.15 W=0.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l88 lab=bot3}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l89 lab=t3}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l91 lab=VSS}
-T {bottom plate to VSS x8, off leaves the cap floating} 1140 950 0 0 0.2 0.2 {}
+T {bottom plate to VSS x8 while the bit is set} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MCAP4 L=0.25 W=0.84 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l92 lab=bot4}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l93 lab=slow}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l94 lab=bot4}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l95 lab=VSS}
-T {unit MOS cap x16, about 3.6 ps a unit at tt} 1440 950 0 0 0.2 0.2 {}
+T {unit MOS cap x16, about 5.4 ps a unit at tt} 1440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MSW4 L=0.15 W=0.6 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l96 lab=bot4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=t4}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l99 lab=VSS}
-T {bottom plate to VSS x16, off leaves the cap floating} -60 1250 0 0 0.2 0.2 {}
+T {bottom plate to VSS x16 while the bit is set} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MTIE0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l200 lab=bot0}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l201 lab=t0}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l203 lab=VDD}
+T {cleared bit holds its bottom plate at VDD, so no plate floats} 240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MTIE1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l204 lab=bot1}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l205 lab=t1}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l207 lab=VDD}
+T {cleared bit holds its bottom plate at VDD, so no plate floats} 540 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MTIE2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l208 lab=bot2}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l209 lab=t2}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l211 lab=VDD}
+T {cleared bit holds its bottom plate at VDD, so no plate floats} 840 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MTIE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l212 lab=bot3}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l213 lab=t3}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l214 lab=VDD}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l215 lab=VDD}
+T {cleared bit holds its bottom plate at VDD, so no plate floats} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MTIE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1470 0 0 {name=l216 lab=bot4}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l217 lab=t4}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=l219 lab=VDD}
+T {cleared bit holds its bottom plate at VDD, so no plate floats} 1440 1550 0 0 0.2 0.2 {}
