@@ -26,19 +26,19 @@ NGSPICE_LIMIT_S = 600
 PARALLEL_RUNS = 3
 
 # line runs: first guess of the lock vctrl and the step of the second run
-VCTRL_GUESS = {"ss": 0.55, "tt": 0.9, "ff": 1.18, "sf": 0.9, "fs": 0.9}
+VCTRL_GUESS = {"ss": 0.49, "tt": 0.86, "ff": 1.12, "sf": 0.86, "fs": 0.86}
 VCTRL_STEP = 0.08
 LINE_RUNS = 5
 SECANT_RUNS = 2
 SECANT_CLOSE_PS = 10.0
 LOCK_NEAR_PS = 60.0
 RELEASE_PS = 1300.0
-LINE_STOP_PS = 4950.0
+LINE_STOP_PS = 6200.0
 MEASURED_WAVEFRONT = 2
 
 # closed-loop run: hold time after the loop reset, free cycles, and the settling fit
 LOOP_HOLD_PS = 4375.0
-LOOP_CYCLES = 24
+LOOP_CYCLES = 40
 LOOP_FIT_CYCLES = 16
 LOOP_DRIFT_PS = 0.2
 LOOP_SWING_PS = 12.0
