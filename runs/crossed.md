@@ -9,10 +9,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 77.112 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.65241 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 80.361 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.58153 fraction | met on the schematic |
 
-bias_loop ff_cold_rc_high: vctrl_lock_v=1.1494, loop_gain_db=-8.7457, phase_margin_deg=77.112..79.5, unity_gain_mhz=175.42..381.54, regulated_edge_v=0.43972, tau_edge_ps=27.155, delay_headroom=0.65241
+bias_loop ff_cold_rc_high: vctrl_lock_v=1.1073, loop_gain_db=-15.544, phase_margin_deg=80.361..81.633, unity_gain_mhz=146.72..309.08, regulated_edge_v=0.51121, tau_edge_ps=32.693, delay_headroom=0.58153
 
 ## bias_loop at ff_hot_1v62
 
@@ -20,10 +20,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 79.223 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.4089 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 82.234 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.28587 fraction | met on the schematic |
 
-bias_loop ff_hot_1v62: vctrl_lock_v=0.90214, loop_gain_db=-3.6524, phase_margin_deg=79.223..80.736, unity_gain_mhz=117.88..219.09, regulated_edge_v=0.50984, tau_edge_ps=46.18, delay_headroom=0.4089
+bias_loop ff_hot_1v62: vctrl_lock_v=0.82992, loop_gain_db=-9.6133, phase_margin_deg=82.234..84.325, unity_gain_mhz=97.843..169.69, regulated_edge_v=0.57167, tau_edge_ps=55.792, delay_headroom=0.28587
 
 ## bias_loop at ss_cold_1v98
 
@@ -31,21 +31,21 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 74.27 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.52786 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 77.251 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.42675 fraction | met on the schematic |
 
-bias_loop ss_cold_1v98: vctrl_lock_v=0.90068, loop_gain_db=-1.3809, phase_margin_deg=74.27..75.55, unity_gain_mhz=158.43..380.28, regulated_edge_v=0.35675, tau_edge_ps=36.886, delay_headroom=0.52786
+bias_loop ss_cold_1v98: vctrl_lock_v=0.84628, loop_gain_db=-12.91, phase_margin_deg=77.251..78.326, unity_gain_mhz=130.67..318.65, regulated_edge_v=0.41304, tau_edge_ps=44.785, delay_headroom=0.42675
 
 ## bias_loop at ss_hot_rc_low
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 71.843 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.28523 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 75.432 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.12849 fraction | missed on the schematic |
 
-bias_loop ss_hot_rc_low: vctrl_lock_v=0.65122, phase_margin_deg=71.843..133.44, unity_gain_mhz=11.276..252.06, regulated_edge_v=0.35657, tau_edge_ps=55.842, delay_headroom=0.28523
+bias_loop ss_hot_rc_low: vctrl_lock_v=0.54804, loop_gain_db=-6.2893, phase_margin_deg=75.432..81.433, unity_gain_mhz=88.617..183.6, regulated_edge_v=0.406, tau_edge_ps=68.087, delay_headroom=0.12849
 
 ## bias_startup at ff_cold_rc_high
 
@@ -53,10 +53,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 26.494 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 12.905 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 32.657 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 28.611 ns | met on the schematic |
 
-bias_startup ff_cold_rc_high: settle_ns=26.494, ramp_ready_ns=-182.04, ready_vdd_v=1.4216, floor_settle_ns=19.774, floor_margin_ns=12.905
+bias_startup ff_cold_rc_high: settle_ns=32.657, ramp_ready_ns=-142.72, ready_vdd_v=1.4994, floor_settle_ns=22.646, floor_margin_ns=28.611
 
 ## bias_startup at ff_hot_1v62
 
@@ -64,10 +64,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 27.717 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 15.715 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 31.331 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 45.824 ns | met on the schematic |
 
-bias_startup ff_hot_1v62: settle_ns=27.717, ramp_ready_ns=-24.375, ready_vdd_v=1.4185, floor_settle_ns=19.438, floor_margin_ns=15.715
+bias_startup ff_hot_1v62: settle_ns=31.331, ramp_ready_ns=56.468, ready_vdd_v=1.5495, floor_settle_ns=22.255, floor_margin_ns=45.824
 
 ## bias_startup at ss_cold_1v98
 
@@ -75,21 +75,18 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 27.261 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 15.507 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 38.54 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 33.307 ns | met on the schematic |
 
-bias_startup ss_cold_1v98: settle_ns=27.261, ramp_ready_ns=-115.75, ready_vdd_v=1.5528, floor_settle_ns=19.856, floor_margin_ns=15.507
+bias_startup ss_cold_1v98: settle_ns=38.54, ramp_ready_ns=-81.189, ready_vdd_v=1.6213, floor_settle_ns=22.799, floor_margin_ns=33.307
 
 ## bias_startup at ss_hot_rc_low
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 30.73 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 31.313 ns | met on the schematic |
+no row carries a figure
 
-bias_startup ss_hot_rc_low: settle_ns=30.73, ramp_ready_ns=87.869, ready_vdd_v=1.6003, floor_settle_ns=19.569, floor_margin_ns=31.313
+bias_startup ss_hot_rc_low: the measure treadya, tready, vready found nothing, and other figures rest on it; see build/crossed/bias_startup_ss_hot_rc_low/spec/bias_startup/ss_hot_rc_low/run.log
 
 ## capture at ff_cold_rc_high
 
@@ -98,38 +95,42 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 282.59 ps | met on the schematic |
 
-capture ff_cold_rc_high: hit_skew_ps=0.02, clk_to_q_ps=228.95, late_margin_ps=234, code_errors=0, capture_ma=1.3537
+capture ff_cold_rc_high: hit_skew_ps=0.06, clk_to_q_ps=282.59, late_margin_ps=180.38, code_errors=0, capture_ma=2.6652
 
 ## capture at ff_hot_1v62
-
-signoff sim exit status 0
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-
-capture ff_hot_1v62: hit_skew_ps=0.042, clk_to_q_ps=315.39, late_margin_ps=435.11, code_errors=0, capture_ma=3.1996
-
-## capture at ss_cold_1v98
 
 signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 10 bits | missed on the schematic |
+| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 8 bits | missed on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 609.49 ps | missed on the schematic |
 
-capture ss_cold_1v98: hit_skew_ps=0.011, clk_to_q_ps=322.68, late_margin_ps=278.26, code_errors=10, capture_ma=0.94504
+capture ff_hot_1v62: hit_skew_ps=0.06, clk_to_q_ps=609.49, late_margin_ps=141.02, code_errors=8, capture_ma=4.2303
 
-## capture at ss_hot_rc_low
+## capture at ss_cold_1v98
 
 signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 348.43 ps | met on the schematic |
 
-capture ss_hot_rc_low: hit_skew_ps=0.07, clk_to_q_ps=452.96, late_margin_ps=545.54, code_errors=0, capture_ma=2.007
+capture ss_cold_1v98: hit_skew_ps=0.06, clk_to_q_ps=348.43, late_margin_ps=252.58, code_errors=0, capture_ma=2.9659
+
+## capture at ss_hot_rc_low
+
+signoff sim exit status 1 (FAILED)
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 514.6 ps | missed on the schematic |
+
+capture ss_hot_rc_low: hit_skew_ps=0.06, clk_to_q_ps=514.6, late_margin_ps=484, code_errors=0, capture_ma=3.428
 
 ## fbbuf at ff_cold_rc_high
 
@@ -139,7 +140,7 @@ signoff sim exit status 0
 |---|---|---|---|
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_cold_rc_high: delay_ps=332.35, trim_step_ps=2.9167, trim_range_ps=90.418, trim_monotonic=1, fbbuf_ua=169.05
+fbbuf ff_cold_rc_high: delay_ps=320.5, trim_step_ps=3.8582, trim_range_ps=119.6, trim_monotonic=1, fbbuf_ua=166.76
 
 ## fbbuf at ff_hot_1v62
 
@@ -149,7 +150,7 @@ signoff sim exit status 0
 |---|---|---|---|
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_hot_1v62: delay_ps=472.06, trim_step_ps=3.5408, trim_range_ps=109.77, trim_monotonic=1, fbbuf_ua=129.09
+fbbuf ff_hot_1v62: delay_ps=456.49, trim_step_ps=4.777, trim_range_ps=148.09, trim_monotonic=1, fbbuf_ua=127.16
 
 ## fbbuf at ss_cold_1v98
 
@@ -159,7 +160,7 @@ signoff sim exit status 0
 |---|---|---|---|
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_cold_1v98: delay_ps=466.4, trim_step_ps=3.4179, trim_range_ps=105.95, trim_monotonic=1, fbbuf_ua=166.31
+fbbuf ss_cold_1v98: delay_ps=437.33, trim_step_ps=5.5214, trim_range_ps=171.16, trim_monotonic=1, fbbuf_ua=162.2
 
 ## fbbuf at ss_hot_rc_low
 
@@ -169,7 +170,7 @@ signoff sim exit status 0
 |---|---|---|---|
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_hot_rc_low: delay_ps=703.36, trim_step_ps=4.4702, trim_range_ps=138.57, trim_monotonic=1, fbbuf_ua=124.33
+fbbuf ss_hot_rc_low: delay_ps=662.86, trim_step_ps=7.4305, trim_range_ps=230.34, trim_monotonic=1, fbbuf_ua=121.06
 
 ## line at ff_cold_rc_high
 
@@ -177,9 +178,9 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 24.067 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 28.199 ps | met on the schematic |
 
-line ff_cold_rc_high: tau_floor_ps=24.067, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.15, lock_margin_v=0.35944, tail_ua=438.4, core_ma=9.519, vfloor_v=0.29399, clamp_settle_ns=2.8277
+line ff_cold_rc_high: tau_floor_ps=28.199, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.1077, lock_margin_v=0.40166, tail_ua=657.9, core_ma=14.041, vfloor_v=0.29399, clamp_settle_ns=2.8133
 
 ## line at ff_hot_1v62
 
@@ -187,9 +188,9 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 37.057 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 42.754 ps | met on the schematic |
 
-line ff_hot_1v62: tau_floor_ps=37.057, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.90238, lock_margin_v=0.46857, tail_ua=397, core_ma=8.5831, vfloor_v=0.1955, clamp_settle_ns=4.0241
+line ff_hot_1v62: tau_floor_ps=42.754, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.83003, lock_margin_v=0.54092, tail_ua=622.8, core_ma=13.234, vfloor_v=0.19551, clamp_settle_ns=4.0268
 
 ## line at ss_cold_1v98
 
@@ -197,9 +198,9 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 34.15 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 40.041 ps | met on the schematic |
 
-line ss_cold_1v98: tau_floor_ps=34.15, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.9013, lock_margin_v=0.41632, tail_ua=539.51, core_ma=11.575, vfloor_v=0.29371, clamp_settle_ns=2.4237
+line ss_cold_1v98: tau_floor_ps=40.041, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.84663, lock_margin_v=0.47099, tail_ua=821.26, core_ma=17.379, vfloor_v=0.29372, clamp_settle_ns=2.4192
 
 ## line at ss_hot_rc_low
 
@@ -207,9 +208,9 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 50.486 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 58.737 ps | met on the schematic |
 
-line ss_hot_rc_low: tau_floor_ps=50.486, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.65121, lock_margin_v=0.55502, tail_ua=492.03, core_ma=10.52, vfloor_v=0.19234, clamp_settle_ns=5.0222
+line ss_hot_rc_low: tau_floor_ps=58.737, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.54825, lock_margin_v=0.65798, tail_ua=817.59, core_ma=17.219, vfloor_v=0.19232, clamp_settle_ns=5.0278
 
 ## pfd_cp at ff_cold_rc_high
 
