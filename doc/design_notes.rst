@@ -326,6 +326,17 @@ HIT skew over 2 ps in one mismatch sample
    branches, so the drivers average. hit_skew reads 0.03 to 0.12 ps over 8 samples at the
    four corners (signoff sim at commit 768cda9, schematic).
 
+Supply detector never ready at ss, 105 C with low poly resistance
+   Cause: the comparator's current comes from the reference resistor, so its threshold, and
+   with it both trips, move with the poly corner. After the detector was moved up by about
+   20 mV to centre its trips between the locked rows, the rising trip at ss, 1.62 V, 105 C
+   with low resistance lies above 1.62 V, and bias_startup at that crossing finds no rising
+   bias_ready at all (make crossed, runs/crossed.md, commit d9d0e40). In a deck of the
+   detector alone, 6 of 8 mismatch samples never become ready there. A trial with MS1 at
+   twice the W/L halved the poly sensitivity (83 mV between the two ss_hot resistor corners)
+   but more than tripled the temperature spread, so the locked trips no longer fit between
+   1.34 V and 1.59 V. Still open: a comparator threshold that is a ratio of like resistors.
+
 Ringing vbn in a one-latch deck
    Cause: a latch-offset deck biased a single preamplifier from a replica bias with almost
    no load on vbn, and vbn rang between 0.58 and 0.93 V with a period of about 1 ns, which

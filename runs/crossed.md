@@ -101,14 +101,14 @@ capture ff_cold_rc_high: hit_skew_ps=0.06, clk_to_q_ps=282.59, late_margin_ps=18
 
 ## capture at ff_hot_1v62
 
-signoff sim exit status 1 (FAILED)
+signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 8 bits | missed on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 609.49 ps | missed on the schematic |
+| Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 357.01 ps | met on the schematic |
 
-capture ff_hot_1v62: hit_skew_ps=0.06, clk_to_q_ps=609.49, late_margin_ps=141.02, code_errors=8, capture_ma=4.2303
+capture ff_hot_1v62: hit_skew_ps=0.06, clk_to_q_ps=357.01, late_margin_ps=393.51, code_errors=0, capture_ma=2.5568
 
 ## capture at ss_cold_1v98
 
