@@ -405,10 +405,41 @@ Trim step read on the first edge after a code change
    DNL under mismatch is understated.
 
 Model wrap off the transistors by 0.22 to 0.39 LSB at tt
-   Cause: not found yet. The model takes the feedback-path offset from an open-loop deck
-   that drives the fbbufs from piecewise-linear taps, and its open-loop span still drifts by
-   1 to 4 ps a cycle on the measured wavefront. Still open: measure the pump charge on the
-   real taps in the line deck, or on a later wavefront.
+   Cause: the model took the feedback-path offset from an open-loop deck that drives the
+   fbbufs from piecewise-linear taps, while the closed loop settles where it does for
+   reasons that deck leaves out. Three attempts:
+
+   1. A closed-loop run of rakto_top with its reset driven by the deck, rakto_ctrl as the
+      load on ref_clk and tap5_clk, and vctrl held until the PFD has armed. At ss_cold it
+      settled at -14.9 ps from a held vctrl and at -5.4 ps from EN rising, while the whole
+      circuit of run B settled at +12.4 ps, so the lock point depends on how the loop
+      started by up to about 27 ps. The pump bias icp, which drives about 1.1 pF of mirror
+      gates from about 15 uA, still slews 100 ns after EN.
+   2. Trim plates tied when cleared (see Floating trim plates) and the delay of every trim
+      code measured from its own operating point: the old trim table's 1.0 ps step at code
+      0 to 1 and 7.1 ps at 15 to 16 were artefacts of changing the code during the run. The
+      tdc run at tt then read a window error of -9.25 ps against the model's -9.84 ps and a
+      wrap bin of 1.086 LSB against the model's 1.111 (working tree of the model changes,
+      schematic core).
+   3. A settling rule for a loop that creeps or sits in a limit cycle: the mean of the last
+      16 cycles when the error drifts by less than 0.2 ps a cycle, otherwise a first-order
+      fit over pairs of cycles, refused beyond a ratio of 0.985 a cycle or a reach of 30 ps.
+      At ss_cold the nominal loop still crept by 0.7 ps a cycle after 24 cycles, so the
+      loop now runs 40 free cycles.
+
+   Still open: the loop itself has no unique lock point (see Two lock points at ss_cold and
+   Limit cycle at lock), so the model can only be as close as the loop is repeatable.
+
+Limit cycle at lock
+   Cause: not found. Near zero error the closed loop sits in a periodic pattern: 6 cycles
+   of +-0.01 LSB at tt and 5 cycles of +-0.02 LSB at ff_cold on the schematic core (run A),
+   and 9 cycles of a sawtooth from +0.12 to +0.22 LSB at tt on the extracted core (tdc run
+   at commit 1782afe), where vctrl falls by about 0.2 mV a cycle for six cycles and then
+   rises by 0.6 mV in two. On the extracted core the 8-cycle lock window of cycles 200 to
+   208 then reads a drift of 0.012 LSB a cycle, over the 0.01 of the lock rule, although the
+   next windows read -0.0003 and -0.0017. The open-loop pfd_cp bench shows no dead zone at
+   any corner, so the pump's charge near zero error depends on a state of the running loop
+   that the bench does not reproduce. This is the part of R13 still open.
 
 Restart and CI time
 -------------------
