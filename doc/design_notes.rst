@@ -497,6 +497,15 @@ Delay headroom at ss_hot on the extracted core
    at tt); loads 14, pair 12, tail 72 um (0.230). None was kept, because each adds current to
    a row that is already 3 mA over. Still open, with the supply current.
 
+Loop reset released after the tdc schedule at the slow corners
+   Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
+   device MS2, about 0.8 pF of gate) is charged by 20 uA after EN, so bias_ready, and with
+   it the release of lf_rst, came 24 ns later at tt (64.7 ns) and at 102.5 and 110.1 ns at
+   ss_cold and ss_hot, past the 75 ns that the tdc schedule accepted (CI run of commit
+   db42566). The ss runs printed no figure. Fix: the schedule plans the release at 85 ns and
+   accepts one from 5 to 135 ns, which adds about 60 ns to every tdc run. Still open: a
+   faster start of the detector mirror, so that lock after EN takes less time in all.
+
 Restart lock judged inside the loop's slow tail
    Cause: at ss_hot the loop, released during the supply ramp, still drifted by 0.033 LSB a
    cycle 120 to 128 cycles after its release, so no lock point after the ramp was printed.

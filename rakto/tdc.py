@@ -15,9 +15,9 @@ from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
 from rakto.rawfile import RawFileError, read_raw
 
 EN_RISE_NS = 5.0
-RELEASE_GUESS_NS = 35.0
-EARLY_CYCLES = 32
-LATE_CYCLES = 28
+RELEASE_GUESS_NS = 80.0
+EARLY_CYCLES = 64
+LATE_CYCLES = 40
 CROSSING_WINDOW = (200, 208)
 CURRENT_CYCLES = 16
 BURST_CYCLES = 20
