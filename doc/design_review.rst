@@ -80,11 +80,13 @@ Findings of the first review
      - The model left out the feedback-path offset, so the trimmed wrap bin can land near 0.5
        or 1.5 LSB unnoticed.
      - major
-     - The model's feedback-path deck holds both fbbufs with the ref_clk and fb_clk wires read
-       from rakto_top, the PFD, the charge pump and the bias, and the model locks the line on
-       that offset. Taps 0, 5 and 16 leave the drawn core on identical metal3 routes. The tdc
-       bench prints model_wrap_lsb beside wrap_lsb. The two differ by 0.22 to 0.39 LSB at tt
-       in the development runs, so the fix is not complete.
+     - The model runs the closed loop of rakto_top (rakto_ctrl as the load on ref_clk and
+       tap5_clk, vctrl held until the PFD has armed, then 40 free cycles) and takes the static
+       phase error it settles to, and it measures the delay of every trim code from its own
+       operating point. Taps 0, 5 and 16 leave the drawn core on identical metal3 routes. The
+       tdc bench prints model_wrap_lsb beside wrap_lsb; in run D they agree within 0.01 to
+       0.02 LSB at ss_hot and ss_cold and differ by 0.23 LSB at tt, where the whole circuit
+       reads 1.338 LSB. The loop has no unique lock point (R13), so the fix is not complete.
      - tdc bench (model_wrap_lsb against wrap_lsb); row wrap_bin, on signoff/pending.
    * - R9
      - A core budget of 0.35 mA a cell ignored the real tap load.
@@ -186,7 +188,11 @@ gives the fix as built and the row or test that covers it.
      - The steering latches of the pump needed 150 to 230 ps to swing at ss_cold, longer than
        the PFD pulses, so the dump switch never opened for short pulses. The output switches
        are now driven directly by up and dnb, the dump switches one inverter later, and the
-       dump node follows vctrl through complementary 40 uA pairs.
+       dump node follows vctrl through complementary 40 uA pairs. The open-loop bench finds no
+       dead zone now, but the closed loop still sits in a limit cycle near zero error (6 to 9
+       cycles, up to 0.1 LSB) and settles at two lock points up to 0.65 LSB apart after a
+       ramp and after an EN pulse, so this finding is open (restart_lock_repeat on
+       signoff/pending).
      - pfd_cp in 5 ps steps over ±40 ps at V_floor, the lock vctrl and the usable top (row
        pfd_dead_zone, at least 0.5, and pfd_static_offset); restart bench (row
        restart_lock_repeat, the lock points after the ramp and after the EN pulse).
@@ -238,10 +244,12 @@ gives the fix as built and the row or test that covers it.
        250 CPU minutes.
      - major
      - The floor follower now sources and sinks the loop capacitor's charge (about 150 uA),
-       so the loop starts from V_floor and locks in 72 to 117 cycles at the four corners. Every tdc, model
-       and restart run prints cpu_minutes, and .ci/run prints the wall time of every bench
-       run. The budget is not met: a tdc run took 35 to 42 CPU minutes at tt with its trim
-       search and a model run up to 4.0 at ff_cold.
+       so the loop starts from V_floor and locks within the 200-cycle budget at the four
+       corners (LOCKRANGE cycles in run D). Every tdc, model and restart run prints
+       cpu_minutes, and .ci/run prints the wall time of every bench run. The budget is not
+       met: in runs C and D a tdc run took TDCRANGE CPU minutes with its trim search, a model
+       run 4.0 to 7.9 and a restart run 23.5 to 24.0, and the bench runs of run C added up to
+       522 minutes of wall time.
      - Row floor_before_release; cpu_minutes in the CI log; cpu_budget on signoff/pending.
    * - R18
      - The supply detector in bias_ready has no hysteresis and trips 57 mV below the lowest
