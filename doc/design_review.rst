@@ -245,9 +245,9 @@ gives the fix as built and the row or test that covers it.
      - major
      - The floor follower now sources and sinks the loop capacitor's charge (about 150 uA),
        so the loop starts from V_floor and locks within the 200-cycle budget at the four
-       corners (LOCKRANGE cycles in run D). Every tdc, model and restart run prints
+       corners (71 to 157 cycles in run D). Every tdc, model and restart run prints
        cpu_minutes, and .ci/run prints the wall time of every bench run. The budget is not
-       met: in runs C and D a tdc run took TDCRANGE CPU minutes with its trim search, a model
+       met: in runs C and D a tdc run took 32.8 to 60.3 CPU minutes with its trim search, a model
        run 4.0 to 7.9 and a restart run 23.5 to 24.0, and the bench runs of run C added up to
        522 minutes of wall time.
      - Row floor_before_release; cpu_minutes in the CI log; cpu_budget on signoff/pending.

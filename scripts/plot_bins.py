@@ -31,7 +31,7 @@ def main(output, runs):
     axes.axhspan(0.7, 1.3, color="0.9", zorder=0)
     axes.set_xlabel("bin (31 is the wrap bin)")
     axes.set_ylabel("width (LSB)")
-    axes.set_title("Crossing-time bin widths, tdc bench, schematic, model trim code")
+    axes.set_title("Crossing-time bin widths, tdc bench, extracted core, model trim code")
     axes.set_ylim(0, 2)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -20,18 +20,18 @@ Whole circuit (tdc bench, run D, at the trim code that the model finds at each c
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code | | 16 | 15 | 18 | FF_TRIM |
-| loop reset released (ns after time zero) | | 64.7 | 110.1 | 102.5 | FF_REL |
-| lock cycles | at most 200 | 80 | 157 | 111 | FF_LOCK |
-| wrap bin (LSB) | 0.7 to 1.3 | **1.338** | 0.904 | 0.975 | FF_WRAP |
-| model's wrap bin (LSB) | | 1.111 | 0.912 | 0.995 | FF_MWRAP |
-| vctrl at lock (V) | at least 0.25 | 0.837 | 0.531 | 0.469 | FF_VCTRL |
-| VDD minus vctrl (V) | at least 0.30 | 0.963 | 1.089 | 1.151 | FF_HEAD |
-| codes in the HIT sweep | 32 | 32 | 32 | 32 | FF_CODES |
-| backward steps | 0 | 0 | 0 | 0 | FF_REV |
-| supply current (mA) | at most 14 at tt | **18.55** | 21.76 | 20.54 | FF_IDD |
-| agreement (LSB) | at most 0.15 at tt | 0.019 | 0.008 | 0.007 | FF_AGREE |
-| CPU minutes of the run | plan: 30 | 37.9 | 32.8 | 35.4 | FF_CPU |
+| trim code | | 16 | 15 | 18 | 16 |
+| loop reset released (ns after time zero) | | 64.7 | 110.1 | 102.5 | 43.2 |
+| lock cycles | at most 200 | 80 | 157 | 111 | 71 |
+| wrap bin (LSB) | 0.7 to 1.3 | **1.338** | 0.904 | 0.975 | 1.158 |
+| model's wrap bin (LSB) | | 1.111 | 0.912 | 0.995 | 1.068 |
+| vctrl at lock (V) | at least 0.25 | 0.837 | 0.531 | 0.469 | 1.130 |
+| VDD minus vctrl (V) | at least 0.30 | 0.963 | 1.089 | 1.151 | 0.851 |
+| codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
+| backward steps | 0 | 0 | 0 | 0 | 0 |
+| supply current (mA) | at most 14 at tt | **18.55** | 21.76 | 20.54 | 16.70 |
+| agreement (LSB) | at most 0.15 at tt | 0.019 | 0.008 | 0.007 | 0.011 |
+| CPU minutes of the run | plan: 30 | 37.9 | 32.8 | 35.4 | 60.3 |
 
 The loop locks within the 200-cycle budget at every corner. At tt the wrap bin is 0.038 LSB over its limit at the trim code that the model found (code 16), because the model predicted 1.111 LSB and the closed loop, which has no unique lock point near zero error, settled 0.23 LSB away from it (about 9 ps). The supply current is over its limit at every corner, because the drawn taps carry 22 to 23 fF of wiring against the 5 fF that the cell was first sized for (doc/design_notes.rst, Supply current over its limit on the extracted core).
 
@@ -95,7 +95,7 @@ The whole-circuit transient sets the CI time. .ci/run prints the wall time of ev
 
 | Bench | Runs | CPU minutes a run (run C, tdc from run D) | Plan |
 |---|---|---|---|
-| tdc (model and trim search included) | 4 | TDC_CPU | 30 |
+| tdc (model and trim search included) | 4 | 37.9, 32.8, 35.4 and 60.3 at tt, ss_hot, ss_cold and ff_cold | 30 |
 | model | 32 | 4.0 to 7.9 | 3 |
 | restart | 2 | 23.5 and 24.0 | 20 |
 | all bench runs | | 522 minutes of wall time | 270 CPU minutes |
