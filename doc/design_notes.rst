@@ -482,8 +482,9 @@ Restart bench over its CPU budget
    bypass saved 21 % but moved crossing times by up to 4 ps, so it was not taken. Fix: the
    restart bench loads the line with the preamplifiers that rakto_capture puts on each phase
    node, copied from the simulated rakto_saff netlist, with the phase runs, and judges each
-   lock in a window 120 to 128 cycles after its release. A run took 16.7 and 16.9 CPU
-   minutes at ss_hot and ss_cold in the CI run of commit c240666.
+   lock in a window 120 to 128 cycles after its release (200 to 208 since; see Restart lock
+   judged inside the loop's slow tail). A run took 16.7 and 16.9 CPU minutes at ss_hot and
+   ss_cold in the CI run of commit c240666.
 
 Drawn tap wiring five times the estimate
    Cause: each tap of the drawn core spans one 18.5 um bus, four resistor heads, metal3

@@ -207,8 +207,8 @@ gives the fix as built and the row or test that covers it.
        cycle or more, and keeps the 0.1 LSB settling rule. decode applies the bubble rule
        that rakto_encode will implement (a majority of three neighbours, then the lowest 1 to
        0 transition), and has_bubble marks the words that needed it. The restart windows
-       start 120 cycles after each release, which lies after the ramp at the corners where
-       the restart bench runs.
+       lie 200 to 208 cycles after each release, which is after the ramp at the corners where
+       the restart bench runs (release at 992.6 and 995.0 ns, ramp end at 1000 ns).
      - tests/test_measure.py: a trace that settles at +0.75 LSB gives its lock cycle, one at
        +32 LSB and a line of two periods give none, a creep of 0.02 LSB a cycle gives none in
        either direction while 0.005 passes, single bubbles inside the ones and zeros decode
