@@ -14,7 +14,7 @@ EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells). Run C is `.ci/run` on a clean clone of commit db42566 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml). In run C the tdc bench at ss_hot and ss_cold stopped without figures, because the loop reset was released at 110.1 and 102.5 ns, after the 75 ns that its schedule then accepted. Run D is `signoff sim signoff/rakto.toml tdc --corner C` at each corner on the widened schedule of the next commit (release accepted from 5 to 135 ns); its figures replace run C's for the tdc bench. Every other figure is from run C. The whole table of run C is doc/results.md, and every row that missed stands on signoff/pending.
+Every figure below was simulated with the drawn core extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells). Run C is `.ci/run` on a clean clone of commit db42566 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml). In run C the tdc bench at ss_hot and ss_cold stopped without figures, because the loop reset was released at 110.1 and 102.5 ns, after the 75 ns that its schedule then accepted. Run D is `signoff sim signoff/rakto.toml tdc --corner C` at each corner on the widened schedule of commit 4e52bdc (release accepted from 5 to 135 ns; the simulated circuit is that of db42566); its figures replace run C's for the tdc bench. Every other figure is from run C. The whole table of run C is doc/results.md, and every row that missed stands on signoff/pending.
 
 Whole circuit (tdc bench, run D, at the trim code that the model finds at each corner):
 
