@@ -355,6 +355,19 @@ set span{index} = "$&span"
 """
 
 
+def drivers(vdd, release_ps):
+    """REF, HIT, EN and the loop reset through kit buffers, HIT held low."""
+    return f"""* REF through a kit buffer with 100 ps source edges; HIT held low
+vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
+xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+vhitsource hitsource 0 0
+xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
+vensource ensource 0 {vdd}
+xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
+vrstsource rstsource 0 pwl(0 {vdd} {release_ps}p {vdd} {release_ps + EDGE_PS}p 0)
+xrstdriver rstsource 0 0 vbench vbench lf_rst sky130_fd_sc_hd__clkbuf_4"""
+
+
 def line_deck(header, netlist, vdd, levels, name, secant=True):
     """Open-loop line at each vctrl of levels, one transient each in one process.
 
@@ -417,15 +430,7 @@ if {1 if step == 0 else 0} or miss > {SECANT_CLOSE_PS}e-12
 vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
 
-* REF through a kit buffer with 100 ps source edges; HIT held low
-vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
-xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-vhitsource hitsource 0 0
-xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
-vensource ensource 0 {vdd}
-xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
-vrstsource rstsource 0 pwl(0 {vdd} {release}p {vdd} {release + EDGE_PS}p 0)
-xrstdriver rstsource 0 0 vbench vbench lf_rst sky130_fd_sc_hd__clkbuf_4
+{drivers(vdd, release)}
 {trim_sources(MID_CODE, vdd)}
 
 * vctrl held by the bench on the loop capacitor
@@ -581,15 +586,7 @@ def loop_deck(header, netlist, vdd, vctrl, code, raw_name):
 vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
 
-* REF through a kit buffer with 100 ps source edges; HIT held low
-vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
-xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-vhitsource hitsource 0 0
-xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
-vensource ensource 0 {vdd}
-xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
-vrstsource rstsource 0 pwl(0 {vdd} {RELEASE_PS}p {vdd} {RELEASE_PS + EDGE_PS}p 0)
-xrstdriver rstsource 0 0 vbench vbench lf_rst sky130_fd_sc_hd__clkbuf_4
+{drivers(vdd, RELEASE_PS)}
 {trim_sources(code, vdd)}
 
 * hold vctrl near lock, then open the gate mid-cycle
