@@ -11,6 +11,9 @@ class MeasureError(Exception):
     """A figure cannot be taken from the waveforms."""
 
 
+# cycles after the loop reset release over which a lock is judged
+LOCK_WINDOW = (200, 208)
+
 def crossings(time, value, rising=True, level=0.0):
     """Times at which value crosses level in one direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -84,7 +87,7 @@ def loop_errors(line_delays, period=PERIOD_PS):
     return (np.asarray(line_delays, dtype=float) - period) / (period / PHASES)
 
 
-def lock_cycles(errors, window=(200, 208), tolerance=0.1, drift=0.01):
+def lock_cycles(errors, window=LOCK_WINDOW, tolerance=0.1, drift=0.01):
     """First cycle after which the loop error stays within tolerance of its window mean.
 
     errors[n] is the loop error in LSB of cycle n after the loop reset is

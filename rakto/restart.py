@@ -18,7 +18,7 @@ from rakto.rawfile import RawFileError, read_raw
 
 RAMP_NS = 1000.0
 RELEASE_GUESS_NS = 1000.0
-LOCK_WINDOW = (200, 208)
+LOCK_WINDOW = measure.LOCK_WINDOW
 PULSE_AFTER_CYCLES = 212
 PULSE_NS = 1.0
 RELOCK_CYCLES = 212
