@@ -18,6 +18,10 @@ VTP_CURRENT_PER_SQUARE = 100e-9
 TOP_MARGIN_V = 0.15
 EDGE_PS = 100.0
 
+# integration of every deck whose figure rests on the loop's charge balance
+INTEGRATION = ".option method=gear"
+MAX_STEP_PS = 40
+
 class BenchError(Exception):
     """A simulation of the bench failed."""
 
@@ -41,8 +45,14 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def run_ngspice(deck_path, log_path, cpu_seconds):
-    """Run one deck in batch mode, one thread; return the CPU seconds it took."""
+def run_ngspice(deck_path, log_path, cpu_seconds, stops=0):
+    """Run one deck in batch mode, one thread; return the CPU seconds it took.
+
+    A deck that pauses at breakpoints of its own passes stops, the number of
+    conditions it sets. ngspice reports each met condition as an interrupted
+    simulation, so exactly one such line is accepted for each, and any other
+    error fails.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
@@ -51,10 +61,67 @@ def run_ngspice(deck_path, log_path, cpu_seconds):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted",
-                                           text, re.IGNORECASE | re.MULTILINE):
+    met = len(re.findall(r"condition met: stop", text))
+    pause = r"^\s*(?:tran )?simulation interrupted\s*$"
+    paused = len(re.findall(pause, text, re.MULTILINE))
+    rest = re.sub(pause, "", text, flags=re.MULTILINE)
+    if result.returncode != 0 or met > stops or paused != met or \
+            re.search(r"^\s*Error|simulation interrupted|aborted", rest,
+                      re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
     return used
+
+
+def logged_value(log_path, name):
+    """A number that a deck echoed as 'name value' into its log."""
+    found = re.findall(rf"^{name}\s+([-+0-9.eE]+)\s*$", Path(log_path).read_text(errors="replace"),
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{log_path} holds {len(found)} values of {name}, expected one")
+    return float(found[0])
+
+
+# supply current of each part of the macro, by instance of rakto_top
+PARTS = {"xrefin": "refin", "xcore": "cells", "xfbref": "fbbuf", "xfbtap5": "fbbuf",
+         "xfbline": "fbbuf", "xpfd": "pfd", "xcp": "pump", "xbias": "bias", "xctrl": "logic",
+         "xcapture": "capture"}
+
+
+def part_names():
+    return list(dict.fromkeys(PARTS.values()))
+
+
+def sensed_top(text):
+    """rakto_top with a 0 V source in the supply of each part, named vsense_PART.
+
+    The sources only split the VPWR net by part, so the circuit is unchanged.
+    Every instance that has a VPWR port must belong to a part of PARTS.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    parts = []
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and "VPWR" in fields[1:-1]:
+            name = fields[0].lower()
+            if name not in PARTS:
+                raise BenchError(f"rakto_top instance {fields[0]} belongs to no supply part")
+            part = PARTS[name]
+            fields = [f"vpwr_{part}" if field == "VPWR" else field for field in fields]
+            parts.append(part)
+            line = " ".join(fields)
+        if fields and fields[0].lower() == ".ends":
+            out += [f"vsense_{part} VPWR vpwr_{part} 0" for part in dict.fromkeys(parts)]
+        out.append(line)
+    missing = sorted(set(PARTS.values()) - set(parts))
+    if missing:
+        raise BenchError(f"rakto_top has no instance of part {', '.join(missing)}")
+    return "\n".join(out) + "\n"
 
 
 def load_pmos(netlist):

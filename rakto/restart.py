@@ -17,13 +17,14 @@ from pathlib import Path
 from rakto.rawfile import RawFileError, read_raw
 
 RAMP_NS = 1000.0
-RELEASE_GUESS_NS = 1000.0
+RELEASE_WAIT_NS = 300.0
 LOCK_WINDOW = measure.LOCK_WINDOW
-PULSE_AFTER_CYCLES = 212
+PULSE_AFTER_CYCLES = LOCK_WINDOW[1] + 4
 PULSE_NS = 1.0
-RELOCK_CYCLES = 212
-RELEASE_AFTER_PULSE_NS = 20.0
+RELOCK_WAIT_NS = 300.0
+RELOCK_CYCLES = LOCK_WINDOW[1] + 4
 TRIM_CODE = 16
+PUMP_BIAS = "xcp.nbias"
 PHASE_NET = re.compile(r"^(ph\d+|dm\d|d3[23])_[pn]$", re.IGNORECASE)
 
 
@@ -86,13 +87,18 @@ def phase_load(netlist):
     return preamplifier(netlist) + "\n".join(kept) + "\n.ends rakto_capture\n"
 
 
-def deck_text(header, netlist, vdd, pulse_ps, stop_ps, raw_name):
+def deck_text(header, netlist, vdd, raw_name):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS
                          if level != "spice/rakto_capture.spice")
     trim = "\n".join(
         f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
     ramp = RAMP_NS * 1000.0
+    pulse = f"0 {-vdd} {{}} {EDGE_PS}p {EDGE_PS}p {PULSE_NS * 1000 - EDGE_PS}p 1 1"
+    wait = ramp + (RELEASE_WAIT_NS + RELOCK_WAIT_NS) * 1000.0 + \
+        (PULSE_AFTER_CYCLES + RELOCK_CYCLES) * PERIOD_PS
+    saves = f"{phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro) " \
+        f"v(xtop.icp) v(xtop.{PUMP_BIAS})"
     return f"""restart after a supply ramp and an EN pulse
 .include {header}
 .include {netlist}
@@ -103,10 +109,13 @@ def deck_text(header, netlist, vdd, pulse_ps, stop_ps, raw_name):
 vmacro vmacro 0 pwl(0 0 {ramp}p {vdd})
 vbench vbench 0 pwl(0 0 {ramp}p {vdd})
 
-* REF running from the start, EN high but for one pulse, HIT idle
+* REF running from the start, HIT idle, EN high but for one pulse
+* The pulse source waits until the loop has been released after the ramp; the
+* control block then places it from the release time.
 vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
 xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-vensource ensource 0 pwl(0 0 {ramp}p {vdd} {pulse_ps}p {vdd} {pulse_ps + EDGE_PS}p 0 {pulse_ps + PULSE_NS * 1000}p 0 {pulse_ps + PULSE_NS * 1000 + EDGE_PS}p {vdd})
+vensource ensource enpulse pwl(0 0 {ramp}p {vdd})
+venpulse enpulse 0 pulse({pulse.format(1)})
 xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
 vhit hit 0 0
 {trim}
@@ -118,13 +127,38 @@ xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
 * KLU runs this circuit about twice as fast as the default sparse solver
 .option klu
+{bench.INTEGRATION}
 
 .control
 set num_threads=1
-save {phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro)
-tran 10p {stop_ps}p 0 40p
+save {saves}
+
+* run to the first release after the ramp
+stop when time > 10n when v(xtop.bias_ready) > {vdd / 2} when v(xtop.lf_rst) < {vdd / 4}
+tran 10p {wait}p 0 {bench.MAX_STEP_PS}p
+delete all
+let release = time[length(time) - 1]
+echo "ramp_release_s $&release"
+
+* EN pulse after the lock window, then run to the next release
+let pulse = release + {PULSE_AFTER_CYCLES * PERIOD_PS}e-12
+echo "pulse_s $&pulse"
+compose enpulse values {pulse.format("$&pulse")}
+alter @venpulse[pulse] = enpulse
+let back = pulse + {PULSE_NS * 1000 + 2000}e-12
+stop when time > $&back when v(xtop.lf_rst) < {vdd / 4}
+resume
+delete all
+let relock = time[length(time) - 1]
+echo "pulse_release_s $&relock"
+
+* stop after the relock window
+let finish = relock + {RELOCK_CYCLES * PERIOD_PS}e-12
+stop when time > $&finish
+resume
+
 {phase_differences()}
-write {raw_name} {" ".join(f"dph{index}" for index in range(PHASES + 1))} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro)
+write {raw_name} {" ".join(f"dph{index}" for index in range(PHASES + 1))} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro) v(xtop.icp) v(xtop.{PUMP_BIAS})
 rusage all
 .endc
 .end
@@ -158,18 +192,19 @@ def main():
         log(f"corner {os.environ['SIGNOFF_CORNER']}, VDD {vdd} V, TRIM {TRIM_CODE}")
         started = time.time()
 
-        # plan the pulse after the expected lock
-        pulse_ps = (RELEASE_GUESS_NS * 1000.0) + PULSE_AFTER_CYCLES * PERIOD_PS
-        stop_ps = pulse_ps + RELEASE_AFTER_PULSE_NS * 1000.0 + RELOCK_CYCLES * PERIOD_PS
+        # ramp, pulse and relock, each planned from the release before it
         deck = folder / "restart.sp"
-        deck.write_text(deck_text(header, netlist, vdd, pulse_ps, stop_ps, "restart.raw"))
-        log(f"simulating {stop_ps / 1000:.0f} ns")
-        cpu = run_ngspice(deck, folder / "restart.log", 4 * 3600)
+        deck.write_text(deck_text(header, netlist, vdd, "restart.raw"))
+        log(f"simulating the {RAMP_NS:.0f} ns ramp, a pulse {PULSE_AFTER_CYCLES} cycles after the "
+            f"release and {RELOCK_CYCLES} cycles after the relock")
+        cpu = run_ngspice(deck, folder / "restart.log", 4 * 3600, stops=3)
         log(f"{cpu / 60:.1f} CPU minutes")
+        pulse_ps = bench.logged_value(folder / "restart.log", "pulse_s") * 1e12
         try:
             vectors = read_raw(folder / "restart.raw")
         except RawFileError as error:
             raise BenchError(str(error)) from None
+        stop_ps = vectors["time"][-1] * 1e12
 
         # releases of the loop reset
         time_ps = vectors["time"] * 1e12
@@ -188,6 +223,13 @@ def main():
             supply = float(np.interp(ready[0], time_ps, vectors["v(vmacro)"]))
             log(f"bias_ready first rises at {ready[0] / 1000:.1f} ns, VDD {supply:.3f} V")
         print(f"restarts = {int(np.count_nonzero((rises > before[0]) & (rises < pulse_ps)))}")
+
+        # pump bias at each release
+        for label, when in (("ramp", before[-1]), ("pulse", after[0])):
+            icp = float(np.interp(when, time_ps, vectors["v(xtop.icp)"]))
+            nbias = float(np.interp(when, time_ps, vectors[f"v(xtop.{PUMP_BIAS})"]))
+            print(f"icp_{label}_v = {icp:.4f}")
+            print(f"nbias_{label}_v = {nbias:.4f}")
 
         # lock after the ramp, judged on the last release before the pulse
         chain = phase_chain(vectors, time_ps)

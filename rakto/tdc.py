@@ -9,21 +9,22 @@ import numpy as np
 
 from rakto import bench, measure, model, trim
 from rakto.bench import (EDGE_PS, LEVELS, ROOT, TOP_MARGIN_V, BenchError, environment, log,
-                         load_threshold, phase_chain, phase_differences, phase_saves, pwl,
+                         load_threshold, phase_chain, phase_differences, phase_saves,
                          release_time, run_ngspice)
 from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
 from rakto.rawfile import RawFileError, read_raw
 
 EN_RISE_NS = 5.0
-RELEASE_GUESS_NS = 80.0
-EARLY_CYCLES = 64
-LATE_CYCLES = 40
+RELEASE_WAIT_NS = 150.0
 CROSSING_WINDOW = measure.LOCK_WINDOW
+BURST_AFTER_CYCLES = 2
+BURST_PULSES = 5
+CURRENT_SKIP_CYCLES = 2
 CURRENT_CYCLES = 16
-BURST_CYCLES = 20
-SWEEP_START = 232
+SWEEP_AFTER_CYCLES = 2
 SWEEP_POINTS = 128
 SWEEP_STEP_PS = LSB_PS / 4
+SWEEP_PERIOD_PS = 2 * PERIOD_PS + SWEEP_STEP_PS
 HIT_HIGH_PS = 1250.0
 SAMPLE_AFTER_HIT_PS = 1500.0
 
@@ -37,63 +38,56 @@ D_PIN_LOAD = (
 
 
 def schedule(release_ps):
-    """Start times of the 200 MHz burst and of the sweep, planned from the expected release.
+    """Start of the 200 MHz burst, of the sweep and end of the run, from the release.
 
-    The burst starts once the crossing window has ended for any release up to
-    LATE_CYCLES after the guess, and the sweep starts at cycle SWEEP_START or later.
+    The burst starts once the crossing window has ended, and the sweep once the
+    current window has ended.
     """
-    burst = release_ps + (CROSSING_WINDOW[1] + LATE_CYCLES) * PERIOD_PS
-    sweep = release_ps + (SWEEP_START + LATE_CYCLES) * PERIOD_PS
-    return burst, sweep
+    burst = release_ps + (CROSSING_WINDOW[1] + BURST_AFTER_CYCLES) * PERIOD_PS
+    sweep = burst + (4 * BURST_PULSES + SWEEP_AFTER_CYCLES) * PERIOD_PS
+    end = sweep + SWEEP_POINTS * SWEEP_PERIOD_PS + SAMPLE_AFTER_HIT_PS + 500.0
+    return burst, sweep, end
 
 
-def hit_points(vdd, release_ps):
-    """HIT at 200 MHz over the current window, then the sweep in LSB/4 steps."""
-    burst, sweep = schedule(release_ps)
-    points = [(0.0, 0.0)]
-
-    # 200 MHz burst
-    for pulse in range(BURST_CYCLES // 4):
-        edge = burst + pulse * 4 * PERIOD_PS
-        points += [(edge, 0.0), (edge + EDGE_PS, vdd),
-                   (edge + 2 * PERIOD_PS, vdd), (edge + 2 * PERIOD_PS + EDGE_PS, 0.0)]
-
-    # sweep, one point every two periods plus LSB/4
-    times = []
-    for step in range(SWEEP_POINTS):
-        edge = sweep + step * (2 * PERIOD_PS + SWEEP_STEP_PS)
-        times.append(edge + EDGE_PS / 2)
-        points += [(edge, 0.0), (edge + EDGE_PS, vdd),
-                   (edge + HIT_HIGH_PS, vdd), (edge + HIT_HIGH_PS + EDGE_PS, 0.0)]
-    return points, times
+def sample_times(release_ps):
+    """Mid-swing times of the HIT source edges of the sweep."""
+    _, sweep, _ = schedule(release_ps)
+    return [sweep + step * SWEEP_PERIOD_PS + EDGE_PS / 2 for step in range(SWEEP_POINTS)]
 
 
-def deck_text(header, netlist, vdd, stop_ps, hit, raw_name, trim_code):
-    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+def deck_text(header, netlist, top, vdd, raw_name, trim_code):
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS
+                         if level != "spice/rakto_top.spice")
     trim = "\n".join(
         f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}" for bit in range(5))
     loads = "\n".join(D_PIN_LOAD.format(index=index) for index in range(PHASES))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
-    differences = phase_differences()
-    saves = phase_saves()
-    saves += " " + " ".join(f"v(q{index})" for index in range(PHASES))
+    currents = " ".join(f"i(v.xtop.vsense_{part})" for part in bench.part_names())
+    saves = phase_saves() + " " + " ".join(f"v(q{index})" for index in range(PHASES))
     written = " ".join(f"dph{index}" for index in range(PHASES + 1))
     written += " " + " ".join(f"v(q{index})" for index in range(PHASES))
     en_edge = EN_RISE_NS * 1000.0
+    burst, sweep, end = schedule(0.0)
+    wait = en_edge + RELEASE_WAIT_NS * 1000.0 + end
+    high = HIT_HIGH_PS - EDGE_PS
     return f"""tdc whole circuit
 .include {header}
 .include {netlist}
 {includes}
+.include {top}
 
 * supplies: the macro alone on vmacro
 * A node named vdd would clash with the parameter vdd inside nested subcircuits.
 vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
 
-* REF and HIT through kit buffers with 100 ps source edges
+* REF, EN and HIT through kit buffers with 100 ps source edges
+* The HIT burst and sweep sources wait until the loop reset is released, then the
+* control block sets their start from the release time.
 vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
 xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-vhitsource hitsource 0 pwl({pwl(hit)})
+vburst hitsource hitsweep pulse(0 {vdd} 1 {EDGE_PS}p {EDGE_PS}p {2 * PERIOD_PS - EDGE_PS}p {4 * PERIOD_PS}p {BURST_PULSES})
+vsweep hitsweep 0 pulse(0 {vdd} 1 {EDGE_PS}p {EDGE_PS}p {high}p {SWEEP_PERIOD_PS}p {SWEEP_POINTS})
 xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
 vensource ensource 0 pwl(0 0 {en_edge}p 0 {en_edge + EDGE_PS}p {vdd})
 xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
@@ -106,39 +100,65 @@ xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 
 * KLU runs this circuit about twice as fast as the default sparse solver
 .option klu
+{bench.INTEGRATION}
 
 .control
 set num_threads=1
-save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vmacro)
-tran 10p {stop_ps}p 0 40p
-{differences}
+save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vmacro) {currents}
+
+* run to the loop reset release
+stop when time > {en_edge}p when v(xtop.lf_rst) < {vdd / 2}
+tran 10p {wait}p 0 {bench.MAX_STEP_PS}p
+delete all
+let release = time[length(time) - 1]
+echo "release_s $&release"
+
+* start HIT from the release, and stop after the sweep
+let burst = release + {burst}e-12
+compose burstpulse values 0 {vdd} $&burst {EDGE_PS}p {EDGE_PS}p {2 * PERIOD_PS - EDGE_PS}p {4 * PERIOD_PS}p {BURST_PULSES}
+alter @vburst[pulse] = burstpulse
+let sweep = release + {sweep}e-12
+compose sweeppulse values 0 {vdd} $&sweep {EDGE_PS}p {EDGE_PS}p {high}p {SWEEP_PERIOD_PS}p {SWEEP_POINTS}
+alter @vsweep[pulse] = sweeppulse
+let finish = release + {end}e-12
+stop when time > $&finish
+resume
+
+{phase_differences()}
 let idd = -i(vmacro)
-write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd
+write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd {currents}
 rusage all
 .endc
 .end
 """
 
 
-def simulate(header, netlist, folder, vdd, stop_ps, release_ps, name, trim_code):
-    hit, sample_times = hit_points(vdd, release_ps)
+def simulate(header, netlist, folder, vdd, name, trim_code):
+    """Run the whole circuit; return its waveforms, the release time the deck used and CPU s."""
+    top = folder / "rakto_top_sensed.spice"
+    top.write_text(bench.sensed_top((ROOT / "spice/rakto_top.spice").read_text()))
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(header, netlist, vdd, stop_ps, hit, f"{name}.raw", trim_code))
-    log(f"{name}: simulating {stop_ps / 1000:.0f} ns")
-    cpu = run_ngspice(deck, folder / f"{name}.log", 3 * 3600)
+    deck.write_text(deck_text(header, netlist, top, vdd, f"{name}.raw", trim_code))
+    log(f"{name}: simulating to {(EN_RISE_NS + RELEASE_WAIT_NS) :.0f} ns or the release, "
+        f"then {schedule(0.0)[2] / 1000:.0f} ns")
+    cpu = run_ngspice(deck, folder / f"{name}.log", 3 * 3600, stops=2)
     log(f"{name}: {cpu / 60:.1f} CPU minutes")
+    release_ps = bench.logged_value(folder / f"{name}.log", "release_s") * 1e12
     try:
         vectors = read_raw(folder / f"{name}.raw")
     except RawFileError as error:
         raise BenchError(str(error)) from None
-    return vectors, sample_times, cpu
+    return vectors, release_ps, cpu
 
 
-def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times, predicted):
+def figures(vectors, vdd, vtp, release_ps, scheduled_ps, predicted):
     """Print every figure that the waveforms give; say why a figure is missing."""
     time_ps = vectors["time"] * 1e12
     chain = phase_chain(vectors, time_ps)
-    burst, sweep = schedule(planned_ps)
+    burst, sweep, end = schedule(scheduled_ps)
+    if time_ps[-1] < end - 1.0:
+        raise BenchError(f"the run ended at {time_ps[-1] / 1000:.1f} ns, before its schedule "
+                         f"({end / 1000:.1f} ns)")
 
     # wavefronts launched after the release
     starts = chain[0][chain[0] > release_ps]
@@ -163,6 +183,7 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times, predicted):
         for index, width in enumerate(widths):
             print(f"bin{index:02d}_lsb = {width:.4f}")
         print(f"wrap_lsb = {widths[-1]:.4f}")
+        print(f"even_odd_lsb = {np.mean(widths[0::2]) - np.mean(widths[1::2]):.4f}")
         print(f"agreement_lsb = {agreement(predicted['widths'], widths):.4f}")
         vctrl = window_mean(time_ps, vectors["v(xtop.vctrl)"], starts[first], starts[last])
         print(f"vctrl_v = {vctrl:.4f}")
@@ -173,23 +194,23 @@ def figures(vectors, vdd, vtp, release_ps, planned_ps, sample_times, predicted):
         else:
             log(f"no headroom figure: lock vctrl {vctrl:.3f} V is above the usable top {top:.3f} V")
 
-    # current over 16 cycles with HIT at 200 MHz
+    # current over 16 cycles with HIT at 200 MHz, and of each part
     if window_ok:
-        first = int(np.searchsorted(starts, burst + 2 * PERIOD_PS))
+        first = int(np.searchsorted(starts, burst)) + CURRENT_SKIP_CYCLES
         last = first + CURRENT_CYCLES
         log(f"current window: cycles {first} to {last} after release")
-        idd = window_mean(time_ps, vectors["i(idd)"], starts[first], starts[last])
+        idd = window_mean(time_ps, vectors["idd"], starts[first], starts[last])
         print(f"idd_ma = {idd * 1e3:.3f}")
+        for part in bench.part_names():
+            current = window_mean(time_ps, vectors[f"i(v.xtop.vsense_{part})"],
+                                  starts[first], starts[last])
+            print(f"idd_{part}_ma = {current * 1e3:.3f}")
 
     # HIT sweep codes
-    first_sweep = int(np.searchsorted(starts, sweep))
-    log(f"sweep starts at cycle {first_sweep} after release")
-    if first_sweep < SWEEP_START:
-        log("no sweep figures: the sweep started before its cycle")
-        return
+    log(f"sweep starts at cycle {int(np.searchsorted(starts, sweep))} after release")
     codes = []
     bubbles = 0
-    for when in sample_times:
+    for when in sample_times(scheduled_ps):
         sample = when + SAMPLE_AFTER_HIT_PS
         word = [np.interp(sample, time_ps, vectors[f"v(q{index})"]) > vdd / 2
                 for index in range(PHASES)]
@@ -256,23 +277,14 @@ def main():
         print(f"model_wrap_lsb = {predicted['wrap_lsb']:.4f}")
         log(f"model: trim code {trim_code}, {model.cpu_seconds() / 60:.2f} CPU minutes so far")
 
-        # plan the schedule from the expected release
-        planned = (EN_RISE_NS + RELEASE_GUESS_NS) * 1000.0
-        _, sweep = schedule(planned)
-        stop_ps = sweep + SWEEP_POINTS * (2 * PERIOD_PS + SWEEP_STEP_PS) + 2000.0
-        vectors, sample_times, _ = simulate(header, netlist, folder, vdd, stop_ps,
-                                            planned, "tdc", trim_code)
-
-        # check the release against the plan
+        # whole circuit, HIT planned from the release
+        vectors, scheduled, _ = simulate(header, netlist, folder, vdd, "tdc", trim_code)
         release_ps, releases = release_time(vectors, vdd)
-        log(f"loop reset released at {release_ps / 1000:.2f} ns")
+        log(f"loop reset released at {release_ps / 1000:.2f} ns (HIT planned from "
+            f"{scheduled / 1000:.2f} ns)")
         print(f"restarts = {releases - 1}")
-        early = planned - EARLY_CYCLES * PERIOD_PS
-        late = planned + LATE_CYCLES * PERIOD_PS
-        if not early <= release_ps <= late:
-            raise BenchError(f"release at {release_ps / 1000:.1f} ns lies outside "
-                             f"{early / 1000:.1f} to {late / 1000:.1f} ns, which the schedule assumes")
-        figures(vectors, vdd, vtp, release_ps, planned, sample_times, predicted)
+        print(f"release_ns = {(release_ps - EN_RISE_NS * 1000.0) / 1000:.2f}")
+        figures(vectors, vdd, vtp, release_ps, scheduled, predicted)
         print(f"cpu_minutes = {model.cpu_seconds() / 60:.2f}")
         log(f"done in {(time.time() - started) / 60:.1f} minutes of wall time")
     except (BenchError, MeasureError, model.ModelError, trim.TrimError,
