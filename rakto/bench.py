@@ -91,11 +91,14 @@ def part_names():
     return list(dict.fromkeys(PARTS.values()))
 
 
-def sensed_top(text):
-    """rakto_top with a 0 V source in the supply of each part, named vsense_PART.
+def sensed_top(text, vdd):
+    """rakto_top with the supply of each part from a source of its own, named vsense_PART.
 
-    The sources only split the VPWR net by part, so the circuit is unchanged.
-    Every instance that has a VPWR port must belong to a part of PARTS.
+    Each part gets a vdd source from its own supply net to VSS in place of VPWR, so
+    the currents split by part and the circuit is otherwise unchanged. Every
+    instance that has a VPWR port must belong to a part of PARTS. A 0 V source in
+    series with each part would keep VPWR, but with those sources the operating
+    point of the whole circuit fails to converge and the first gear step fails.
     """
     lines = []
     for line in text.splitlines():
@@ -116,7 +119,7 @@ def sensed_top(text):
             parts.append(part)
             line = " ".join(fields)
         if fields and fields[0].lower() == ".ends":
-            out += [f"vsense_{part} VPWR vpwr_{part} 0" for part in dict.fromkeys(parts)]
+            out += [f"vsense_{part} vpwr_{part} VSS {vdd}" for part in dict.fromkeys(parts)]
         out.append(line)
     missing = sorted(set(PARTS.values()) - set(parts))
     if missing:

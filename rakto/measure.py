@@ -12,7 +12,7 @@ class MeasureError(Exception):
 
 
 # cycles after the loop reset release over which a lock is judged
-LOCK_WINDOW = (200, 208)
+LOCK_WINDOW = (120, 128)
 
 def crossings(time, value, rising=True, level=0.0):
     """Times at which value crosses level in one direction, linearly interpolated."""

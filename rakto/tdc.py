@@ -63,6 +63,7 @@ def deck_text(header, netlist, top, vdd, raw_name, trim_code):
     loads = "\n".join(D_PIN_LOAD.format(index=index) for index in range(PHASES))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
     currents = " ".join(f"i(v.xtop.vsense_{part})" for part in bench.part_names())
+    total = " + ".join(f"i(v.xtop.vsense_{part})" for part in bench.part_names())
     saves = phase_saves() + " " + " ".join(f"v(q{index})" for index in range(PHASES))
     written = " ".join(f"dph{index}" for index in range(PHASES + 1))
     written += " " + " ".join(f"v(q{index})" for index in range(PHASES))
@@ -76,7 +77,7 @@ def deck_text(header, netlist, top, vdd, raw_name, trim_code):
 {includes}
 .include {top}
 
-* supplies: the macro alone on vmacro
+* supplies: the macro alone on vmacro, split by part inside the sensed top
 * A node named vdd would clash with the parameter vdd inside nested subcircuits.
 vmacro vmacro 0 {vdd}
 vbench vbench 0 {vdd}
@@ -125,7 +126,8 @@ stop when time > $&finish
 resume
 
 {phase_differences()}
-let idd = -i(vmacro)
+* the parts draw from sources of their own, so the macro current is their sum
+let idd = -i(vmacro) - ({total})
 write {raw_name} {written} v(xtop.lf_rst) v(xtop.vctrl) v(hit) idd {currents}
 rusage all
 .endc
@@ -136,7 +138,7 @@ rusage all
 def simulate(header, netlist, folder, vdd, name, trim_code):
     """Run the whole circuit; return its waveforms, the release time the deck used and CPU s."""
     top = folder / "rakto_top_sensed.spice"
-    top.write_text(bench.sensed_top((ROOT / "spice/rakto_top.spice").read_text()))
+    top.write_text(bench.sensed_top((ROOT / "spice/rakto_top.spice").read_text(), vdd))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(header, netlist, top, vdd, f"{name}.raw", trim_code))
     log(f"{name}: simulating to {(EN_RISE_NS + RELEASE_WAIT_NS) :.0f} ns or the release, "
@@ -202,8 +204,8 @@ def figures(vectors, vdd, vtp, release_ps, scheduled_ps, predicted):
         idd = window_mean(time_ps, vectors["idd"], starts[first], starts[last])
         print(f"idd_ma = {idd * 1e3:.3f}")
         for part in bench.part_names():
-            current = window_mean(time_ps, vectors[f"i(v.xtop.vsense_{part})"],
-                                  starts[first], starts[last])
+            current = -window_mean(time_ps, vectors[f"i(v.xtop.vsense_{part})"],
+                                   starts[first], starts[last])
             print(f"idd_{part}_ma = {current * 1e3:.3f}")
 
     # HIT sweep codes

@@ -21,23 +21,23 @@ cw_mid mid VSS 3f
 def test_sensed_top_splits_the_supply_by_part(monkeypatch):
     print("sense sources of a two-part top")
     monkeypatch.setattr(bench, "PARTS", {"xcore": "cells", "xcp": "pump"})
-    text = bench.sensed_top(TOP)
+    text = bench.sensed_top(TOP, 1.8)
     lines = text.splitlines()
     assert "xcore A mid vpwr_cells VSS rakto_core" in lines
     assert "xcp mid B vpwr_pump VSS rakto_cp" in lines
-    assert lines.index("vsense_cells VPWR vpwr_cells 0") < lines.index(".ends rakto_top")
-    assert "vsense_pump VPWR vpwr_pump 0" in lines
+    assert lines.index("vsense_cells vpwr_cells VSS 1.8") < lines.index(".ends rakto_top")
+    assert "vsense_pump vpwr_pump VSS 1.8" in lines
     assert "cw_mid mid VSS 3f" in lines
-    assert text.count("VPWR") == 3
+    assert text.count("VPWR") == 1
 
 
 def test_sensed_top_fails_on_an_unknown_or_missing_part(monkeypatch):
     monkeypatch.setattr(bench, "PARTS", {"xcore": "cells"})
     with pytest.raises(BenchError, match="xcp"):
-        bench.sensed_top(TOP)
+        bench.sensed_top(TOP, 1.8)
     monkeypatch.setattr(bench, "PARTS", {"xcore": "cells", "xcp": "pump", "xbias": "bias"})
     with pytest.raises(BenchError, match="bias"):
-        bench.sensed_top(TOP)
+        bench.sensed_top(TOP, 1.8)
 
 
 def test_logged_value(tmp_path):

@@ -6,6 +6,9 @@ import pytest
 from rakto import measure
 from rakto.measure import LSB_PS, PERIOD_PS, PHASES, MeasureError
 
+# the traces below are laid out for a window of cycles 200 to 208
+WINDOW = (200, 208)
+
 
 def differential_square(time, delay, period=PERIOD_PS, edge=80.0):
     """p - n of a 50 % square wave whose rising zero crossings fall at delay + k period."""
@@ -108,17 +111,17 @@ def test_lock_cycles_known_answer():
     cycles = np.arange(240)
     errors = 0.05 + 8.0 * np.exp(-cycles / 12.0)
     expected = int(np.ceil(12.0 * np.log(8.0 / 0.1)))
-    assert measure.lock_cycles(errors) == pytest.approx(expected, abs=1)
+    assert measure.lock_cycles(errors, window=WINDOW) == pytest.approx(expected, abs=1)
 
     # a slower loop takes about twice as long
     slow = 0.05 + 8.0 * np.exp(-cycles / 24.0)
-    assert measure.lock_cycles(slow) == pytest.approx(2 * expected, abs=2)
+    assert measure.lock_cycles(slow, window=WINDOW) == pytest.approx(2 * expected, abs=2)
 
 
 def test_lock_sign_does_not_matter():
     cycles = np.arange(240)
-    up = measure.lock_cycles(0.02 + 6.0 * np.exp(-cycles / 10.0))
-    down = measure.lock_cycles(0.02 - 6.0 * np.exp(-cycles / 10.0))
+    up = measure.lock_cycles(0.02 + 6.0 * np.exp(-cycles / 10.0), window=WINDOW)
+    down = measure.lock_cycles(0.02 - 6.0 * np.exp(-cycles / 10.0), window=WINDOW)
     assert up == down
 
 
@@ -128,21 +131,21 @@ def test_lock_to_two_periods_gives_no_figure():
     errors = measure.loop_errors(delays)
     assert errors[0] == pytest.approx(PHASES)
     with pytest.raises(MeasureError, match="wrong lock"):
-        measure.lock_cycles(errors)
+        measure.lock_cycles(errors, window=WINDOW)
 
 
 def test_lock_with_missing_edge_gives_no_figure():
     errors = np.zeros(240)
     errors[150] = np.nan
     with pytest.raises(MeasureError, match="missing"):
-        measure.lock_cycles(errors)
+        measure.lock_cycles(errors, window=WINDOW)
 
 
 def test_lock_not_settled_by_window_gives_no_figure():
     errors = np.zeros(240)
     errors[203] = 0.4
     with pytest.raises(MeasureError, match="not settled"):
-        measure.lock_cycles(errors)
+        measure.lock_cycles(errors, window=WINDOW)
 
 
 def test_static_error_inside_trim_range_is_a_lock():
@@ -150,14 +153,14 @@ def test_static_error_inside_trim_range_is_a_lock():
     cycles = np.arange(240)
     errors = 0.75 + 8.0 * np.exp(-cycles / 12.0)
     expected = int(np.ceil(12.0 * np.log(8.0 / 0.1)))
-    assert measure.lock_cycles(errors) == pytest.approx(expected, abs=1)
+    assert measure.lock_cycles(errors, window=WINDOW) == pytest.approx(expected, abs=1)
 
 
 def test_lock_to_two_periods_by_error_trace():
     cycles = np.arange(240)
     errors = 32.0 + 8.0 * np.exp(-cycles / 12.0)
     with pytest.raises(MeasureError, match="2 periods"):
-        measure.lock_cycles(errors)
+        measure.lock_cycles(errors, window=WINDOW)
     assert measure.line_periods(-31.0) == 0
 
 
@@ -167,20 +170,20 @@ def test_drifting_loop_gives_no_figure():
     errors[150:] = 0.02 * np.arange(90)
     errors -= errors[204]
     with pytest.raises(MeasureError, match="drifting"):
-        measure.lock_cycles(errors)
+        measure.lock_cycles(errors, window=WINDOW)
 
     # the same creep downwards, and a slower one that passes
     with pytest.raises(MeasureError, match="drifting"):
-        measure.lock_cycles(-errors)
+        measure.lock_cycles(-errors, window=WINDOW)
     slow = np.zeros(240)
     slow[150:] = 0.005 * np.arange(90)
     slow -= slow[204]
-    assert measure.lock_cycles(slow) <= 200
+    assert measure.lock_cycles(slow, window=WINDOW) <= 200
 
 
 def test_short_run_gives_no_lock_figure():
     with pytest.raises(MeasureError, match="window"):
-        measure.lock_cycles(np.zeros(150))
+        measure.lock_cycles(np.zeros(150), window=WINDOW)
 
 
 def thermometer(code):
