@@ -94,7 +94,7 @@ def deck_text(header, netlist, vdd, raw_name):
         f"vtrim{bit} trim{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for bit in range(5))
     q_ports = " ".join(f"q{index}" for index in range(PHASES))
     ramp = RAMP_NS * 1000.0
-    pulse = f"0 {-vdd} {{}} {EDGE_PS}p {EDGE_PS}p {PULSE_NS * 1000 - EDGE_PS}p 1 1"
+    pulse = f"0 {vdd} {{}} {EDGE_PS}p {EDGE_PS}p {PULSE_NS * 1000 - EDGE_PS}p 1 1"
     wait = ramp + (RELEASE_WAIT_NS + RELOCK_WAIT_NS) * 1000.0 + \
         (PULSE_AFTER_CYCLES + RELOCK_CYCLES) * PERIOD_PS
     saves = f"{phase_saves()} v(xtop.lf_rst) v(xtop.vctrl) v(xtop.bias_ready) v(vmacro) " \
@@ -114,8 +114,10 @@ vbench vbench 0 pwl(0 0 {ramp}p {vdd})
 * control block then places it from the release time.
 vrefsource refsource 0 pulse(0 {vdd} 200p {EDGE_PS}p {EDGE_PS}p {PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)
 xrefdriver refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+* The pulse source is turned round, so that it subtracts from the ramp (ngspice reads
+* "0 -1.62" in a vector as one difference).
 vensource ensource enpulse pwl(0 0 {ramp}p {vdd})
-venpulse enpulse 0 pulse({pulse.format(1)})
+venpulse 0 enpulse pulse({pulse.format(1)})
 xendriver ensource 0 0 vbench vbench en sky130_fd_sc_hd__clkbuf_4
 vhit hit 0 0
 {trim}
@@ -143,8 +145,8 @@ echo "ramp_release_s $&release"
 * EN pulse after the lock window, then run to the next release
 let pulse = release + {PULSE_AFTER_CYCLES * PERIOD_PS}e-12
 echo "pulse_s $&pulse"
-compose enpulse values {pulse.format("$&pulse")}
-alter @venpulse[pulse] = enpulse
+compose pulsewave values {pulse.format("$&pulse")}
+alter @venpulse[pulse] = pulsewave
 let back = pulse + {PULSE_NS * 1000 + 2000}e-12
 stop when time > $&back when v(xtop.lf_rst) < {vdd / 4}
 resume
