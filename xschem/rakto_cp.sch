@@ -15,36 +15,36 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vfloor}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vctrl}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=icp}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=icp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pref}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=pref}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {10 uA diode, L=1 for output resistance} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=1 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pump reference diode, about 20 uA at tt; lvt leaves MN2 in saturation at ss_cold} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPS L=1 W=4 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=icp}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=pref}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=psrc}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-T {x10 source for dn, 100 uA} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPB L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {x18/4 of the diode: 100 uA source for dn} 240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPB L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=icp}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=nbias}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {x1 copy into the NMOS diode} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {Vov 0.14 V so the sink works at vctrl 0.3 V} 840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNS L=1 W=4 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four units of 5 uA, low Vov so the sink works at V_floor} 840 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNS L=1 W=4 nf=1 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=nsnk}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {x10 sink for up, 100 uA} 1140 50 0 0 0.2 0.2 {}
+T {x17/4 of the diode: 100 uA sink for up, one unit less than the source, which has the smaller drain voltage at lock and about 6 % less current} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNUON L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l69 lab=nsnk}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l70 lab=up}
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=dnd}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=psrc}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=VDD}
 T {dump path on dnd, one inverter after dnb} -60 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MPAT L=1 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=MPAT L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l149 lab=VDD}
-C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 lab=icp}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 lab=pref}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l151 lab=atail}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l152 lab=VDD}
-T {x4 of the diode, 40 uA tail: vrep recovers within a cycle} 240 1850 0 0 0.2 0.2 {}
+T {x8/4 of the diode, 40 uA tail: vrep recovers within a cycle} 240 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MPAP L=0.5 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l153 lab=atail}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l154 lab=vctrl}
@@ -155,12 +155,12 @@ C {devices/lab_pin.sym} -20 3000 0 0 {name=l202 lab=dnb}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l203 lab=dnd}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l204 lab=VDD}
 T {delays the dump switch by one stage} -60 3050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNAT L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNAT L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l205 lab=ntail}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l206 lab=nbias}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l208 lab=VSS}
-T {x4 of the NMOS diode, 40 uA tail of the upper half} -60 3350 0 0 0.2 0.2 {}
+T {x8/4 of the NMOS diode, 40 uA tail of the upper half} -60 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3600 0 0 {name=MNAP L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3570 0 0 {name=l209 lab=pmir}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l210 lab=vctrl}
@@ -185,3 +185,50 @@ C {devices/lab_pin.sym} -20 4500 0 0 {name=l222 lab=pmir}
 C {devices/lab_pin.sym} 20 4530 0 0 {name=l223 lab=vrep}
 C {devices/lab_pin.sym} 20 4500 0 0 {name=l224 lab=VDD}
 T {matches the diode} -60 4550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4800 0 0 {name=MPI L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4770 0 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} -20 4800 0 0 {name=l901 lab=icp}
+C {devices/lab_pin.sym} 20 4830 0 0 {name=l902 lab=icp}
+C {devices/lab_pin.sym} 20 4800 0 0 {name=l903 lab=VDD}
+T {diode for the bias current, 4 to 9 uA over the corners} -60 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 4800 0 0 {name=MPY L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4770 0 0 {name=l904 lab=VDD}
+C {devices/lab_pin.sym} 280 4800 0 0 {name=l905 lab=icp}
+C {devices/lab_pin.sym} 320 4830 0 0 {name=l906 lab=vy}
+C {devices/lab_pin.sym} 320 4800 0 0 {name=l907 lab=VDD}
+T {biases MN1 with the icp copy} 240 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 4800 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 4770 0 0 {name=l908 lab=vy}
+C {devices/lab_pin.sym} 580 4800 0 0 {name=l909 lab=vs}
+C {devices/lab_pin.sym} 620 4830 0 0 {name=l910 lab=VSS}
+C {devices/lab_pin.sym} 620 4800 0 0 {name=l911 lab=VSS}
+T {wide, near weak inversion: vs follows Vth, which tracks the poly corner of RS} 540 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4800 0 0 {name=MN2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 4770 0 0 {name=l912 lab=pref}
+C {devices/lab_pin.sym} 880 4800 0 0 {name=l913 lab=vy}
+C {devices/lab_pin.sym} 920 4830 0 0 {name=l914 lab=vs}
+C {devices/lab_pin.sym} 920 4800 0 0 {name=l915 lab=VSS}
+T {wide follower keeps vy below the MPY headroom at ss_cold} 840 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 4800 0 0 {name=MPK L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 4770 0 0 {name=l930 lab=VDD}
+C {devices/lab_pin.sym} 2080 4800 0 0 {name=l931 lab=icp}
+C {devices/lab_pin.sym} 2120 4830 0 0 {name=l932 lab=pref}
+C {devices/lab_pin.sym} 2120 4800 0 0 {name=l933 lab=VDD}
+T {1.5 icp into pref: takes off the supply and Vov part that Vgs / RS keeps} 2040 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 4800 0 0 {name=MPENREF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4770 0 0 {name=l916 lab=VDD}
+C {devices/lab_pin.sym} 1180 4800 0 0 {name=l917 lab=en}
+C {devices/lab_pin.sym} 1220 4830 0 0 {name=l918 lab=pref}
+C {devices/lab_pin.sym} 1220 4800 0 0 {name=l919 lab=VDD}
+T {EN low turns the pump mirrors off} 1140 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4800 0 0 {name=MNENREF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4770 0 0 {name=l920 lab=vy}
+C {devices/lab_pin.sym} 1480 4800 0 0 {name=l921 lab=enb}
+C {devices/lab_pin.sym} 1520 4830 0 0 {name=l922 lab=VSS}
+C {devices/lab_pin.sym} 1520 4800 0 0 {name=l923 lab=VSS}
+T {EN low turns the reference off} 1440 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 4800 0 0 {name=RS L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 4770 0 0 {name=l924 lab=vs}
+C {devices/lab_pin.sym} 1800 4830 0 0 {name=l925 lab=VSS}
+C {devices/lab_pin.sym} 1780 4800 0 0 {name=l926 lab=VSS}
+T {about 20 kohm: Vgs(MN1) / RS less 1.5 icp sets 20 uA within +-16 % over the corners, where icp spreads by 2.1} 1740 4850 0 0 0.2 0.2 {}
