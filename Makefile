@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/rakto_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-plot test sim-tdc crossed signoff clean
+.PHONY: all netlists logic layout layout-plot test sim-tdc crossed convergence signoff clean
 
 all: netlists logic layout
 
@@ -71,6 +71,38 @@ build/crossed/%.status:
 	stem=$*; bench=$$(echo $$stem | sed -E 's/_(ss|ff)_.*//'); corner=$${stem#$${bench}_}; \
 	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner --out build/crossed/$* \
 	    > build/crossed/$*.log 2>&1; echo $$? > $@
+
+# charge-balance decks rerun at half their step and with the other method, recorded whether
+# they hold or not; make -j2 convergence runs two at a time
+CONVERGENCE_CORNER ?= ss_cold
+MODEL_STEP_PS = $(shell $(PYTHON) -c "from rakto import blocks; print(blocks.CHARGE_MAX_STEP_PS)")
+MODEL_GEAR = $(shell $(PYTHON) -c "from rakto import blocks; print(int(blocks.CHARGE_METHOD == 'gear'))")
+PFD_STEP_PS = $(shell sed -n 's/^\.param max_step_ps = \([0-9.]*\) gear = \([01]\)$$/\1/p' benches/pfd_cp.sp)
+PFD_GEAR = $(shell sed -n 's/^\.param max_step_ps = \([0-9.]*\) gear = \([01]\)$$/\2/p' benches/pfd_cp.sp)
+HALF = $(shell $(PYTHON) -c "print($(1) / 2)")
+model_chosen_AT = --at loop_check=1
+model_half_AT = --at loop_check=1 --at max_step_ps=$(call HALF,$(MODEL_STEP_PS))
+model_other_AT = --at loop_check=1 --at gear=$(shell echo $$((1 - $(MODEL_GEAR))))
+pfd_cp_chosen_AT =
+pfd_cp_half_AT = --at max_step_ps=$(call HALF,$(PFD_STEP_PS))
+pfd_cp_other_AT = --at gear=$(shell echo $$((1 - $(PFD_GEAR))))
+CONVERGENCE_RUNS := model_chosen model_half model_other pfd_cp_chosen pfd_cp_half pfd_cp_other
+
+convergence: all
+	rm -rf build/convergence
+	@test -n "$(PFD_STEP_PS)" || { echo "benches/pfd_cp.sp states no max_step_ps and gear"; exit 1; }
+	$(MAKE) $(CONVERGENCE_RUNS:%=build/convergence/%.status)
+	@mkdir -p runs
+	$(PYTHON) -m rakto.convergence build/convergence $(CONVERGENCE_CORNER) \
+	  > runs/convergence_$(CONVERGENCE_CORNER).md
+	cat runs/convergence_$(CONVERGENCE_CORNER).md
+
+build/convergence/%.status:
+	@mkdir -p build/convergence
+	stem=$*; bench=$${stem%_*}; samples=$$([ $$bench = model ] && echo "--samples 0"); \
+	  RAKTO_PARALLEL_RUNS=1 signoff sim signoff/rakto.toml $$bench --corner $(CONVERGENCE_CORNER) \
+	    $$samples $($*_AT) --out build/convergence/$* > build/convergence/$*.log 2>&1; \
+	  echo $$? > $@
 
 signoff: all
 	signoff run signoff/rakto.toml
