@@ -28,6 +28,18 @@ Whole-circuit run over its CPU budget
    another 11 to 15 %, but moved crossing times after the release by up to 2.9 and 2.0 ps
    (trtol by 0.7 ps on average), so the tolerances stay at their defaults.
 
+Lock point moved with the time step
+   Cause: the pump moves about 0.1 fC per ps of phase error into a node that holds about
+   1 pC, so the relative truncation error never shortens the step during a pump pulse, and
+   the maximum step decides how well each 200 ps pulse is integrated. In the model's
+   closed-loop deck at ss_cold (new pump, schematic blocks with the extracted core), gear at
+   40 ps left the loop resting at -21.0 ps when released 15 mV below the lock, against
+   -16.4 ps at 20 ps. Trapezoidal integration at 40 ps had left a 26 ps band with the old
+   pump. Fix: every deck whose figure rests on the charge balance states its method and
+   maximum step, gear at 20 ps for the model's balance and loop decks, gear at 5 ps for
+   pfd_cp, and ``make convergence`` reruns them at half the step and with the other method
+   and records the shift in runs/.
+
 PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
    points a few hundred nanoseconds into the run collapsed onto each other.
@@ -273,6 +285,32 @@ Loop stalled after release
    stays at L = 1 um (vfloor 0.19 to 0.24 V). At ff_cold vctrl first reached the floor 1.8 ns
    after the loop reset could end; a 10 ns filter on the supply divider delays bias_ready
    enough.
+
+Pump current followed the supply and the poly corner
+   Cause: icp from rakto_bias is a copy of the reference current (VDD - Vgs) / R, which a
+   DC deck of rakto_bias with rakto_cp reads as 4.14 uA at ss_cold, 4.82 at ss_hot, 6.45 at
+   tt and 8.68 at ff_cold (schematic). The x10 pump therefore ran at about 40 uA at
+   ss_cold, the loop corrected only about 0.035 of its error a cycle, and no mirror ratio
+   fits 100 uA within +-30 % over a spread of 2.1. The source half also gave a third of the
+   sink half's incremental gain there (0.023 against 0.069 fC/ps). Fix: rakto_cp makes its
+   own reference from icp. icp biases a wide lvt NMOS (MN1, 4/1 um) near weak inversion,
+   whose Vgs a follower (MN2) forces across an 18 um res_high_po (RS), and a copy of 1.5 icp
+   is taken off that current in the diode node pref. The Vgs of MN1 falls where the poly
+   resistance falls, and the subtraction removes most of the supply term, so the diode
+   current spreads by about +-16 % where icp spreads by 2.1. The pump mirrors are lvt PMOS
+   (18 units source, 17 units sink of the 4-unit diode), because a regular PMOS diode left
+   MN2 with 0.1 V of drain voltage at ss_cold, and the sink is one unit smaller because it
+   carried 6 % more than the source at the lock vctrl. pfd_cp (pump biased by rakto_bias,
+   commit ff78bd8, schematic) reads 97.7 and 97.4 uA for sink and source at the ss_cold
+   lock vctrl, incremental gains of 0.098 and 0.091 fC/ps either side of zero, and a static
+   offset of -3.8 ps.
+
+pfd_cp charge curve rippled at the lock vctrl
+   Cause: a second rakto_bias in the bench, added to feed the other pump copies, read the
+   lock copy's vctrl with its vbn unloaded, and its replica loop kicked that node. The charge
+   per step at ss_cold alternated between 0.04 and 0.8 fC for 5 ps steps (gain ratio 0.37).
+   Fix: the bench bias reads the held level, and every vbn in the bench carries the gates
+   of 20 cell tails. The same curve then falls by 0.45 to 0.5 fC per 5 ps step.
 
 Delay headroom and the supply detector
 --------------------------------------
