@@ -14,10 +14,8 @@ set res_w 1.41
 set res_l 7.6
 set replica_w 0.84
 set replica_l 0.15
-set endgate_w 4.0
-set endgate_l 0.15
-set endlatch_w 1.5
-set endlatch_l 0.3
+set gate_load_w 8.0
+set gate_load_l 0.15
 
 # Floorplan in um: slice pitch, tap bus split, device columns, metal3 jumpers and tap routes
 set pitch 18.5
@@ -225,8 +223,7 @@ set pair [device nfet_01v8 [expr {$pair_w / $pair_nf}] $pair_l [expr {$pair_nf /
 # of 0.15 um fingers on alternate sides.
 set tail [device nfet_01v8 [expr {$tail_w / $tail_nf}] $tail_l 1 top]
 set replica [device nfet_01v8 $replica_w $replica_l 1 bottom]
-set endgate [device nfet_01v8 $endgate_w $endgate_l 1 bottom]
-set endlatch [device nfet_01v8 $endlatch_w $endlatch_l 1 bottom]
+set gate_load [device nfet_01v8 $gate_load_w $gate_load_l 1 bottom]
 set resistors [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
     w $res_w l $res_l nx 8 guard 1 viagl 100]
 lassign [cellname list property $resistors FIXED_BBOX] rx1 ry1 rx2 ry2
@@ -273,7 +270,7 @@ check {$load_left + 4 * $load_width + 0.3 < $pitch} "load row runs past the slic
 check {$pair_left + 4 * [lindex $pair 1] < $pitch} "input pair runs past the slice"
 set tail_width [expr {$tail_nf * [lindex $tail 1]}]
 check {$tail_x + $tail_width / 2.0 + 0.3 < $pair_left} "tail reaches the input pair"
-check {[lindex $replica_x 1] + [lindex $endgate 1] / 2.0 + 0.3 < $tail_x - $tail_width / 2.0} \
+check {[lindex $replica_x 1] + [lindex $replica 1] / 2.0 + 0.3 < $tail_x - $tail_width / 2.0} \
     "replicas reach the tail"
 check {$res_x + $res_width / 2.0 + 0.5 < $pitch} "resistor array reaches the next slice"
 check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && $jumper_out_p - 0.45 > $split} \
@@ -393,7 +390,7 @@ paint_tracks
 paint_vias
 check_shorts "slice"
 
-# Place cell A, slices 0 to 17, cell 18 and the end load
+# Place cell A, slices 0 to 17 and cell 18
 set shapes {}
 cellname create rakto_core
 load rakto_core
@@ -404,29 +401,20 @@ for {set k 0} {$k <= 17} {incr k} {
         getcell rakto_fbreplica child 0 0 parent [u [expr {($k + 1) * $pitch}]] 0
     }
 }
-getcell rakto_dcell child 0 0 parent [u [expr {19 * $pitch}]] 0
-set end [expr {20 * $pitch}]
-getcell rakto_interp child 0 0 parent [u $end] 0
-set width [expr {22 * $pitch}]
+set end [expr {19 * $pitch}]
+set gate_load_x [list [expr {$end + 2.0}] [expr {$end + 4.1}]]
+set width [expr {$end + 6.5}]
 foreach {net rail_width} $rails {
-    hwire metal2 $track_y($net) 0 [expr {$end + $pitch}] $rail_width $net
+    hwire metal2 $track_y($net) 0 $end $rail_width $net
 }
 hwire metal2 $track_y(VSS) 0 $width 0.8 VSS
 
-# tie both bus segments and the four phases of the end interpolator to cell 18
+# Draw cell 18 as the gates of an input pair on tap 17, with no tail or loads, because it
+# only has to give the last slice the input load of a next cell.
 foreach net {p n} {
-    hwire metal2 $track_y(bus_$net) [expr {$end - 0.3}] [expr {$end + $pitch}] 0.3 end_$net
+    hwire metal2 $track_y(bus_$net) [expr {$end - 0.3}] [expr {$end + 5.0}] 0.3 tap17_$net
 }
-set first [expr {$end + $res_x - 3.5 * $res_pitch}]
-hwire metal2 $track_y(pe_p) $first [expr {$width - 1.0}] 0.3 endr_p
-hwire metal2 $track_y(pe_n) [expr {$first + $res_pitch}] [expr {$width - 1.0}] 0.3 endr_n
-
-# load the end like a tap: end gates on the bus, latch inputs on the phases
-set xs {}
-foreach x $replica_x { lappend xs [expr {$end + $x}] }
-gate_loads $endgate $xs $nmos_bottom {end_p end_n} {bus_p bus_n}
-set x [expr {$end + $pitch + 4.0}]
-gate_loads $endlatch [list $x [expr {$x + [lindex $endlatch 1] + 0.45}]] 3.0 {endr_p endr_n} {pe_p pe_n}
+gate_loads $gate_load $gate_load_x $nmos_bottom {tap17_p tap17_n} {bus_p bus_n}
 array unset track_x
 
 # bring taps 0, 5 and 16 up to the top edge over equal routes, from the input bus of the next slice

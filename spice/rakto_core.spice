@@ -30,16 +30,11 @@ xs14 tap13_p tap13_n tap14_p tap14_n ph26_p ph26_n ph27_p ph27_n vctrl vbn VPWR 
 xs15 tap14_p tap14_n tap15_p tap15_n ph28_p ph28_n ph29_p ph29_n vctrl vbn VPWR VSS rakto_slice
 xs16 tap15_p tap15_n tap16_p tap16_n ph30_p ph30_n ph31_p ph31_n vctrl vbn VPWR VSS rakto_slice
 
-* dummy slice 17 and load-only cell 18
+* dummy slice 17 and cell 18
+* Cell 18 is only the gate pair of a next cell, unpowered, because its output drives nothing.
 xs17 tap16_p tap16_n tap17_p tap17_n d32_p d32_n d33_p d33_n vctrl vbn VPWR VSS rakto_slice
-xcell18 tap17_p tap17_n end_p end_n vctrl vbn VPWR VSS rakto_dcell
-
-* load cell 18 like a tap: four resistor heads and a gate pair
-xendres end_p end_n end_p end_n endr_p endr_n endr_p endr_n VSS rakto_interp
-xendgate_p VSS end_p VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xendgate_n VSS end_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xendlatch_p VSS endr_p VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xendlatch_n VSS endr_n VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcell18_p VSS tap17_p VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcell18_n VSS tap17_n VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fbbuf input replicas on taps without a real fbbuf
 * The gate-only pair is always inverted, so it slightly over-estimates the
