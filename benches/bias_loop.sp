@@ -22,7 +22,7 @@ xcpdiode icp icp VDDB VDDB sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 xcore refp refn vctrl vbn VDD VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
 * gate of the replica tail, copied onto vbn because the break takes it away
-xtailcopy VDDB vbn rtailcopy VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xtailcopy VDDB vbn rtailcopy VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 rtailcopy rtailcopy VSS 1k
 
 * loop break: closed at DC through the inductor, driven at AC through the capacitor

@@ -51,6 +51,12 @@ ivtp dvtp 0 1.714u
 set num_threads=1
 option klu
 save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n) v(vbn) v(VDD) v(dvtp) v(vfloor) v(vloop) v(clamp) i(vddc) i(vddb)
+save v(ph0_p) v(ph0_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n) v(ph5_p) v(ph5_n)
+save v(ph6_p) v(ph6_n) v(ph7_p) v(ph7_n) v(ph8_p) v(ph8_n) v(ph9_p) v(ph9_n) v(ph10_p) v(ph10_n) v(ph11_p) v(ph11_n)
+save v(ph12_p) v(ph12_n) v(ph13_p) v(ph13_n) v(ph14_p) v(ph14_n) v(ph15_p) v(ph15_n) v(ph16_p) v(ph16_n) v(ph17_p) v(ph17_n)
+save v(ph18_p) v(ph18_n) v(ph19_p) v(ph19_n) v(ph20_p) v(ph20_n) v(ph21_p) v(ph21_n) v(ph22_p) v(ph22_n) v(ph23_p) v(ph23_n)
+save v(ph24_p) v(ph24_n) v(ph25_p) v(ph25_n) v(ph26_p) v(ph26_n) v(ph27_p) v(ph27_n) v(ph28_p) v(ph28_n) v(ph29_p) v(ph29_n)
+save v(ph30_p) v(ph30_n) v(ph31_p) v(ph31_n)
 
 * run the floor with the reset clamp closing at 1 ns
 * Every transient gets a maximum step because ngspice otherwise limits its step to the print step.
@@ -149,11 +155,41 @@ end
 set vlock = "$&vlock"
 
 * measure the current at the lock point over one reference period
+* A 10 ps maximum step here keeps the phase crossings of the alternation within about 0.1 ps.
 alter vctl dc = $vlock
-tran 10p 4n 0 20p
+tran 10p 5.5n 0 10p
 meas tran icore avg i(vddc) from=2.7n to=3.95n > /dev/null
 meas tran ibias avg i(vddb) from=2.7n to=3.95n > /dev/null
-let tail = -icore / 20 * 1e6
+let tail = -icore / 19 * 1e6
+
+* measure the phase crossings of the third REF edge, rising and falling averaged
+* A failed measure keeps its old value, so each one starts from -1 and any miss voids the figure.
+let phasesok = 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let dph = v(ph{$k}_p) - v(ph{$k}_n)
+  let tphr = -1
+  let tphf = -1
+  meas tran tphr when dph=0 rise=3 > /dev/null
+  meas tran tphf when dph=0 fall=3 > /dev/null
+  let phasesok = phasesok * (tphr gt 0) * (tphf gt 0)
+  let tph$k = (tphr + tphf) / 2
+end
+
+* compare the even bins 0 to 30 with the odd bins 1 to 29, leaving out the wrap bin
+let evensum = 0
+let oddsum = 0
+foreach k 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30
+  let next = $k + 1
+  set next = "$&next"
+  let evensum = evensum + tph{$next} - tph{$k}
+end
+foreach k 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29
+  let next = $k + 1
+  set next = "$&next"
+  let oddsum = oddsum + tph{$next} - tph{$k}
+end
+let alternation = (evensum / 16 - oddsum / 15) / 39.0625e-12
+let midpoint = alternation * 39.0625 / 2
 let total = -(icore + ibias) * 1e3
 let margin = $top - $vlock
 echo "progress: lock point measured"
@@ -170,6 +206,12 @@ else
   echo "lock_margin_v = $&margin"
   echo "tail_ua = $&tail"
   echo "core_ma = $&total"
+  if phasesok > 0.5
+    echo "alternation_lsb = $&alternation"
+    echo "midpoint_error_ps = $&midpoint"
+  else
+    echo "progress: a phase did not cross three times, no alternation"
+  end
 end
 echo "vfloor_v = $vfl"
 echo "clamp_settle_ns = $clampns"

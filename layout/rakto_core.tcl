@@ -11,7 +11,8 @@ set tail_w 40.0
 set tail_l 0.15
 set tail_nf 4
 set res_w 1.41
-set res_l 7.6
+set res_l 6.6         ;# even phases and the odd phase resistors from the earlier tap
+set res_l_late 10.0   ;# odd phase weighted toward the earlier tap
 set replica_w 0.84
 set replica_l 0.15
 set gate_load_w 8.0
@@ -20,7 +21,7 @@ set gate_load_l 0.15
 # Floorplan in um: slice pitch, tap bus split, device columns, metal3 jumpers and tap routes
 set pitch 18.5
 set split 12.05
-set res_x 8.3
+set res_left 0.415
 set replica_x {1.0 3.1}
 set tail_x 7.6
 set pair_left 11.85
@@ -224,19 +225,40 @@ set pair [device nfet_01v8 [expr {$pair_w / $pair_nf}] $pair_l [expr {$pair_nf /
 set tail [device nfet_01v8 [expr {$tail_w / $tail_nf}] $tail_l 1 top]
 set replica [device nfet_01v8 $replica_w $replica_l 1 bottom]
 set gate_load [device nfet_01v8 $gate_load_w $gate_load_l 1 bottom]
-set resistors [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
-    w $res_w l $res_l nx 8 guard 1 viagl 100]
-lassign [cellname list property $resistors FIXED_BBOX] rx1 ry1 rx2 ry2
-set res_width [expr {($rx2 - $rx1) / 200.0}]
-set res_height [expr {($ry2 - $ry1) / 200.0}]
+
+# Make the two resistor arrays of the interpolator, the second for the odd phase resistors from
+# the later tap. The rings stand 0.45 um apart, because abutted rings of unequal height put their
+# diffusion contacts too close.
+proc res_array {nx l vias} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+        w $::res_w l $l nx $nx guard 1 viagl $vias]
+    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $l $nx]
+}
+set res_arrays [list [res_array 6 $res_l 100] [res_array 2 $res_l_late 0]]
+set res_gap 0.45
 set res_pitch [expr {$res_w + 0.48}]
+set res_width 0.0
+set res_pos {}
+foreach array $res_arrays {
+    lassign $array cell width height l nx
+    set center [expr {$res_left + $res_width + $width / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend res_pos [expr {$center + ($i - ($nx - 1) / 2.0) * $res_pitch}]
+    }
+    set res_width [expr {$res_width + $width + $res_gap}]
+}
+set res_width [expr {$res_width - $res_gap}]
+set res_height [lindex $res_arrays 0 2]
 
 # Stack the tracks and rows from the bottom edge
 set track_y(pe_p) 0.8
 set track_y(pe_n) 1.4
 set track_y(po_p) $track_y(pe_p)
 set track_y(po_n) $track_y(pe_n)
-set res_y [expr {2.0 + $res_height / 2.0}]
+set res_drop 0.0
+foreach array $res_arrays { set res_drop [expr {max($res_drop, [lindex $array 2] - $res_height)}] }
+set res_y [expr {max(2.0, 1.2 + $res_drop) + $res_height / 2.0}]
 set y [expr {$res_y + $res_height / 2.0 + 0.9}]
 set track_y(bus_n) $y
 set track_y(bus_p) [expr {$y + 1.8}]
@@ -272,7 +294,7 @@ set tail_width [expr {$tail_nf * [lindex $tail 1]}]
 check {$tail_x + $tail_width / 2.0 + 0.3 < $pair_left} "tail reaches the input pair"
 check {[lindex $replica_x 1] + [lindex $replica 1] / 2.0 + 0.3 < $tail_x - $tail_width / 2.0} \
     "replicas reach the tail"
-check {$res_x + $res_width / 2.0 + 0.5 < $pitch} "resistor array reaches the next slice"
+check {$res_left + $res_width + 0.5 < $pitch} "resistor array reaches the next slice"
 check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && $jumper_out_p - 0.45 > $split} \
     "bus split between the jumpers"
 check {$load_nf % 2 == 0 && $pair_nf % 2 == 0} "loads and input pair need an even finger count"
@@ -342,13 +364,22 @@ paint_vias
 # Draw the interpolator: R1 R5 R6 R2 R3 R7 R8 R4, heads on the tap bus, tails to the phases
 cellname create rakto_interp
 load rakto_interp
-getcell $resistors child 0 0 parent [u $res_x] [u $res_y]
+set res_top [expr {$res_y + $res_height / 2.0}]
 set pad_top [expr {$res_y + ($res_l - 0.16) / 2.0 + 0.5}]
-set pad_bottom [expr {$res_y - ($res_l - 0.16) / 2.0 - 0.5}]
+set pad_bottoms {}
+set x $res_left
+foreach array $res_arrays {
+    lassign $array cell width height l nx
+    set y [expr {$res_top - $height / 2.0}]
+    getcell $cell child 0 0 parent [u [expr {$x + $width / 2.0}]] [u $y]
+    for {set i 0} {$i < $nx} {incr i} { lappend pad_bottoms [expr {$y - ($l - 0.16) / 2.0 - 0.5}] }
+    set x [expr {$x + $width + $res_gap}]
+}
 set shift [expr {$res_w / 2.0 - 0.25}]
 foreach position {0 1 2 3 4 5 6 7} head {in_p in_n in_n in_p in_p in_n out_n out_p} \
         tail_net {pe_p pe_n pe_n pe_p po_p po_n po_n po_p} {
-    set x [expr {$res_x + ($position - 3.5) * $res_pitch}]
+    set x [lindex $res_pos $position]
+    set pad_bottom [lindex $pad_bottoms $position]
     set net [lindex [split $head _] 1]
 
     # slide the head riser along its contact until it clears the cell wiring
@@ -371,7 +402,7 @@ foreach position {0 1 2 3 4 5 6 7} head {in_p in_n in_n in_p in_p in_n out_n out
 }
 
 # tie the guard ring to the VSS rail above
-set guard_x [expr {$res_x - $res_width / 2.0}]
+set guard_x $res_left
 vwire metal1 $guard_x $res_y [expr {$track_y(VSS) + 0.3}] 0.23 VSS
 via via1 $guard_x $track_y(VSS) VSS
 paint_tracks
@@ -450,9 +481,9 @@ foreach k {0 5 16} {
     }
 }
 proc phase_pins {slice even odd} {
-    set base [expr {($slice + 1) * $::pitch + $::res_x}]
+    set base [expr {($slice + 1) * $::pitch}]
     foreach name [list ${even}_p ${even}_n ${odd}_p ${odd}_n] position {0 1 7 6} {
-        set x [expr {$base + ($position - 3.5) * $::res_pitch}]
+        set x [expr {$base + [lindex $::res_pos $position]}]
         pin $name metal1 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
     }
 }

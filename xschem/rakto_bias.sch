@@ -97,23 +97,23 @@ C {devices/lab_pin.sym} 2020 370 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l58 lab=nb}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=MA6 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=MA6 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 370 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l62 lab=na}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l63 lab=VSS}
-T {x6 output: vbn slews fast enough to settle in 35 ns with the wider tails; L=0.15 keeps the mirror poles far above the loop bandwidth} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MA7 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {x3 output: vbn still settles within the start-up budget with 19 tails; L=0.15 keeps the mirror poles far above the loop bandwidth} 2460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MA7 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l64 lab=pu}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l66 lab=nb}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l69 lab=pu}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l70 lab=pu}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l71 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 370 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 3620 430 0 0 {name=l73 lab=vbn}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l74 lab=pu}
@@ -130,41 +130,41 @@ C {devices/lab_pin.sym} 4380 400 0 0 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 4420 400 0 0 {name=l83 lab=VSS}
 T {vbn to VSS while en is low} 4460 380 0 0 0.2 0.2 {}
 T {replica} 0 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MP1 L=0.35 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l85 lab=rep}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l86 lab=rep}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l87 lab=VDD}
-T {one finger of the cell load, half scale} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {quarter of a cell load: the replica draws a quarter of a cell tail} 460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MP2 L=0.35 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l89 lab=rep}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=vctrl}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l91 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=rep}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rtail}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l96 lab=rtail}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbr}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
-T {half of a cell tail; gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
+T {quarter of a cell tail; gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
 T {floor reference} 0 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.2 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.2 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=fa}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=pb}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l103 lab=VDD}
-T {about 150 uA, short L keeps the pb start quick: charges 2.3 pF to V_floor in 5 ns} 2060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 70 uA, short L keeps the pb start quick: charges 2.3 pF to V_floor in about 8 ns} 2060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l104 lab=fa}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vfloor}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=fin}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l107 lab=VSS}
-T {follower, 7x MF5 wide for about 7x its current, so its Vgs nearly matches} 2460 780 0 0 0.2 0.2 {}
+T {follower, 3.5x MF5 wide for about 3.5x its current, so its Vgs nearly matches} 2460 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MF3 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 770 0 0 {name=l108 lab=vfloor}
 C {devices/lab_pin.sym} 2820 830 0 0 {name=l109 lab=VSS}
