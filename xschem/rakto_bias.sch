@@ -153,18 +153,18 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 lab=vbr}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l99 lab=VSS}
 T {quarter of a cell tail; gate on vbr, so the loop opens at the port for the stability bench} 1660 780 0 0 0.2 0.2 {}
 T {floor reference} 0 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.2 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MF1 L=0.2 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l100 lab=VDD}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l101 lab=fa}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l102 lab=pb}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l103 lab=VDD}
-T {about 70 uA, short L keeps the pb start quick: charges 2.3 pF to V_floor in about 8 ns} 2060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 150 uA, short L keeps the pb start quick: charges 2.3 pF to V_floor in 5 ns} 2060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MF2 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l104 lab=fa}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vfloor}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l106 lab=fin}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l107 lab=VSS}
-T {follower, 3.5x MF5 wide for about 3.5x its current, so its Vgs nearly matches} 2460 780 0 0 0.2 0.2 {}
+T {follower, 7x MF5 wide for about 7x its current, so its Vgs nearly matches} 2460 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MF3 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 770 0 0 {name=l108 lab=vfloor}
 C {devices/lab_pin.sym} 2820 830 0 0 {name=l109 lab=VSS}
