@@ -67,6 +67,24 @@ Bisection void on a slow point
    measure failed and voided the run. Fix: the deck counts tap 16 crossings first and marks a
    point with fewer than three as too slow.
 
+Even and odd bins alternate by a quarter LSB
+   Cause: each tap settles slowly after its zero crossing and leaves its starting level
+   late, so the sum of two tap edges 78 ps apart crosses after their midpoint. The odd
+   phases, which average two taps, came 4.7 ps late, while the even phases follow one tap.
+   In a one-off deck (the line deck at its lock vctrl of 0.832 V with every phase crossing
+   measured, extracted core of commit a699fb9, tt) the even bins read 1.117 LSB and the odd
+   bins 0.876 LSB on average, an alternation of 0.242 LSB. Fix: the odd phase is weighted
+   toward the earlier tap, with the resistor from the earlier tap shorter than the one from
+   the later tap, at a weight of about 0.6. In the same deck a weight of 0.549 left 0.068 LSB,
+   0.600 gave -0.124 LSB and 0.568 with both phases behind R/2 gave 0.005 LSB. The layout
+   draws the even phase and earlier-tap resistors in one array and the later-tap resistors in
+   a second array beside it, because one generated array has one length. The even phases
+   then sit behind a slightly lower resistance than the odd ones, which the weight of 0.6
+   (3.3 and 5 um) absorbs. The line bench prints the alternation and the midpoint error
+   (line_midpoint_error, at most 2 ps either way): 0.0046 LSB at tt and 0.0044 LSB at ss_hot
+   with 6.6 and 10 um resistors (commit 826e8a9), -0.0126 LSB (-0.25 ps) at tt with 3.3 and
+   5 um (commit 5ab6325), both extracted.
+
 Capture array and REF input
 ---------------------------
 
