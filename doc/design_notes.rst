@@ -534,9 +534,34 @@ Supply current over its limit on the extracted core
    more current than the schematic estimate. Attempts: the wiring cut above (core and bias
    on the line bench at tt 15.42 mA), loads W = 11 um (15.28 mA), an input pair of W = 6 um
    (15.04 mA, but tau at the floor rose from 41.1 to 43.0 ps at tt, not kept). The whole
-   circuit draws about 17.0 mA at tt in a tdc run at commit 1782afe (limit 14). Still open:
-   14 mA needs about 12 fF of wiring a tap, which takes a narrower slice (the 18.5 um bus,
-   the four head risers and the loads 16 um above the bus set the present figure).
+   circuit draws about 17.0 mA at tt in a tdc run at commit 1782afe (limit 14).
+
+   A second round cut what sets no delay, then the load that the interpolator puts on the
+   taps (line bench at tt, extracted, core and bias supplies, 15.15 mA at commit a699fb9):
+
+   ================================================  ================  ======================
+   Change                                            Core and bias mA  Run
+   ================================================  ================  ======================
+   cell 18 unpowered, quarter replica, x3 output     13.87             tree of 91cc9d1
+   odd phase weighted, 6.6 and 10 um resistors       14.22             826e8a9
+   loads of 14 um, replica 3.5 um                    14.20             one-off deck
+   resistors at 1.5 times their length               14.84             one-off deck
+   resistors at 0.7 times                            13.71             one-off deck
+   resistors at 0.6 times                            13.49             one-off deck
+   resistors at 0.5 times                            13.24             one-off deck
+   3.3 and 5 um resistors, follower at 150 uA        13.17             5ab6325
+   ================================================  ================  ======================
+
+   The first row also held the follower at 70 uA. The one-off decks are the line deck of
+   commit 826e8a9 with the device sizes edited in its extracted netlist. The follower went
+   back to its old size, because at 70 uA it held V_floor at 0.225 V instead of 0.241 V at tt
+   and at 0.182 V instead of 0.203 V at ss_hot. Wider loads gain nothing, because the load
+   gate grows with the load's gain. The resistor bodies load the taps, so shorter resistors
+   draw less current, and half length was kept. At commit 5ab6325 the 19 powered cells draw
+   12.63 mA (665 uA a tail) and the bias 0.54 mA. Still open: 10.3 mA for core and bias at tt
+   needs about 12 % less tap capacitance, and each tap still carries 22 to 23 fF of drawn
+   wiring, which only a narrower slice can cut (the two resistor arrays and the load row set
+   the 18.5 um pitch).
 
 Delay headroom at ss_hot on the extracted core
    Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair
@@ -544,7 +569,13 @@ Delay headroom at ss_hot on the extracted core
    regulated edge at 0.411 V with 70.3 ps of cell delay). Attempts in a working tree: loads 14
    and tail 56 um (0.163); loads 14, pair 12, tail 56 um (0.219, with 16.79 mA of core current
    at tt); loads 14, pair 12, tail 72 um (0.230). None was kept, because each adds current to
-   a row that is already 3 mA over. Still open, with the supply current.
+   a row that is already 3 mA over. The limit is the loop gain, not vbn: as vctrl falls, the
+   low level of the replica (equal to vctrl) leaves its input device and tail too little
+   drain voltage, and their output resistance sets the 20 dB edge. An lvt tail in the cells
+   and the replica (one-off deck on the extraction of the tree of 91cc9d1, ss_hot) moved the
+   edge up from 0.418 to 0.437 V (0.075 against 0.099), so it was not kept. With the lighter
+   taps of commit 5ab6325 the row reads 0.121 at ss_hot and 0.238 at ss_cold (bias_loop,
+   extracted). Still open, with the supply current.
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator

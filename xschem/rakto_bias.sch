@@ -97,23 +97,23 @@ C {devices/lab_pin.sym} 2020 370 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l58 lab=nb}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=MA6 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=MA6 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 370 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l62 lab=na}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l63 lab=VSS}
-T {x3 output: vbn still settles within the start-up budget with 19 tails; L=0.15 keeps the mirror poles far above the loop bandwidth} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MA7 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {x6 output: vbn slews fast enough to settle in 35 ns with the wide tails (x3 took 68 ns at tt); L=0.15 keeps the mirror poles far above the loop bandwidth} 2460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MA7 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l64 lab=pu}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l66 lab=nb}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MA8 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 370 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l69 lab=pu}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l70 lab=pu}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l71 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MA9 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 370 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 3620 430 0 0 {name=l73 lab=vbn}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l74 lab=pu}
