@@ -79,6 +79,24 @@ Bisection void on a slow point
    measure failed and voided the run. Fix: the deck counts tap 16 crossings first and marks a
    point with fewer than three as too slow.
 
+Even and odd bins alternate by a quarter LSB
+   Cause: each tap settles slowly after its zero crossing and leaves its starting level
+   late, so the sum of two tap edges 78 ps apart crosses after their midpoint. The odd
+   phases, which average two taps, came 4.7 ps late, while the even phases follow one tap.
+   In a one-off deck (the line deck at its lock vctrl of 0.832 V with every phase crossing
+   measured, extracted core of commit a699fb9, tt) the even bins read 1.117 LSB and the odd
+   bins 0.876 LSB on average, an alternation of 0.242 LSB. Fix: the odd phase is weighted
+   toward the earlier tap, with the resistor from the earlier tap shorter than the one from
+   the later tap, at a weight of about 0.6. In the same deck a weight of 0.549 left 0.068 LSB,
+   0.600 gave -0.124 LSB and 0.568 with both phases behind R/2 gave 0.005 LSB. The layout
+   draws the even phase and earlier-tap resistors in one array and the later-tap resistors in
+   a second array beside it, because one generated array has one length. The even phases
+   then sit behind a slightly lower resistance than the odd ones, which the weight of 0.6
+   (3.3 and 5 um) absorbs. The line bench prints the alternation and the midpoint error
+   (line_midpoint_error, at most 2 ps either way): 0.0046 LSB at tt and 0.0044 LSB at ss_hot
+   with 6.6 and 10 um resistors (commit 826e8a9), -0.0126 LSB (-0.25 ps) at tt with 3.3 and
+   5 um (commit 5ab6325), both extracted.
+
 Capture array and REF input
 ---------------------------
 
@@ -554,9 +572,34 @@ Supply current over its limit on the extracted core
    more current than the schematic estimate. Attempts: the wiring cut above (core and bias
    on the line bench at tt 15.42 mA), loads W = 11 um (15.28 mA), an input pair of W = 6 um
    (15.04 mA, but tau at the floor rose from 41.1 to 43.0 ps at tt, not kept). The whole
-   circuit draws about 17.0 mA at tt in a tdc run at commit 1782afe (limit 14). Still open:
-   14 mA needs about 12 fF of wiring a tap, which takes a narrower slice (the 18.5 um bus,
-   the four head risers and the loads 16 um above the bus set the present figure).
+   circuit draws about 17.0 mA at tt in a tdc run at commit 1782afe (limit 14).
+
+   A second round cut what sets no delay, then the load that the interpolator puts on the
+   taps (line bench at tt, extracted, core and bias supplies, 15.15 mA at commit a699fb9):
+
+   ================================================  ================  ======================
+   Change                                            Core and bias mA  Run
+   ================================================  ================  ======================
+   cell 18 unpowered, quarter replica, x3 output     13.87             tree of 91cc9d1
+   odd phase weighted, 6.6 and 10 um resistors       14.22             826e8a9
+   loads of 14 um, replica 3.5 um                    14.20             one-off deck
+   resistors at 1.5 times their length               14.84             one-off deck
+   resistors at 0.7 times                            13.71             one-off deck
+   resistors at 0.6 times                            13.49             one-off deck
+   resistors at 0.5 times                            13.24             one-off deck
+   3.3 and 5 um resistors, follower at 150 uA        13.17             5ab6325
+   ================================================  ================  ======================
+
+   The first row also held the follower at 70 uA. The one-off decks are the line deck of
+   commit 826e8a9 with the device sizes edited in its extracted netlist. The follower went
+   back to its old size, because at 70 uA it held V_floor at 0.225 V instead of 0.241 V at tt
+   and at 0.182 V instead of 0.203 V at ss_hot. Wider loads gain nothing, because the load
+   gate grows with the load's gain. The resistor bodies load the taps, so shorter resistors
+   draw less current, and half length was kept. At commit 5ab6325 the 19 powered cells draw
+   12.63 mA (665 uA a tail) and the bias 0.54 mA. Still open: 10.3 mA for core and bias at tt
+   needs about 12 % less tap capacitance, and each tap still carries 22 to 23 fF of drawn
+   wiring, which only a narrower slice can cut (the two resistor arrays and the load row set
+   the 18.5 um pitch).
 
 Delay headroom at ss_hot on the extracted core
    Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair
@@ -564,7 +607,13 @@ Delay headroom at ss_hot on the extracted core
    regulated edge at 0.411 V with 70.3 ps of cell delay). Attempts in a working tree: loads 14
    and tail 56 um (0.163); loads 14, pair 12, tail 56 um (0.219, with 16.79 mA of core current
    at tt); loads 14, pair 12, tail 72 um (0.230). None was kept, because each adds current to
-   a row that is already 3 mA over. Still open, with the supply current.
+   a row that is already 3 mA over. The limit is the loop gain, not vbn: as vctrl falls, the
+   low level of the replica (equal to vctrl) leaves its input device and tail too little
+   drain voltage, and their output resistance sets the 20 dB edge. An lvt tail in the cells
+   and the replica (one-off deck on the extraction of the tree of 91cc9d1, ss_hot) moved the
+   edge up from 0.418 to 0.437 V (0.075 against 0.099), so it was not kept. With the lighter
+   taps of commit 5ab6325 the row reads 0.121 at ss_hot and 0.238 at ss_cold (bias_loop,
+   extracted). Still open, with the supply current.
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
