@@ -171,38 +171,9 @@ vnd33 snd33 0 pulse({vdd} {vdd-swing} {first-ramp/2+33*lsb} {ramp} {ramp} {perio
 rpd33 spd33 ppd33 1k
 rnd33 snd33 pnd33 1k
 
-* bias the preamplifier tails from the replica bias, vctrl near the lock level of the corner
+* enable the array's own bias
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-* A corner that the supply alone does not name, such as slow and cold at 1.98 V, sets
-* vctrl_lock among its params, because the loop locks near 0.9 V there and not at 1.15 V.
-.param vctrl_lock = {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.15 : 0.9)}
-vctl vset 0 {vctrl_lock}
-rctl vset vctrl 1k
-xbias en vctrl vbn vbn vfloor icp ready vdrv 0 rakto_bias
-xcpdiode icp icp vdrv vdrv sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* load vbn with the tails of the 19 powered cells of the line, as in the macro
-* Without them the replica-bias amplifier drives a fraction of its load and can ring.
-xtail0 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail1 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail2 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail3 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail4 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail5 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail6 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail7 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail8 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail9 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail10 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail11 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail12 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail13 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail14 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail15 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail16 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail17 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail18 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * start every output latch at q = 0, so the operating point holds no metastable latch
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0
@@ -211,7 +182,7 @@ xtail18 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=4
 + v(q31)=0 v(xdut.q_dm2)=0 v(xdut.q_dm1)=0 v(xdut.q_d32)=0 v(xdut.q_d33)=0
 
 * place the array
-xdut hit vbn pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
+xdut hit en pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
 + pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 pp16 pn16 pp17 pn17 pp18 pn18 pp19 pn19
 + pp20 pn20 pp21 pn21 pp22 pn22 pp23 pn23 pp24 pn24 pp25 pn25 pp26 pn26 pp27 pn27 pp28 pn28 pp29
 + pn29 pp30 pn30 pp31 pn31 ppdm2 pndm2 ppdm1 pndm1 ppd32 pnd32 ppd33 pnd33 q0 q1 q2 q3 q4 q5 q6
@@ -288,15 +259,24 @@ xdp31 dq31 q31 vdrv vdrv sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.121
 xlate hit_late 0 0 0 vdrv vdrv rlate sky130_fd_sc_hd__dfxtp_1
 
 .control
-save v(vdut) v(hit) v(hit_late) i(vdut) v(vbn)
+save v(vdut) v(hit) v(hit_late) i(vdut) v(xdut.nbias)
+save v(xdut.xs0.ap) v(xdut.xs0.an) v(xdut.xs15.ap) v(xdut.xs15.an) v(xdut.xs31.ap) v(xdut.xs31.an)
 save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 save v(pp0) v(pn0) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7) v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14) v(pp15) v(pn15)
 save v(pp16) v(pn16) v(pp17) v(pn17) v(pp18) v(pn18) v(pp19) v(pn19) v(pp20) v(pn20) v(pp21) v(pn21) v(pp22) v(pn22) v(pp23) v(pn23) v(pp24) v(pn24) v(pp25) v(pn25) v(pp26) v(pn26) v(pp27) v(pn27) v(pp28) v(pn28) v(pp29) v(pn29) v(pp30) v(pn30) v(pp31) v(pn31)
 option klu
 tran 10p 24n 0 10p
-let vbn_start = v(vbn)[0]
-echo "progress: vbn $&vbn_start V at the start"
+let nbias_start = v(xdut.nbias)[0]
+echo "progress: preamplifier tail bias $&nbias_start V at the start"
+
+* average the latch input common mode over the run, three latches apart
+let common = (v(xdut.xs0.ap) + v(xdut.xs0.an) + v(xdut.xs15.ap) + v(xdut.xs15.an) + v(xdut.xs31.ap) + v(xdut.xs31.an)) / 6
+meas tran latch_cm avg common from=1n to=24n > /dev/null
+let latch_cm_v = latch_cm
+let latch_drop_v = v(vdut)[0] - latch_cm
+echo "latch_cm_v = $&latch_cm_v"
+echo "latch_drop_v = $&latch_drop_v"
 
 echo "checking four HIT events"
 

@@ -6,9 +6,9 @@ rakto_fbbuf delay, trim and current
 vdd VDD 0 {vdd}
 vdd_dut VDD_dut 0 {vdd}
 
-* Tap-like input, VDD to VDD - 0.9 V with 90 ps edges, through 1 kohm
-vinp inp_src 0 pulse({vdd-0.9} {vdd} 400p 90p 90p 1160p 2500p)
-vinn inn_src 0 pulse({vdd} {vdd-0.9} 400p 90p 90p 1160p 2500p)
+* Tap-like input at 800 MHz, VDD to VDD - 0.9 V with 90 ps edges, through 1 kohm
+vinp inp_src 0 pulse({vdd-0.9} {vdd} 400p 90p 90p 535p 1250p)
+vinn inn_src 0 pulse({vdd} {vdd-0.9} 400p 90p 90p 535p 1250p)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -21,8 +21,8 @@ vt4 t4 0 {vdd*floor(code/16)}
 
 xdut inp inn t0 t1 t2 t3 t4 out VDD_dut 0 rakto_fbbuf
 
-* PFD fb input as the load, with an estimated 5 fF wire
-cwire out 0 5f
+* PFD fb input as the load, with the 150 um route of rakto_top
+cwire out 0 22f
 xload 0 out VDD up upb dn dnb VDD 0 rakto_pfd
 
 .control
@@ -33,11 +33,13 @@ let current = 0
 let code = 0
 let step = 0.5e-12
 
-* Crossing windows around the second rising edge (2.9 ns); each holds one crossing
+* Crossing windows around the third rising edge (2.9 ns); each holds one crossing
+* The output window closes before the falling edge that the next input edge starts.
 let in_start = 2.6e-9
 let in_stop = 3.3e-9
 let out_start = 3.0e-9
-let out_stop = 4.2e-9
+let out_stop = 3.6e-9
+let edges = vector(32)
 
 while code < 32
   alterparam code = $&code
@@ -58,18 +60,31 @@ while code < 32
   let out_time = (k - 1 + (half[0] - v(out)[k - 1]) / (v(out)[k] - v(out)[k - 1])) * step
 
   let delays[code] = out_time - in_time
+
+  * Time the rising output edge from 10 to 90 % of the supply
+  let low = 0.1 * v(VDD)[0]
+  let high = 0.9 * v(VDD)[0]
+  let k = first_out + floor(0.5 + mean(v(out)[first_out,last_out] lt low) * (last_out - first_out + 1))
+  let low_time = (k - 1 + (low - v(out)[k - 1]) / (v(out)[k] - v(out)[k - 1])) * step
+  let k = first_out + floor(0.5 + mean(v(out)[first_out,last_out] lt high) * (last_out - first_out + 1))
+  let high_time = (k - 1 + (high - v(out)[k - 1]) / (v(out)[k] - v(out)[k - 1])) * step
+  let edges[code] = high_time - low_time
   let now_ps = delays[code] * 1e12
-  echo code $&code delay $&now_ps ps
+  let edge_ps = edges[code] * 1e12
+  echo code $&code delay $&now_ps ps edge $&edge_ps ps
 
   * Average the buffer supply current over one input period
   if code eq 16
-    let current = -1e6 * mean(vdd_dut#branch[floor(1.5e-9 / step),floor(4.0e-9 / step)])
+    let current = -1e6 * mean(vdd_dut#branch[floor(1.65e-9 / step),floor(4.15e-9 / step)])
   end
   let code = code + 1
 end
 
 * Report delay, step, monotonicity and current
 let delay16 = delays[16] * 1e12
+let delay0 = delays[0] * 1e12
+let edge0 = edges[0] * 1e12
+let edge31 = edges[31] * 1e12
 let range = (delays[31] - delays[0]) * 1e12
 let trim_step = range / 31
 let monotonic = 1
@@ -82,6 +97,9 @@ while index < 32
   let index = index + 1
 end
 echo "delay_ps = $&delay16"
+echo "delay_code0_ps = $&delay0"
+echo "edge_code0_ps = $&edge0"
+echo "edge_code31_ps = $&edge31"
 echo "trim_step_ps = $&trim_step"
 echo "trim_range_ps = $&range"
 echo "trim_monotonic = $&monotonic"

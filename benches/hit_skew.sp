@@ -13,38 +13,9 @@ vhit hitsrc 0 pulse(0 {vdd} 21n 100p 100p 2n 4n)
 rhit hitsrc hitdrv 50
 xhitdrv hitdrv 0 0 vdrv vdrv hit sky130_fd_sc_hd__clkbuf_4
 
-* vbn from the replica bias with vctrl near the lock level of the corner
+* enable the array's own bias
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-* A corner that the supply alone does not name, such as slow and cold at 1.98 V, sets
-* vctrl_lock among its params, because the loop locks near 0.9 V there and not at 1.15 V.
-.param vctrl_lock = {vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 1.15 : 0.9)}
-vctl vset 0 {vctrl_lock}
-rctl vset vctrl 1k
-xbias en vctrl vbn vbn vfloor icp ready vdut 0 rakto_bias
-xcpdiode icp icp vdut vdut sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* load vbn with the tails of the 19 powered cells of the line, as in the macro
-* Without them the replica-bias amplifier drives a fraction of its load and can ring.
-xtail0 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail1 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail2 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail3 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail4 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail5 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail6 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail7 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail8 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail9 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail10 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail11 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail12 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail13 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail14 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail15 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail16 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail17 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xtail18 vdrv vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * every phase from one differential source through the 1 kohm of its interpolator node:
 * a ramp from -60 to +60 mV over 20 ns with HIT low, then +60 mV for the HIT edge
@@ -124,7 +95,7 @@ rpd3 spsrc ppd33 1k
 rnd3 snsrc pnd33 1k
 
 * the array, each q loaded by the D input inverter of sky130_fd_sc_hd__dfxtp_1
-xdut hit vbn pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
+xdut hit en pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
 + pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 pp16 pn16 pp17 pn17 pp18 pn18 pp19 pn19
 + pp20 pn20 pp21 pn21 pp22 pn22 pp23 pn23 pp24 pn24 pp25 pn25 pp26 pn26 pp27 pn27 pp28 pn28 pp29
 + pn29 pp30 pn30 pp31 pn31 ppdm2 pndm2 ppdm1 pndm1 ppd32 pnd32 ppd33 pnd33 q0 q1 q2 q3 q4 q5 q6

@@ -142,6 +142,36 @@ Trim non-monotonic at ss_cold
 Slow reset clamp
    Cause: a W = 2 um clamp switch took 9 ns to settle the loop capacitor. Fix: W = 8 um.
 
+Feedback buffer half a period slow
+   Cause: the buffer put its trim on a node driven by a skewed inverter with a 0.6 um NMOS,
+   behind four inverters, and the MOS trim caps kept about two thirds of their capacitance
+   with the bit clear, so the fbbuf bench read 638 ps at ss_cold at mid code (commit
+   a699fb9, 400 MHz input). Fix: the mirror amplifier drives one trim inverter with a
+   strong NMOS (tn falls as soon as amp rises) and one output driver for the PFD. The trim
+   caps are 1 x 1 um cap_mim_m3_1 with their bottom plates switched to VSS, and a cleared
+   plate floats, so a cleared bit adds only a switch junction. The bench now drives the
+   buffer at 800 MHz into the PFD and 22 fF of wire. At ss_cold it reads 249 ps at code 0
+   with an 83 ps rising edge, 3.24 ps a step on average and 101 ps of range (fbbuf bench,
+   schematic). Still open: 150 ps at code 0. Attempts, in a one-buffer deck at ss_cold:
+
+   1. Two inverters after the amplifier with MOS trim caps: 216 ps at code 0, and the caps
+      that give 124 ps of range cost about 80 ps at code 0 even with the bits clear.
+   2. A resistor-loaded input pair: the amplifier crosses mid-rail 17 ps after the input,
+      but its low level stays near 0.48 V, so the trim node cannot recover within the half
+      period at high codes.
+   3. One inverter after the amplifier with the trim on out: 180 to 197 ps, but edges of
+      148 to 172 ps into the PFD.
+   4. Two to three times the tail current: the amplifier still needs 75 to 100 ps to cross
+      mid-rail, because the input pair (0.84/0.15 um, fixed by the gate-only replicas on
+      taps 1 to 15) sits at 1.17 V of common mode and sees 90 ps input edges. An lvt pair
+      saved 11 ps and was not kept, because it would change the tap load that the replicas
+      copy.
+
+   The step shrinks from about 4.3 ps at low codes to 2.5 ps at the top, because tn does not
+   fully recover within the half period at 800 MHz with most of the caps switched in. The
+   buffer draws 224 uA at ss_cold and 259 uA at tt at code 16 and 800 MHz, most of it to
+   switch the trim caps and the 22 fF of wire.
+
 Device below the smallest model bin
    Cause: a 0.3 um wide NMOS has no model bin, and ngspice stops with "could not find a valid
    modelname". Fix: 0.42 um is the smallest width used.
@@ -342,8 +372,9 @@ Ringing vbn in a one-latch deck
    no load on vbn, and vbn rang between 0.58 and 0.93 V with a period of about 1 ns, which
    gave up to 40 decisions that flipped back as the input rose. Fix: every deck that biases
    the capture array from rakto_bias loads vbn with the gates of the 19 tails of the line,
-   as the circuit does (capture and hit_skew benches). The 36-latch capture bench at ss_cold
-   holds vbn within 0.862 to 0.868 V.
+   as the circuit does. The 36-latch capture bench at ss_cold held vbn within 0.862 to
+   0.868 V. Since the array has its own bias (see Capture array off its tuning on the
+   extracted core), the capture and hit_skew benches no longer use rakto_bias.
 
 Slow Q at ss_cold
    Cause: at 1.62 V and -40 C the StrongARM regenerated with a time constant of about 66 ps,
@@ -363,9 +394,10 @@ Wrong bits at ss, 1.98 V, -40 C
    Cause: the capture bench took its vctrl from the supply alone, 1.15 V at 1.98 V, while the
    loop locks near 0.90 V at this crossing (bias_loop), so the preamplifiers ran at a current
    that the circuit never sees and sampled more than 1 LSB early. Fix: the capture and
-   hit_skew benches take vctrl_lock as a parameter, which this crossed corner sets to 0.90 V;
-   the bench then reads 0 wrong bits and 348 ps from HIT to Q (signoff sim of
-   signoff/crossed/crossed.toml, commit 682dd1f, schematic).
+   hit_skew benches took vctrl_lock as a parameter, which this crossed corner set to 0.90 V;
+   the bench then read 0 wrong bits and 348 ps from HIT to Q (signoff sim of
+   signoff/crossed/crossed.toml, commit 682dd1f, schematic). With the array's own bias the
+   preamplifier current no longer depends on vctrl, and the parameter is gone.
 
 Model and trim
 --------------
@@ -429,6 +461,69 @@ Model wrap off the transistors by 0.22 to 0.39 LSB at tt
 
    Still open: the loop itself has no unique lock point (see Two lock points at ss_cold and
    Limit cycle at lock), so the model can only be as close as the loop is repeatable.
+
+Model runs without a figure
+   Cause: in run A 11 of the 32 model runs printed no DNL, INL or single shot. Three
+   attempts:
+
+   1. The latch offset is found by a search over +-254 mV, one HIT event a step, instead of
+      a fixed ladder of +-90 mV, which removes the runs whose offset lay beyond the ladder.
+      The wrap bin that moved against the trim at ss_hot samples 3 and 4 and ss_cold sample 3
+      came from the old trim table, whose steps were read on the first edge after a code
+      change.
+   2. A rule for a latch whose decision flips back: the first reading only clears the
+      operating point and is discarded, and the offset is the middle between the highest
+      level read 0 and the lowest read 1, which may overlap by up to 16 mV (about 2 ps),
+      because the latch remembers its last decision. A larger overlap fails the run.
+   3. A wider trim: 5.3 to 7.7 ps a step, covering about -92 to +81 ps at tt and -115 to
+      +105 ps at ss_cold. Over mismatch the static error spreads by about 33 ps sigma at tt
+      and 41 ps at ss_cold, so 3 sigma is still not covered.
+
+   In run C 25 of the 32 runs print figures (DNL 0.17 to 0.32 LSB, INL 0.14 to 0.30, single
+   shot 0.30 to 0.34), and 7 print none: the model's closed loop creeps without settling at
+   tt samples 1, 4 and 6 and ss_cold sample 5, settles beyond the reach of the fit at ss_hot
+   sample 3, and the wrap bin moves against the trim at ss_hot and ss_cold sample 2. Still
+   open, with the loop's limit cycle and the spread of the static error.
+
+Capture array off its tuning on the extracted core
+   Cause: each preamplifier tail was a W = 4 um copy on vbn of the cell tail, and its loads
+   are 16 um res_high_po, so the load drop followed the line's current and the poly corner.
+   When the replica's loads grew from 4.5 to 5.5 um for the extracted core, the latch inputs
+   fell low enough at the slow corners that the capture bench read 8 wrong bits at ss_hot and
+   992 and 1053 ps from HIT to Q at ss_hot and ss_cold (run C). Fix: the preamplifier tails
+   take their own bias from rakto_capbias, an amplifier that holds a replica preamplifier
+   (two loads in parallel, a pair device and a tail copy) at a drop of 13 % of VDD set by a
+   divider of like resistors. The array no longer loads vbn, and its port takes EN in place
+   of vbn. The capture bench prints the latch input common mode.
+
+Target drop of the capture bias
+   The drop trades preamplifier gain against the latch input common mode, and the two slow
+   corners pull in opposite directions. Capture bench, schematic, HIT to Q:
+
+   ============================  ========  =========  =========  ===========
+   Target                        ss_hot    ss_cold    tt         current, tt
+   ============================  ========  =========  =========  ===========
+   17 % of VDD                   528 ps                          2.43 mA
+   13 % of VDD (kept)            476 ps    513 ps     322 ps     2.14 mA
+   11 % of VDD                             535 ps     1 bit off  2.00 mA
+   0.3 of a PMOS Vsg             531 ps    525 ps
+   ============================  ========  =========  =========  ===========
+
+   The measured drop is about a third above the target (0.305 V at tt for 0.234 V), because
+   the average of the latch inputs also carries the StrongARM kickback.
+
+Late phase reverses a decision at ss_cold
+   Cause: the latches that set the HIT to Q figure are those whose phase crosses just after
+   the effective sampling instant, so the figure moves by tens of ps with any change of the
+   latch (M1 at 3, 4 and 6 um gave 708, 513 and 590 ps at ss_cold, M4 and M5 at 3 um
+   539 and 574 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
+   pair, opened by the latch clock (23 wrong bits at ss_hot, 947 ps, because the latch then
+   samples the preamplifier output about 2 LSB early), and the same switches opened one gate
+   delay later (6 wrong bits and 609 ps at ss_cold). Neither was kept. Still open: 513 ps at
+   ss_cold and 521 ps at the crossed corner ss, 1.62 V, 105 C with low poly resistance, against
+   500 ps.
+
+Limit cycle at lock), so the model can only be as close as the loop is repeatable.
 
 Model runs without a figure
    Cause: in run A 11 of the 32 model runs printed no DNL, INL or single shot. Three

@@ -1,6 +1,6 @@
 * RAKTO capture array
 
-.subckt rakto_capture hit vbn ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p
+.subckt rakto_capture hit en ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p
 + ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n ph9_p ph9_n ph10_p ph10_n ph11_p ph11_n ph12_p
 + ph12_n ph13_p ph13_n ph14_p ph14_n ph15_p ph15_n ph16_p ph16_n ph17_p ph17_n ph18_p ph18_n
 + ph19_p ph19_n ph20_p ph20_n ph21_p ph21_n ph22_p ph22_n ph23_p ph23_n ph24_p ph24_n ph25_p
@@ -11,45 +11,50 @@
 * buffer HIT into eight branches
 xtree hit c0 c1 c2 c3 c4 c5 c6 c7 hit_late VPWR VSS rakto_hitbuf
 
+* bias the preamplifier tails
+* The tails take their current from a replica of a preamplifier with poly loads, so the
+* latch inputs sit a fixed share of VDD below VDD whatever the line draws.
+xbias en nbias VPWR VSS rakto_capbias
+
 * sample each phase, four latches on a branch
-xs0 ph0_p ph0_n c0 vbn q0 qb0 VPWR VSS rakto_saff
-xs1 ph1_p ph1_n c0 vbn q1 qb1 VPWR VSS rakto_saff
-xs2 ph2_p ph2_n c0 vbn q2 qb2 VPWR VSS rakto_saff
-xs3 ph3_p ph3_n c0 vbn q3 qb3 VPWR VSS rakto_saff
-xs4 ph4_p ph4_n c1 vbn q4 qb4 VPWR VSS rakto_saff
-xs5 ph5_p ph5_n c1 vbn q5 qb5 VPWR VSS rakto_saff
-xs6 ph6_p ph6_n c1 vbn q6 qb6 VPWR VSS rakto_saff
-xs7 ph7_p ph7_n c1 vbn q7 qb7 VPWR VSS rakto_saff
-xs8 ph8_p ph8_n c2 vbn q8 qb8 VPWR VSS rakto_saff
-xs9 ph9_p ph9_n c2 vbn q9 qb9 VPWR VSS rakto_saff
-xs10 ph10_p ph10_n c2 vbn q10 qb10 VPWR VSS rakto_saff
-xs11 ph11_p ph11_n c2 vbn q11 qb11 VPWR VSS rakto_saff
-xs12 ph12_p ph12_n c3 vbn q12 qb12 VPWR VSS rakto_saff
-xs13 ph13_p ph13_n c3 vbn q13 qb13 VPWR VSS rakto_saff
-xs14 ph14_p ph14_n c3 vbn q14 qb14 VPWR VSS rakto_saff
-xs15 ph15_p ph15_n c3 vbn q15 qb15 VPWR VSS rakto_saff
-xs16 ph16_p ph16_n c4 vbn q16 qb16 VPWR VSS rakto_saff
-xs17 ph17_p ph17_n c4 vbn q17 qb17 VPWR VSS rakto_saff
-xs18 ph18_p ph18_n c4 vbn q18 qb18 VPWR VSS rakto_saff
-xs19 ph19_p ph19_n c4 vbn q19 qb19 VPWR VSS rakto_saff
-xs20 ph20_p ph20_n c5 vbn q20 qb20 VPWR VSS rakto_saff
-xs21 ph21_p ph21_n c5 vbn q21 qb21 VPWR VSS rakto_saff
-xs22 ph22_p ph22_n c5 vbn q22 qb22 VPWR VSS rakto_saff
-xs23 ph23_p ph23_n c5 vbn q23 qb23 VPWR VSS rakto_saff
-xs24 ph24_p ph24_n c6 vbn q24 qb24 VPWR VSS rakto_saff
-xs25 ph25_p ph25_n c6 vbn q25 qb25 VPWR VSS rakto_saff
-xs26 ph26_p ph26_n c6 vbn q26 qb26 VPWR VSS rakto_saff
-xs27 ph27_p ph27_n c6 vbn q27 qb27 VPWR VSS rakto_saff
-xs28 ph28_p ph28_n c7 vbn q28 qb28 VPWR VSS rakto_saff
-xs29 ph29_p ph29_n c7 vbn q29 qb29 VPWR VSS rakto_saff
-xs30 ph30_p ph30_n c7 vbn q30 qb30 VPWR VSS rakto_saff
-xs31 ph31_p ph31_n c7 vbn q31 qb31 VPWR VSS rakto_saff
+xs0 ph0_p ph0_n c0 nbias q0 qb0 VPWR VSS rakto_saff
+xs1 ph1_p ph1_n c0 nbias q1 qb1 VPWR VSS rakto_saff
+xs2 ph2_p ph2_n c0 nbias q2 qb2 VPWR VSS rakto_saff
+xs3 ph3_p ph3_n c0 nbias q3 qb3 VPWR VSS rakto_saff
+xs4 ph4_p ph4_n c1 nbias q4 qb4 VPWR VSS rakto_saff
+xs5 ph5_p ph5_n c1 nbias q5 qb5 VPWR VSS rakto_saff
+xs6 ph6_p ph6_n c1 nbias q6 qb6 VPWR VSS rakto_saff
+xs7 ph7_p ph7_n c1 nbias q7 qb7 VPWR VSS rakto_saff
+xs8 ph8_p ph8_n c2 nbias q8 qb8 VPWR VSS rakto_saff
+xs9 ph9_p ph9_n c2 nbias q9 qb9 VPWR VSS rakto_saff
+xs10 ph10_p ph10_n c2 nbias q10 qb10 VPWR VSS rakto_saff
+xs11 ph11_p ph11_n c2 nbias q11 qb11 VPWR VSS rakto_saff
+xs12 ph12_p ph12_n c3 nbias q12 qb12 VPWR VSS rakto_saff
+xs13 ph13_p ph13_n c3 nbias q13 qb13 VPWR VSS rakto_saff
+xs14 ph14_p ph14_n c3 nbias q14 qb14 VPWR VSS rakto_saff
+xs15 ph15_p ph15_n c3 nbias q15 qb15 VPWR VSS rakto_saff
+xs16 ph16_p ph16_n c4 nbias q16 qb16 VPWR VSS rakto_saff
+xs17 ph17_p ph17_n c4 nbias q17 qb17 VPWR VSS rakto_saff
+xs18 ph18_p ph18_n c4 nbias q18 qb18 VPWR VSS rakto_saff
+xs19 ph19_p ph19_n c4 nbias q19 qb19 VPWR VSS rakto_saff
+xs20 ph20_p ph20_n c5 nbias q20 qb20 VPWR VSS rakto_saff
+xs21 ph21_p ph21_n c5 nbias q21 qb21 VPWR VSS rakto_saff
+xs22 ph22_p ph22_n c5 nbias q22 qb22 VPWR VSS rakto_saff
+xs23 ph23_p ph23_n c5 nbias q23 qb23 VPWR VSS rakto_saff
+xs24 ph24_p ph24_n c6 nbias q24 qb24 VPWR VSS rakto_saff
+xs25 ph25_p ph25_n c6 nbias q25 qb25 VPWR VSS rakto_saff
+xs26 ph26_p ph26_n c6 nbias q26 qb26 VPWR VSS rakto_saff
+xs27 ph27_p ph27_n c6 nbias q27 qb27 VPWR VSS rakto_saff
+xs28 ph28_p ph28_n c7 nbias q28 qb28 VPWR VSS rakto_saff
+xs29 ph29_p ph29_n c7 nbias q29 qb29 VPWR VSS rakto_saff
+xs30 ph30_p ph30_n c7 nbias q30 qb30 VPWR VSS rakto_saff
+xs31 ph31_p ph31_n c7 nbias q31 qb31 VPWR VSS rakto_saff
 
 * load the end phases with latches that never clock
-xs_dm2 dm2_p dm2_n VSS vbn q_dm2 qb_dm2 VPWR VSS rakto_saff
-xs_dm1 dm1_p dm1_n VSS vbn q_dm1 qb_dm1 VPWR VSS rakto_saff
-xs_d32 d32_p d32_n VSS vbn q_d32 qb_d32 VPWR VSS rakto_saff
-xs_d33 d33_p d33_n VSS vbn q_d33 qb_d33 VPWR VSS rakto_saff
+xs_dm2 dm2_p dm2_n VSS nbias q_dm2 qb_dm2 VPWR VSS rakto_saff
+xs_dm1 dm1_p dm1_n VSS nbias q_dm1 qb_dm1 VPWR VSS rakto_saff
+xs_d32 d32_p d32_n VSS nbias q_d32 qb_d32 VPWR VSS rakto_saff
+xs_d33 d33_p d33_n VSS nbias q_d33 qb_d33 VPWR VSS rakto_saff
 
 * Floorplan: the array sits directly below the core, one 11 um latch column under each
 * phase, so slice k (22 um pitch) feeds the two columns under it and the four dummy
@@ -128,6 +133,9 @@ cwire_d32_p d32_p VSS 2.25f
 cwire_d32_n d32_n VSS 2.25f
 cwire_d33_p d33_p VSS 2.25f
 cwire_d33_n d33_n VSS 2.25f
+
+* add estimated bias wire along the 36 columns, 400 um at 0.15 fF/um
+cwire_nbias nbias VSS 60f
 
 * strap the far ends of the branches on met2
 * The strap averages the eight branch drivers, so the mismatch of one branch inverter no

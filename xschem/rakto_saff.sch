@@ -7,7 +7,7 @@ E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 60 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -400 420 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -400 420 0 0 {name=p4 lab=nbias}
 C {devices/opin.sym} -400 180 0 0 {name=p5 lab=q}
 C {devices/opin.sym} -400 240 0 0 {name=p6 lab=qb}
 C {devices/iopin.sym} -400 300 0 0 {name=p7 lab=VDD}
@@ -155,15 +155,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RA1 L=16 model=res_high
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l302 sig_type=std_logic lab=VSS}
-T {load 17 kohm: gain 2.7 at tt and 3.8 at ss_cold, where the output common mode stays at 1.2 V for a fast latch} 740 1670 0 0 0.2 0.2 {}
+T {load 15 kohm: its drop at balance is the 13 % of VDD that rakto_capbias holds in its replica} 740 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=RA2 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1570 0 0 {name=l310 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=l311 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {load 17 kohm} 1140 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MA5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load} 1140 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MA5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l216 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l217 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l217 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l218 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {tail on vbn: 1/10 of a delay cell tail, about 32 uA at tt and 46 uA at ss_cold} 1540 1670 0 0 0.2 0.2 {}
+T {tail from rakto_capbias, about 36 uA at tt; L=0.5 so it copies the replica tail} 1540 1670 0 0 0.2 0.2 {}
