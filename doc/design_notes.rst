@@ -365,7 +365,43 @@ Supply detector never ready at ss, 105 C with low poly resistance
    detector alone, 6 of 8 mismatch samples never become ready there. A trial with MS1 at
    twice the W/L halved the poly sensitivity (83 mV between the two ss_hot resistor corners)
    but more than tripled the temperature spread, so the locked trips no longer fit between
-   1.34 V and 1.59 V. Still open: a comparator threshold that is a ratio of like resistors.
+   1.34 V and 1.59 V. The faster detector below has the same structure, and bias_trip at
+   that crossing still finds ready low at the full 1.62 V in all 8 samples (signoff sim of
+   signoff/crossed/crossed.toml, schematic).
+
+   The threshold is the gate voltage of MS1 at a current of (VDD - Vgs) / RREF, and MS1
+   sits near its zero temperature coefficient, so its overdrive (about 0.3 V) turns every
+   per cent of resistance into about 0.15 % of trip voltage. Degenerating MS1 with a like
+   resistor does not help, because the resistor drop is fixed by the ratio while the
+   overdrive still follows the current. A threshold that is a ratio of like resistors needs
+   a second, poly-independent term of opposite temperature slope, such as the difference
+   of two gate voltages at unequal current densities in weak inversion, scaled by a
+   resistor ratio. Still open.
+
+Supply detector slow after EN
+   Cause: the detector mirror (MS8 into the wide diode MS9 and MS2, about 0.8 pF of gate)
+   was charged by 20 uA, and the 14 ns filter on the divider let dv approach its final
+   value, only a few per cent above the threshold at 1.62 V, over about 100 ns. bias_ready
+   came 54 ns after EN at tt and 99 ns at ss_hot (bias_ready deck, schematic, commit
+   6c5701a). Fix: MS8 three times wider (60 uA) with MS1 at W/L = 3/2 for the same current
+   density, and a 6 x 6 um filter cap (about 4 ns). A start delay that follows the replica
+   (an RC from rdb into an inverter whose threshold sits near VDD - abs(Vtp)) keeps ready
+   low until vctrl has reached V_floor, because the faster detector alone would release
+   the loop before the floor follower settles at ff_cold. RS1 moves to 94 um to centre the
+   trips again. bias_ready now comes 18.4, 24.8, 33.5 and 33.1 ns after EN at ff_cold, tt,
+   ss_hot and ss_cold (bias_ready deck), and the floor still settles first (bias_startup
+   floor margin 0.7 ns at ff_cold, 9.9 ns at ss_cold and 10.9 ns at ss_hot). The hysteresis
+   is 44 to 53 mV against 62 to 94 mV before. With 8 mismatch samples (bias_trip,
+   schematic):
+
+   ========  ==============  ==============  ========
+   Corner    Rising (V)      Falling (V)     Row
+   ========  ==============  ==============  ========
+   tt        1.498 to 1.533  1.449 to 1.485  1.28
+   ss_hot    1.501 to 1.539  1.456 to 1.494  1.34
+   ss_cold   1.536 to 1.566  1.486 to 1.521  1.41
+   ff_cold   1.491 to 1.522  1.438 to 1.474  1.22
+   ========  ==============  ==============  ========
 
 Ringing vbn in a one-latch deck
    Cause: a latch-offset deck biased a single preamplifier from a replica bias with almost

@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 3220 1200 0 0 {name=l162 lab=VSS}
 T {nand: ready needs both the replica and the supply} 3260 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MD11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1170 0 0 {name=l163 lab=nmid}
-C {devices/lab_pin.sym} 3620 1230 0 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 3620 1230 0 0 {name=l164 lab=nmid2}
 C {devices/lab_pin.sym} 3580 1200 0 0 {name=l165 lab=vok}
 C {devices/lab_pin.sym} 3620 1200 0 0 {name=l166 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1200 0 0 {name=MD8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 4420 1230 0 0 {name=l172 lab=VSS}
 C {devices/lab_pin.sym} 4380 1200 0 0 {name=l173 lab=rdc}
 C {devices/lab_pin.sym} 4420 1200 0 0 {name=l174 lab=VSS}
 T {supply detector} 0 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=97.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=94 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l175 lab=rtop}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l176 lab=dv}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l177 lab=VSS}
@@ -267,19 +267,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=153.6 model=res_h
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l178 lab=dv}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=dh}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l180 lab=VSS}
-T {with RS1: ready rises near 1.55 V and falls near 1.46 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {with RS1: ready rises near 1.55 V and falls near 1.50 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l181 lab=sd}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l183 lab=dv}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l184 lab=VSS}
-T {W*L = 8 um2: with MS8, MS2 and MS9 the trips spread by about 15 mV sigma} 1260 1580 0 0 0.2 0.2 {}
+T {W/L = 1.5 at 30 uA, the current density that sets the trips; L=2 keeps the gate on dv small} 1260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=MS2 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l186 lab=sd}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l187 lab=spd}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l188 lab=VDD}
-T {half of MS9: 10 uA into the comparator} 1660 1580 0 0 0.2 0.2 {}
+T {half of MS9: 30 uA into the comparator} 1660 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1570 0 0 {name=l189 lab=VDD}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l190 lab=sd}
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} 2820 1570 0 0 {name=l197 lab=vok}
 C {devices/lab_pin.sym} 2820 1630 0 0 {name=l198 lab=VSS}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l199 lab=sd}
 C {devices/lab_pin.sym} 2820 1600 0 0 {name=l200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1600 0 0 {name=MS8 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1600 0 0 {name=MS8 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1570 0 0 {name=l218 lab=spd}
 C {devices/lab_pin.sym} 3220 1630 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 3180 1600 0 0 {name=l220 lab=nref}
 C {devices/lab_pin.sym} 3220 1600 0 0 {name=l221 lab=VSS}
-T {own mirror of the reference, 20 uA; L=2 for matching} 3260 1580 0 0 0.2 0.2 {}
+T {own mirror of the reference, 60 uA; L=2 for matching; three times the old current slews the MS9 and MS2 gates in about 10 ns} 3260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 1600 0 0 {name=MS9 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1570 0 0 {name=l222 lab=VDD}
 C {devices/lab_pin.sym} 3620 1630 0 0 {name=l223 lab=spd}
@@ -336,7 +336,54 @@ C {devices/lab_pin.sym} -20 2800 0 0 {name=l213 lab=vok}
 C {devices/lab_pin.sym} 20 2830 0 0 {name=l214 lab=vokb}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l215 lab=VDD}
 T {static signal} -60 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CSF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3100 0 0 {name=CSF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3070 0 0 {name=l216 lab=dv}
 C {devices/lab_pin.sym} 0 3130 0 0 {name=l217 lab=VSS}
-T {about 14 ns with the divider: a supply glitch of a few ns does not trip ready, and ready waits for vctrl to reach V_floor at EN} -60 3150 0 0 0.2 0.2 {}
+T {about 4 ns with the divider: a supply glitch of a few ns does not trip ready} -60 3150 0 0 0.2 0.2 {}
+T {start delay} 0 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3600 0 0 {name=RDL L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 3570 0 0 {name=l601 lab=rdb}
+C {devices/lab_pin.sym} 0 3630 0 0 {name=l602 lab=ed}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l603 lab=VSS}
+T {about 95 kohm: with CDL, ready waits 9 to 13 ns after the replica regulates, so vctrl reaches V_floor first} -60 3670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3600 0 0 {name=CDL model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 3570 0 0 {name=l604 lab=ed}
+C {devices/lab_pin.sym} 400 3630 0 0 {name=l605 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=MDR L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3570 0 0 {name=l606 lab=ed}
+C {devices/lab_pin.sym} 780 3600 0 0 {name=l607 lab=rd}
+C {devices/lab_pin.sym} 820 3630 0 0 {name=l608 lab=VSS}
+C {devices/lab_pin.sym} 820 3600 0 0 {name=l609 lab=VSS}
+T {empties CDL while the replica is not ready, so even a short EN pulse restarts the delay} 740 3670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3600 0 0 {name=MDE1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3570 0 0 {name=l610 lab=edb}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=l611 lab=ed}
+C {devices/lab_pin.sym} 1220 3630 0 0 {name=l612 lab=VSS}
+C {devices/lab_pin.sym} 1220 3600 0 0 {name=l613 lab=VSS}
+T {threshold near VDD - |Vtp|: the fast corners, where the RC is short, cross later, which evens out the delay} 1140 3670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3600 0 0 {name=MDE2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3630 0 0 {name=l614 lab=edb}
+C {devices/lab_pin.sym} 1580 3600 0 0 {name=l615 lab=ed}
+C {devices/lab_pin.sym} 1620 3570 0 0 {name=l616 lab=VDD}
+C {devices/lab_pin.sym} 1620 3600 0 0 {name=l617 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3600 0 0 {name=MDE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3570 0 0 {name=l618 lab=edd}
+C {devices/lab_pin.sym} 1980 3600 0 0 {name=l619 lab=edb}
+C {devices/lab_pin.sym} 2020 3630 0 0 {name=l620 lab=VSS}
+C {devices/lab_pin.sym} 2020 3600 0 0 {name=l621 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3600 0 0 {name=MDE4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 3630 0 0 {name=l622 lab=edd}
+C {devices/lab_pin.sym} 2380 3600 0 0 {name=l623 lab=edb}
+C {devices/lab_pin.sym} 2420 3570 0 0 {name=l624 lab=VDD}
+C {devices/lab_pin.sym} 2420 3600 0 0 {name=l625 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3600 0 0 {name=MD12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 3570 0 0 {name=l626 lab=nmid2}
+C {devices/lab_pin.sym} 2780 3600 0 0 {name=l627 lab=edd}
+C {devices/lab_pin.sym} 2820 3630 0 0 {name=l628 lab=VSS}
+C {devices/lab_pin.sym} 2820 3600 0 0 {name=l629 lab=VSS}
+T {third nand input: the start delay} 2740 3670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 3600 0 0 {name=MD13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 3630 0 0 {name=l630 lab=rdc}
+C {devices/lab_pin.sym} 3180 3600 0 0 {name=l631 lab=edd}
+C {devices/lab_pin.sym} 3220 3570 0 0 {name=l632 lab=VDD}
+C {devices/lab_pin.sym} 3220 3600 0 0 {name=l633 lab=VDD}
