@@ -168,9 +168,21 @@ Feedback buffer half a period slow
       copy.
 
    The step shrinks from about 4.3 ps at low codes to 2.5 ps at the top, because tn does not
-   fully recover within the half period at 800 MHz with most of the caps switched in. The
-   buffer draws 224 uA at ss_cold and 259 uA at tt at code 16 and 800 MHz, most of it to
-   switch the trim caps and the 22 fF of wire.
+   fully recover within the half period at 800 MHz with most of the caps switched in. At the
+   fast corner the strong trim driver leaves a small range. fbbuf bench, schematic, at
+   800 MHz:
+
+   ==========================  =======  =======  ========  =======
+   Figure                      tt       ss_hot   ss_cold   ff_cold
+   ==========================  =======  =======  ========  =======
+   delay at code 0 (ps)        180.8    280.7    249.2     123.9
+   delay at code 16 (ps)       229.6    360.7    325.6     152.0
+   rising edge at code 0 (ps)  61.9     81.4     82.8      48.9
+   mean trim step (ps)         2.72     3.59     3.24      1.65
+   current at code 16 (uA)     259      225      224       307
+   ==========================  =======  =======  ========  =======
+
+   Most of the current switches the trim caps and the 22 fF of wire.
 
 Device below the smallest model bin
    Cause: a 0.3 um wide NMOS has no model bin, and ngspice stops with "could not find a valid
