@@ -660,15 +660,11 @@ xhitdriver hitsource 0 0 vbench vbench hit sky130_fd_sc_hd__clkbuf_4
 * phases held at the crossing common mode, through the interpolator impedance
 {chr(10).join(sources)}
 
-* preamplifier tails from the replica bias at the lock vctrl
+* preamplifier tails on the array's own bias
 ven en 0 {vdd}
-vset vset 0 {vctrl}
-rset vset vctrl 1k
-xbias en vctrl vbn vbn vfloor icp ready vbench 0 rakto_bias
-xcpdiode icp icp vbench vbench sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Q drives only its wire inside rakto_capture, because the D pins do not move the decision
-xcapture hit vbn {phase_ports} {dummy_ports} {q_ports} hit_late vdut 0 rakto_capture
+xcapture hit en {phase_ports} {dummy_ports} {q_ports} hit_late vdut 0 rakto_capture
 
 .option klu
 
@@ -778,8 +774,9 @@ rdiff inn incm 1
 xcell inp inn tp tn vctrl vbn vsupply 0 rakto_dcell
 xnext tp tn np nn vctrl vbn vsupply 0 rakto_dcell
 xinterp tp tn np nn pep pen pop pon 0 rakto_interp
-xeven pep pen 0 vbn qe qbe vsupply 0 rakto_saff
-xodd pop pon 0 vbn qo qbo vsupply 0 rakto_saff
+xcapbias en nbias vsupply 0 rakto_capbias
+xeven pep pen 0 nbias qe qbe vsupply 0 rakto_saff
+xodd pop pon 0 nbias qo qbo vsupply 0 rakto_saff
 cnext_p np 0 40f
 cnext_n nn 0 40f
 
@@ -787,7 +784,7 @@ cnext_n nn 0 40f
 vlatch lcm 0 {phase_common_v:.5f}
 vldiff lp lcm dc 0 ac 1
 rldiff ln lcm 1
-xlatch lp ln 0 vbn lq lqb vsupply 0 rakto_saff
+xlatch lp ln 0 nbias lq lqb vsupply 0 rakto_saff
 
 .control
 set num_threads=1

@@ -41,9 +41,9 @@ def preamplifier(netlist):
     if not match:
         raise BenchError("rakto_saff is not in the netlist")
     ports = match.group(1).split()
-    if ports[:4] != ["inp", "inn", "clk", "vbn"] or ports[-2:] != ["VDD", "VSS"]:
+    if ports[:4] != ["inp", "inn", "clk", "nbias"] or ports[-2:] != ["VDD", "VSS"]:
         raise BenchError(f"unexpected rakto_saff ports: {' '.join(ports)}")
-    front = {"inp", "inn", "vbn", "ap", "an", "pt", "VDD", "VSS"}
+    front = {"inp", "inn", "nbias", "ap", "an", "pt", "VDD", "VSS"}
     devices = []
     for line in match.group(2).splitlines():
         fields = line.split()
@@ -55,15 +55,16 @@ def preamplifier(netlist):
     gates = [line for line in devices if line.split()[2] in ("inp", "inn")]
     if len(gates) != 2:
         raise BenchError(f"found {len(gates)} preamplifier input devices in rakto_saff, expected 2")
-    return ".subckt restart_preamp inp inn vbn VDD VSS\n" + "\n".join(devices) + "\n.ends restart_preamp\n"
+    return ".subckt restart_preamp inp inn nbias VDD VSS\n" + "\n".join(devices) + "\n.ends restart_preamp\n"
 
 
 def phase_load(netlist):
     """rakto_capture cut down to the line's real next stage: its phase wires and preamplifiers.
 
     HIT stays low through the whole run, so the latches and the HIT tree only cost time
-    (about half of it). Each rakto_saff becomes the preamplifier at its front, and any
-    line that touches no phase node is dropped.
+    (about half of it). Each rakto_saff becomes the preamplifier at its front, the
+    preamplifiers keep their own bias, and any line that touches neither a phase node nor
+    that bias is dropped.
     """
     text = re.sub(r"\n\+", " ", (ROOT / "spice/rakto_capture.spice").read_text())
     kept = []
@@ -74,9 +75,10 @@ def phase_load(netlist):
         if fields[0].lower() == ".subckt":
             kept.append(line)
         elif fields[-1] == "rakto_saff":
-            name, inp, inn, _, vbn, _, _, supply, ground, _ = fields
-            kept.append(f"{name} {inp} {inn} {vbn} {supply} {ground} restart_preamp")
-        elif any(PHASE_NET.match(node) for node in fields[1:3]):
+            name, inp, inn, _, nbias, _, _, supply, ground, _ = fields
+            kept.append(f"{name} {inp} {inn} {nbias} {supply} {ground} restart_preamp")
+        elif fields[-1] == "rakto_capbias" or "nbias" in fields[1:3] or \
+                any(PHASE_NET.match(node) for node in fields[1:3]):
             kept.append(line)
     if sum(1 for line in kept if line.endswith("restart_preamp")) != PHASES + 4:
         raise BenchError("rakto_capture does not hold one rakto_saff on each of the 36 phase nodes")
