@@ -558,7 +558,9 @@ Target drop of the capture bias
    ============================  ========  =========  =========  ===========
 
    The measured drop is about a third above the target (0.305 V at tt for 0.234 V), because
-   the average of the latch inputs also carries the StrongARM kickback.
+   the average of the latch inputs also carries the StrongARM kickback. At tt the array
+   draws 1.37 mA with HIT idle (the 36 preamplifiers and rakto_capbias) and 2.14 mA with
+   HIT at 200 MHz, where the HIT tree and the latch nodes take the rest.
 
 Late phase reverses a decision at ss_cold
    Cause: the latches that set the HIT to Q figure are those whose phase crosses just after
