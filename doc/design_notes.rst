@@ -379,7 +379,11 @@ Supply detector never ready at ss, 105 C with low poly resistance
    but more than tripled the temperature spread, so the locked trips no longer fit between
    1.34 V and 1.59 V. The faster detector below has the same structure, and bias_trip at
    that crossing still finds ready low at the full 1.62 V in all 8 samples (signoff sim of
-   signoff/crossed/crossed.toml, schematic).
+   signoff/crossed/crossed.toml, schematic). The same deck with the supply held at 1.95 V
+   reads a rising trip of 1.644 V and a falling trip of 1.595 V for sample 1, about 110 mV
+   above ss_hot with high poly resistance. Moving every trip down far enough to bring that
+   corner under 1.59 V would leave the falling trips at ss_cold within a few mV of their
+   1.41 V row.
 
    The threshold is the gate voltage of MS1 at a current of (VDD - Vgs) / RREF, and MS1
    sits near its zero temperature coefficient, so its overdrive (about 0.3 V) turns every
