@@ -570,7 +570,8 @@ Late phase reverses a decision at ss_cold
    Cause: the latches that set the HIT to Q figure are those whose phase crosses just after
    the effective sampling instant, so the figure moves by tens of ps with any change of the
    latch (M1 at 3, 4 and 6 um gave 708, 513 and 590 ps at ss_cold, M4 and M5 at 3 um
-   539 and 574 ps, M6 and M7 at 3 um 630 ps, a target drop of 15 % of VDD 566 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
+   539 and 574 ps, M6 and M7 at 3 um 630 ps, a target drop of 15 % of VDD 566 ps, output
+   precharge M8 and M9 at 0.42 um 522 ps, input pair M2 and M3 at 2 um 516 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
    pair, opened by the latch clock (23 wrong bits at ss_hot, 947 ps, because the latch then
    samples the preamplifier output about 2 LSB early), and the same switches opened one gate
    delay later (6 wrong bits and 609 ps at ss_cold). Neither was kept. Still open: 513 ps at
