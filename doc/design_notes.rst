@@ -435,7 +435,11 @@ Supply detector never ready at ss, 105 C with low poly resistance
    but more than tripled the temperature spread, so the locked trips no longer fit between
    1.34 V and 1.59 V. The faster detector below has the same structure, and bias_trip at
    that crossing still finds ready low at the full 1.62 V in all 8 samples (signoff sim of
-   signoff/crossed/crossed.toml, schematic).
+   signoff/crossed/crossed.toml, schematic). The same deck with the supply held at 1.95 V
+   reads a rising trip of 1.644 V and a falling trip of 1.595 V for sample 1, about 110 mV
+   above ss_hot with high poly resistance. Moving every trip down far enough to bring that
+   corner under 1.59 V would leave the falling trips at ss_cold within a few mV of their
+   1.41 V row.
 
    The threshold is the gate voltage of MS1 at a current of (VDD - Vgs) / RREF, and MS1
    sits near its zero temperature coefficient, so its overdrive (about 0.3 V) turns every
@@ -614,13 +618,16 @@ Target drop of the capture bias
    ============================  ========  =========  =========  ===========
 
    The measured drop is about a third above the target (0.305 V at tt for 0.234 V), because
-   the average of the latch inputs also carries the StrongARM kickback.
+   the average of the latch inputs also carries the StrongARM kickback. At tt the array
+   draws 1.37 mA with HIT idle (the 36 preamplifiers and rakto_capbias) and 2.14 mA with
+   HIT at 200 MHz, where the HIT tree and the latch nodes take the rest.
 
 Late phase reverses a decision at ss_cold
    Cause: the latches that set the HIT to Q figure are those whose phase crosses just after
    the effective sampling instant, so the figure moves by tens of ps with any change of the
    latch (M1 at 3, 4 and 6 um gave 708, 513 and 590 ps at ss_cold, M4 and M5 at 3 um
-   539 and 574 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
+   539 and 574 ps, M6 and M7 at 3 um 630 ps, a target drop of 15 % of VDD 566 ps, output
+   precharge M8 and M9 at 0.42 um 522 ps, input pair M2 and M3 at 2 um 516 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
    pair, opened by the latch clock (23 wrong bits at ss_hot, 947 ps, because the latch then
    samples the preamplifier output about 2 LSB early), and the same switches opened one gate
    delay later (6 wrong bits and 609 ps at ss_cold). Neither was kept. Still open: 513 ps at
