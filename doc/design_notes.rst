@@ -634,38 +634,6 @@ Late phase reverses a decision at ss_cold
    ss_cold and 521 ps at the crossed corner ss, 1.62 V, 105 C with low poly resistance, against
    500 ps.
 
-Limit cycle at lock), so the model can only be as close as the loop is repeatable.
-
-Model runs without a figure
-   Cause: in run A 11 of the 32 model runs printed no DNL, INL or single shot. Three
-   attempts:
-
-   1. The latch offset is found by a search over +-254 mV, one HIT event a step, instead of
-      a fixed ladder of +-90 mV, which removes the runs whose offset lay beyond the ladder.
-      The wrap bin that moved against the trim at ss_hot samples 3 and 4 and ss_cold sample 3
-      came from the old trim table, whose steps were read on the first edge after a code
-      change.
-   2. A rule for a latch whose decision flips back: the first reading only clears the
-      operating point and is discarded, and the offset is the middle between the highest
-      level read 0 and the lowest read 1, which may overlap by up to 16 mV (about 2 ps),
-      because the latch remembers its last decision. A larger overlap fails the run.
-   3. A wider trim: 5.3 to 7.7 ps a step, covering about -92 to +81 ps at tt and -115 to
-      +105 ps at ss_cold. Over mismatch the static error spreads by about 33 ps sigma at tt
-      and 41 ps at ss_cold, so 3 sigma is still not covered.
-
-   In run C 25 of the 32 runs print figures (DNL 0.17 to 0.32 LSB, INL 0.14 to 0.30, single
-   shot 0.30 to 0.34), and 7 print none: the model's closed loop creeps without settling at
-   tt samples 1, 4 and 6 and ss_cold sample 5, settles beyond the reach of the fit at ss_hot
-   sample 3, and the wrap bin moves against the trim at ss_hot and ss_cold sample 2. Still
-   open, with the loop's limit cycle and the spread of the static error.
-
-Capture array off its tuning on the extracted core
-   Cause: the replica's loads grew from 4.5 to 5.5 um with the delay cell's loads, which
-   moves vbn at every vctrl, and the preamplifiers of the capture array are biased from
-   vbn. The capture array had been tuned at the old bias (0 wrong bits and 557 to 590 ps
-   from HIT to Q at the slow corners); at the new one the capture bench reads 8 wrong bits
-   at ss_hot and 992 and 1053 ps at ss_hot and ss_cold (run C). Not yet retuned.
-
 Limit cycle at lock
    Cause: not found. Near zero error the closed loop sits in a periodic pattern: 6 cycles
    of +-0.01 LSB at tt and 5 cycles of +-0.02 LSB at ff_cold on the schematic core (run A),
