@@ -67,6 +67,13 @@ Bisection void on a slow point
    measure failed and voided the run. Fix: the deck counts tap 16 crossings first and marks a
    point with fewer than three as too slow.
 
+Bias start-up slowed by a smaller amplifier output
+   Cause: to save 120 uA the amplifier's output mirrors were cut from x6 to x3, and vbn then
+   settled to 1 % in 67.7 ns at tt and 73.4 ns at ss_hot after EN (bias_startup, commit
+   5ab6325, limit 50), because the output stage slews the gates of all 19 tails. Fix: the
+   output is back at x6, which reads 30.1 ns at tt, 36.1 ns at ss_hot and 27.8 ns at ss_cold
+   (commit d6bc110, extracted core).
+
 Even and odd bins alternate by a quarter LSB
    Cause: each tap settles slowly after its zero crossing and leaves its starting level
    late, so the sum of two tap edges 78 ps apart crosses after their midpoint. The odd
@@ -557,8 +564,11 @@ Supply current over its limit on the extracted core
    back to its old size, because at 70 uA it held V_floor at 0.225 V instead of 0.241 V at tt
    and at 0.182 V instead of 0.203 V at ss_hot. Wider loads gain nothing, because the load
    gate grows with the load's gain. The resistor bodies load the taps, so shorter resistors
-   draw less current, and half length was kept. At commit 5ab6325 the 19 powered cells draw
-   12.63 mA (665 uA a tail) and the bias 0.54 mA. Still open: 10.3 mA for core and bias at tt
+   draw less current, and half length was kept. With the amplifier output back at x6 (commit
+   d6bc110) the line bench reads 13.30 mA at tt: the 19 powered cells draw 12.64 mA (665 uA
+   a tail) and the bias 0.66 mA, of which the replica takes 169 uA, the follower 173 uA and
+   the amplifier 237 uA. The tdc run at tt (commit 5ab6325, amplifier output at x3) reads
+   16.20 mA for the whole circuit against 18.55 mA in run D. Still open: 10.3 mA for core and bias at tt
    needs about 12 % less tap capacitance, and each tap still carries 22 to 23 fF of drawn
    wiring, which only a narrower slice can cut (the two resistor arrays and the load row set
    the 18.5 um pitch).
