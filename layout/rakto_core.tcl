@@ -11,8 +11,8 @@ set tail_w 40.0
 set tail_l 0.15
 set tail_nf 4
 set res_w 1.41
-set res_l 3.3         ;# even phases and the odd phase resistors from the earlier tap
-set res_l_late 5.0    ;# odd phase weighted toward the earlier tap
+set res_l 2.0         ;# even phases and the odd phase resistors from the earlier tap
+set res_l_late 3.0    ;# odd phase weighted toward the earlier tap
 set replica_w 0.84
 set replica_l 0.15
 set gate_load_w 8.0
