@@ -87,10 +87,12 @@ Even and odd bins alternate by a quarter LSB
    draws the even phase and earlier-tap resistors in one array and the later-tap resistors in
    a second array beside it, because one generated array has one length. The even phases
    then sit behind a slightly lower resistance than the odd ones, which the weight of 0.6
-   (3.3 and 5 um) absorbs. The line bench prints the alternation and the midpoint error
-   (line_midpoint_error, at most 2 ps either way): 0.0046 LSB at tt and 0.0044 LSB at ss_hot
-   with 6.6 and 10 um resistors (commit 826e8a9), -0.0126 LSB (-0.25 ps) at tt with 3.3 and
-   5 um (commit 5ab6325), both extracted.
+   absorbs. The line bench prints the alternation and the midpoint error (line_midpoint_error,
+   at most 2 ps either way): 0.0046 LSB at tt and 0.0044 LSB at ss_hot with 6.6 and 10 um
+   resistors (commit 826e8a9), -0.0129 LSB (-0.25 ps) at tt with 3.3 and 5 um (commit
+   d6bc110) and -0.0021 LSB (-0.04 ps) at tt with 2 and 3 um (commit e3dcea0), all
+   extracted. The tdc run at tt with 3.3 and 5 um (commit 5ab6325) reads 0.983 LSB for the
+   even bins and 1.011 LSB for the odd bins on average, where run D read about 0.2 LSB apart.
 
 Capture array and REF input
 ---------------------------
@@ -557,6 +559,8 @@ Supply current over its limit on the extracted core
    resistors at 0.6 times                            13.49             one-off deck
    resistors at 0.5 times                            13.24             one-off deck
    3.3 and 5 um resistors, follower at 150 uA        13.17             5ab6325
+   amplifier output back at x6                       13.30             d6bc110
+   2 and 3 um resistors                              12.61             e3dcea0
    ================================================  ================  ======================
 
    The first row also held the follower at 70 uA. The one-off decks are the line deck of
@@ -564,14 +568,15 @@ Supply current over its limit on the extracted core
    back to its old size, because at 70 uA it held V_floor at 0.225 V instead of 0.241 V at tt
    and at 0.182 V instead of 0.203 V at ss_hot. Wider loads gain nothing, because the load
    gate grows with the load's gain. The resistor bodies load the taps, so shorter resistors
-   draw less current, and half length was kept. With the amplifier output back at x6 (commit
+   draw less current. With the amplifier output back at x6 (commit
    d6bc110) the line bench reads 13.30 mA at tt: the 19 powered cells draw 12.64 mA (665 uA
    a tail) and the bias 0.66 mA, of which the replica takes 169 uA, the follower 173 uA and
    the amplifier 237 uA. The tdc run at tt (commit 5ab6325, amplifier output at x3) reads
-   16.20 mA for the whole circuit against 18.55 mA in run D. Still open: 10.3 mA for core and bias at tt
-   needs about 12 % less tap capacitance, and each tap still carries 22 to 23 fF of drawn
-   wiring, which only a narrower slice can cut (the two resistor arrays and the load row set
-   the 18.5 um pitch).
+   16.20 mA for the whole circuit against 18.55 mA in run D. With 2 and 3 um resistors
+   (commit e3dcea0) the line bench reads 12.61 mA at tt, 629 uA a tail. Still open: 10.3 mA
+   for core and bias at tt needs about 10 % less tap capacitance, and each tap still carries
+   22 to 23 fF of drawn wiring, which only a narrower slice can cut (the two resistor arrays
+   and the load row set the 18.5 um pitch).
 
 Delay headroom at ss_hot on the extracted core
    Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair

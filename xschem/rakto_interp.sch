@@ -17,7 +17,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=2.0 model=res_high_po_1
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=ta_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=pe_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {L=2: short, because the resistor body loads the tap (core current 11 % lower than at L=6.6); two in parallel give the even phase R/2} 40 -20 0 0 0.2 0.2 {}
+T {L=2: short, because the resistor body loads the taps (core and bias 12.61 mA at tt, 13.30 mA at L=3.3); two in parallel give the even phase R/2} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 0 0 {name=R2 L=2.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l4 lab=ta_p}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l5 lab=pe_p}
