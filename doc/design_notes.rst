@@ -589,8 +589,9 @@ Delay headroom at ss_hot on the extracted core
    drain voltage, and their output resistance sets the 20 dB edge. An lvt tail in the cells
    and the replica (one-off deck on the extraction of the tree of 91cc9d1, ss_hot) moved the
    edge up from 0.418 to 0.437 V (0.075 against 0.099), so it was not kept. With the lighter
-   taps of commit 5ab6325 the row reads 0.121 at ss_hot and 0.238 at ss_cold (bias_loop,
-   extracted). Still open, with the supply current.
+   taps of commit 5ab6325 the row reads 0.121 at ss_hot and 0.238 at ss_cold, and with the
+   2 and 3 um resistors of commit e3dcea0 0.144 at ss_hot and 0.258 at ss_cold (bias_loop,
+   extracted). Still open at ss_hot, with the supply current.
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
