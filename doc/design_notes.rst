@@ -573,7 +573,8 @@ Supply current over its limit on the extracted core
    a tail) and the bias 0.66 mA, of which the replica takes 169 uA, the follower 173 uA and
    the amplifier 237 uA. The tdc run at tt (commit 5ab6325, amplifier output at x3) reads
    16.20 mA for the whole circuit against 18.55 mA in run D. With 2 and 3 um resistors
-   (commit e3dcea0) the line bench reads 12.61 mA at tt, 629 uA a tail. Still open: 10.3 mA
+   (commit e3dcea0) the line bench reads 12.61 mA at tt: 11.96 mA in the cells (629 uA a
+   tail) and 0.65 mA in the bias, the replica down to 161 uA. Still open: 10.3 mA
    for core and bias at tt needs about 10 % less tap capacitance, and each tap still carries
    22 to 23 fF of drawn wiring, which only a narrower slice can cut (the two resistor arrays
    and the load row set the 18.5 um pitch).
