@@ -91,8 +91,9 @@ Even and odd bins alternate by a quarter LSB
    at most 2 ps either way): 0.0046 LSB at tt and 0.0044 LSB at ss_hot with 6.6 and 10 um
    resistors (commit 826e8a9), -0.0129 LSB (-0.25 ps) at tt with 3.3 and 5 um (commit
    d6bc110) and -0.0021 LSB (-0.04 ps) at tt with 2 and 3 um (commit e3dcea0), all
-   extracted. The tdc run at tt with 3.3 and 5 um (commit 5ab6325) reads 0.983 LSB for the
-   even bins and 1.011 LSB for the odd bins on average, where run D read about 0.2 LSB apart.
+   extracted. The tdc run at tt reads 0.983 LSB for the even bins and 1.011 LSB for the odd
+   bins on average with 3.3 and 5 um (commit 5ab6325), and 0.994 and 1.012 LSB with 2 and
+   3 um (commit e3dcea0), where run D read about 0.2 LSB apart.
 
 Capture array and REF input
 ---------------------------
@@ -574,7 +575,9 @@ Supply current over its limit on the extracted core
    the amplifier 237 uA. The tdc run at tt (commit 5ab6325, amplifier output at x3) reads
    16.20 mA for the whole circuit against 18.55 mA in run D. With 2 and 3 um resistors
    (commit e3dcea0) the line bench reads 12.61 mA at tt: 11.96 mA in the cells (629 uA a
-   tail) and 0.65 mA in the bias, the replica down to 161 uA. Still open: 10.3 mA
+   tail) and 0.65 mA in the bias, the replica down to 161 uA, and the tdc run at tt reads
+   15.18 mA for the whole circuit (trim code 15, wrap bin 0.923 LSB, lock in 80 cycles).
+   Still open: 10.3 mA
    for core and bias at tt needs about 10 % less tap capacitance, and each tap still carries
    22 to 23 fF of drawn wiring, which only a narrower slice can cut (the two resistor arrays
    and the load row set the 18.5 um pitch).
