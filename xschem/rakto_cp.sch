@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=nsnk}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {x17/4 of the diode: 100 uA sink for up, one unit less than the source, which has the smaller drain voltage at lock and about 6 % less current} 1140 50 0 0 0.2 0.2 {}
+T {x17.5/4 of the diode with MNSH: 100 uA sink for up. 18 units carried 6 % more than the source at the lock vctrl (-21 ps of offset at ss_cold), 17 units 8 % less at V_floor (+50 ps at ss_hot)} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNUON L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l69 lab=nsnk}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l70 lab=up}
@@ -215,6 +215,12 @@ C {devices/lab_pin.sym} 2080 4800 0 0 {name=l931 lab=icp}
 C {devices/lab_pin.sym} 2120 4830 0 0 {name=l932 lab=pref}
 C {devices/lab_pin.sym} 2120 4800 0 0 {name=l933 lab=VDD}
 T {1.5 icp into pref: takes off the supply and Vov part that Vgs / RS keeps} 2040 4850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 4800 0 0 {name=MNSH L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 4770 0 0 {name=l936 lab=nsnk}
+C {devices/lab_pin.sym} 2380 4800 0 0 {name=l937 lab=nbias}
+C {devices/lab_pin.sym} 2420 4830 0 0 {name=l938 lab=VSS}
+C {devices/lab_pin.sym} 2420 4800 0 0 {name=l939 lab=VSS}
+T {half unit beside MNS: the sink is 17.5 units} 2340 4850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 4800 0 0 {name=MPENREF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 4770 0 0 {name=l916 lab=VDD}
 C {devices/lab_pin.sym} 1180 4800 0 0 {name=l917 lab=en}
