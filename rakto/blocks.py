@@ -49,12 +49,13 @@ BALANCE_STEP_V = 0.005
 BALANCE_CYCLES = 8
 BALANCE_AVERAGE = 3
 BALANCE_REACH_PS = 40.0
+BALANCE_HOLD_OHM = 300
 # loop capacitor and the load PMOS gates on vctrl, for the loop gain estimate
 LOOP_CAPACITANCE_PF = 2.3
 
 # closed-loop check of the convergence run, started either side of the lock
 LOOP_CHECK_V = 0.015
-LOOP_CHECK_CYCLES = 60
+LOOP_CHECK_CYCLES = 45
 
 # input edges for each trim code, the last one timed
 TRIM_PERIOD_PS = 2000.0
@@ -130,9 +131,9 @@ def open_loop_top(netlist, closed=False):
 
     Open, the pump drives its own node vcp, which the bench holds, so the line
     runs at the vctrl that the bench sets while the pump charge can still be
-    measured, and rakto_ctrl is left out. Closed, the pump drives vctrl and
-    rakto_ctrl stays as the load on ref_clk and tap5_clk, its own reset output
-    on a node of its own.
+    measured. Closed, the pump drives vctrl. Either way rakto_ctrl stays as the
+    load on ref_clk and tap5_clk, its own reset output on a node of its own,
+    because that load moves the REF-side buffer's edge and so the balance point.
     """
     text = (ROOT / "spice/rakto_top.spice").read_text()
     joined = re.sub(r"\n\+", " ", text)
@@ -150,8 +151,6 @@ def open_loop_top(netlist, closed=False):
         fields = line.split()
         if fields and fields[-1].lower() == "rakto_ctrl":
             controls += 1
-            if not closed:
-                continue
             fields[1 + control_ports.index("lf_rst")] = "ctrl_rst"
             line = " ".join(fields)
         if fields and fields[-1].lower() == "rakto_cp":
@@ -214,8 +213,7 @@ vrstsource rstsource 0 pwl(0 {vdd} {release_ps}p {vdd} {release_ps + EDGE_PS}p 0
 xrstdriver rstsource 0 0 vbench vbench lf_rst sky130_fd_sc_hd__clkbuf_4"""
 
 
-def line_deck(header, netlist, vdd, levels, name, secant=True, stop_ps=LINE_STOP_PS,
-              settings=LINE_SETTINGS):
+def line_deck(header, netlist, vdd, levels, name, secant=True):
     """Open-loop line at each vctrl of levels, one transient each in one process.
 
     With secant, a last run follows at the vctrl where the pump charge of the
@@ -237,7 +235,7 @@ let level = {level}
 set level{index} = "$&level"
 alter vset dc = $&level
 alter vpump dc = $&level
-{settings.tran(stop_ps)}
+{LINE_SETTINGS.tran(LINE_STOP_PS)}
 {differences}
 let cm0 = (v({nodes[0]}p) + v({nodes[0]}n)) / 2
 let tapcm = (v(xtop.tap16_p) + v(xtop.tap16_n)) / 2
@@ -292,7 +290,7 @@ rpump vpumpset vcp 100
 
 xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 vctrl vcp lf_rst rakto_open
 
-{settings.options()}
+{LINE_SETTINGS.options()}
 
 .control
 set num_threads=1
@@ -377,7 +375,7 @@ def balance_result(vectors, vctrl, vdd):
     first, last = references[-BALANCE_AVERAGE - 1], references[-1]
     inside = (time_ps >= first) & (time_ps <= last)
     current = np.interp(np.concatenate([[first], time_ps[inside], [last]]), time_ps,
-                        vectors["i(vpump)"])
+                        vectors["i(vhold)"])
     times = np.concatenate([[first], time_ps[inside], [last]])
     charge_fc = float(np.trapezoid(current, times) * 1e3 / BALANCE_AVERAGE)
     return float(np.mean(spans)), charge_fc
@@ -499,6 +497,52 @@ save v(xtop.tap0_p) v(xtop.tap0_n) v(xtop.tap16_p) v(xtop.tap16_n) v(vctrl)
 let dtap0 = v(xtop.tap0_p) - v(xtop.tap0_n)
 let dtap16 = v(xtop.tap16_p) - v(xtop.tap16_n)
 write {raw_name} dtap0 dtap16 v(vctrl)
+rusage all
+.endc
+.end
+"""
+
+
+def balance_deck(header, netlist, vdd, levels, name):
+    """The pump on the line's own vctrl, held at each level of levels through a resistor.
+
+    The resistor leaves vctrl part of the ripple that it has in the closed loop,
+    while the mean current through it over whole cycles is the pump's net charge.
+    The reset clamp pulls vctrl toward V_floor until the release, and 300 ohm on
+    2.3 pF lets it recover within the first five of the eight cycles.
+    """
+    q_ports = " ".join(f"q{index}" for index in range(PHASES))
+    stop = RELEASE_PS + BALANCE_CYCLES * PERIOD_PS
+    runs = []
+    for index, level in enumerate(levels):
+        runs.append(f"""
+alter vhold dc = {level:.5f}
+{CHARGE_SETTINGS.tran(stop)}
+let dtap0 = v(xtop.tap0_p) - v(xtop.tap0_n)
+let dtap16 = v(xtop.tap16_p) - v(xtop.tap16_n)
+write {name}_{index}.raw dtap0 dtap16 v(xtop.ref_clk) i(vhold)
+echo "progress: run {index} at vctrl {level:.5f} V written"
+""")
+    return f"""model balance
+{includes(header, netlist)}
+{open_loop_top(netlist, closed=True)}
+vmacro vmacro 0 {vdd}
+vbench vbench 0 {vdd}
+
+{drivers(vdd, RELEASE_PS)}
+{trim_sources(MID_CODE, vdd)}
+
+vhold hold 0 {levels[0]:.5f}
+rhold hold vctrl {BALANCE_HOLD_OHM}
+
+xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 vctrl lf_rst rakto_loop
+
+{CHARGE_SETTINGS.options()}
+
+.control
+set num_threads=1
+save v(xtop.tap0_p) v(xtop.tap0_n) v(xtop.tap16_p) v(xtop.tap16_n) v(xtop.ref_clk) i(vhold)
+{"".join(runs)}
 rusage all
 .endc
 .end
@@ -887,8 +931,7 @@ class Runner:
         return runs
 
     def balance(self, levels):
-        deck = line_deck(self.header, self.netlist, self.vdd, levels, "balance", secant=False,
-                         stop_ps=RELEASE_PS + BALANCE_CYCLES * PERIOD_PS, settings=CHARGE_SETTINGS)
+        deck = balance_deck(self.header, self.netlist, self.vdd, levels, "balance")
         text = self.simulate("balance", deck, raw=False)
         found = re.findall(r"^progress: run (\d+) at vctrl ([-0-9.e+]+) V written", text, re.MULTILINE)
         if len(found) != len(levels):

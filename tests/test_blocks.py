@@ -21,7 +21,7 @@ def held_run(span_ps, charge_fc, cycles=8, pulse_ps=100.0):
     current = np.where(np.mod(time_ps - first + 300.0, PERIOD_PS) < pulse_ps,
                        charge_fc * 1e-3 / pulse_ps, 0.0)
     return {"time": time_ps * 1e-12, "dtap0": tap0, "dtap16": tap16,
-            "v(xtop.ref_clk)": reference, "i(vpump)": current}
+            "v(xtop.ref_clk)": reference, "i(vhold)": current}
 
 
 @pytest.mark.parametrize("span, charge", [(1262.0, 4.5), (1238.0, -3.0)])
