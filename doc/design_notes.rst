@@ -415,6 +415,20 @@ Static phase error beyond the trim range
    (single shot 0.460 LSB). Still open: less pump and fbbuf mismatch (separate instances,
    longer mirror devices) or more trim range below mid code.
 
+Model's closed loop crept without settling
+   Cause: with about 40 uA of pump current the loop removed only about 0.035 of its error a
+   cycle, and trapezoidal integration at 40 ps left a band in which it rested anywhere, so
+   40 free cycles often ended still drifting (7 of the 32 model runs of the last CI run
+   printed no figure). Fix: the model takes the static error from two balance runs instead.
+   The pump drives the line's own vctrl, held 5 mV either side of the one-period vctrl
+   through 300 ohm, and the span at which the net charge per cycle is zero is the lock point.
+   rakto_ctrl stays in those runs as the load on the REF-side buffer: without it the
+   balance read -17.0 ps at ss_cold against -0.64 ps in the closed loop, and with it -3.4 ps
+   (model bench, schematic blocks with the extracted core, commit 4b3ded7 and the pump of
+   commit ff78bd8). The remaining 2.8 ps is not explained. The balance runs also give the
+   loop gain per cycle, 0.083 at ss_cold. ``make convergence`` closes the loop from 15 mV
+   either side of the balance point and prints both lock points.
+
 Latch offsets three to four times the budget
    Cause: the preamplifier gain is only about 1.7 (0.35 um res_high_po loads, a small tail on
    vbn), so the StrongARM's own offset comes through. The model measures 17 to 25 mV sigma
