@@ -91,6 +91,8 @@ CONVERGENCE_RUNS := model_chosen model_half model_other pfd_cp_chosen pfd_cp_hal
 convergence: all
 	rm -rf build/convergence
 	@test -n "$(PFD_STEP_PS)" || { echo "benches/pfd_cp.sp states no max_step_ps and gear"; exit 1; }
+	@mkdir -p build/convergence
+	git rev-parse --short HEAD > build/convergence/commit.txt
 	$(MAKE) $(CONVERGENCE_RUNS:%=build/convergence/%.status)
 	@mkdir -p runs
 	$(PYTHON) -m rakto.convergence build/convergence $(CONVERGENCE_CORNER) \

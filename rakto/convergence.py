@@ -108,8 +108,11 @@ def main(argv):
     if not root.is_dir():
         print(f"no run folder {root}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    # take the commit that the runs started from, else the one checked out now
+    stamp = root / "commit.txt"
+    commit = stamp.read_text().strip() if stamp.exists() else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = commit or "unknown"
     print(f"progress: reading {root}", file=sys.stderr)
     rows, failures = table(root)
     print(f"# Convergence of the charge-balance decks at {corner}\n")
