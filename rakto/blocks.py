@@ -21,7 +21,7 @@ NGSPICE_LIMIT_S = 600
 
 # charge-balance decks, chosen by the convergence run
 CHARGE_METHOD = "gear"
-CHARGE_MAX_STEP_PS = 20.0
+CHARGE_MAX_STEP_PS = 10.0
 PARALLEL_RUNS = 3
 
 # line runs: first guess of the lock vctrl and the step of the second run
