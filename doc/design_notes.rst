@@ -31,14 +31,17 @@ Whole-circuit run over its CPU budget
 Lock point moved with the time step
    Cause: the pump moves about 0.1 fC per ps of phase error into a node that holds about
    1 pC, so the relative truncation error never shortens the step during a pump pulse, and
-   the maximum step decides how well each 200 ps pulse is integrated. In the model's
-   closed-loop deck at ss_cold (new pump, schematic blocks with the extracted core), gear at
-   40 ps left the loop resting at -21.0 ps when released 15 mV below the lock, against
-   -16.4 ps at 20 ps. Trapezoidal integration at 40 ps had left a 26 ps band with the old
-   pump. Fix: every deck whose figure rests on the charge balance states its method and
-   maximum step, gear at 20 ps for the model's balance and loop decks, gear at 5 ps for
-   pfd_cp, and ``make convergence`` reruns them at half the step and with the other method
-   and records the shift in runs/.
+   the maximum step decides how well each 200 ps pulse is integrated. Gear integration also
+   lengthens the line at a coarse step (16 cells, 7.6 ps longer at 20 ps than at 10 ps at
+   ss_cold). Trapezoidal integration left the closed loop resting at two points, 26 ps apart
+   at 40 ps with the old pump and 8.8 ps apart at 20 ps with the new one. Fix: every deck
+   whose figure rests on the charge balance states its method and maximum step. The model's
+   balance and loop decks run gear at 10 ps and pfd_cp gear at 5 ps. At ss_cold the model's
+   balance static error reads -9.53, -14.15 and -14.40 ps at gear 20, 10 and 5 ps, and
+   pfd_cp's static offset -11.22 ps at 5 ps, -12.19 at 2.5 ps and -12.03 with trapezoidal
+   integration (model and pfd_cp benches, schematic blocks with the extracted core,
+   runs/convergence_ss_cold.md at commit 4b3ded7, and one balance run at gear 5 ps).
+   ``make convergence`` reruns these decks at half the step and with the other method.
 
 PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
