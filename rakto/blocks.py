@@ -388,16 +388,22 @@ def balance_offset(points):
     span grows (a slow line lets REF lead), and it is taken as linear between
     the runs, which lie a few ps either side of the zero.
     """
+    span, gain = charge_zero(points)
+    spans = np.array([point[0] for point in points], dtype=float)
+    if np.min(np.abs(spans - span)) > BALANCE_REACH_PS:
+        raise ModelError(f"balance: the charge crosses zero at a span of {span:.1f} ps, more than "
+                         f"{BALANCE_REACH_PS:.0f} ps from every run")
+    return float(span - PERIOD_PS), gain
+
+
+def charge_zero(points):
+    """Span and falling charge gain of the straight line through (span, charge) points."""
     spans, charges = np.array(points, dtype=float).T
     slope, intercept = np.polyfit(spans, charges, 1)
     if not slope < 0:
         raise ModelError(f"balance: the pump charge does not fall as the span grows "
                          f"({slope:+.4f} fC/ps)")
-    span = -intercept / slope
-    if np.min(np.abs(spans - span)) > BALANCE_REACH_PS:
-        raise ModelError(f"balance: the charge crosses zero at a span of {span:.1f} ps, more than "
-                         f"{BALANCE_REACH_PS:.0f} ps from every run")
-    return float(span - PERIOD_PS), float(-slope)
+    return float(-intercept / slope), float(-slope)
 
 
 def trim_deck(header, netlist, vdd, swing=0.9):
@@ -930,25 +936,38 @@ class Runner:
             runs.append(run)
         return runs
 
-    def balance(self, levels):
-        deck = balance_deck(self.header, self.netlist, self.vdd, levels, "balance")
-        text = self.simulate("balance", deck, raw=False)
+    def balance_runs(self, levels, name):
+        deck = balance_deck(self.header, self.netlist, self.vdd, levels, name)
+        text = self.simulate(name, deck, raw=False)
         found = re.findall(r"^progress: run (\d+) at vctrl ([-0-9.e+]+) V written", text, re.MULTILINE)
         if len(found) != len(levels):
-            raise ModelError(f"balance: {len(found)} runs written, expected {len(levels)}")
+            raise ModelError(f"{name}: {len(found)} runs written, expected {len(levels)}")
         points = []
         for index, level in found:
             try:
-                vectors = read_raw(self.folder / f"balance_{index}.raw")
+                vectors = read_raw(self.folder / f"{name}_{index}.raw")
             except RawFileError as error:
                 raise ModelError(str(error)) from None
             span, charge = balance_result(vectors, float(level), self.vdd)
-            log(f"balance run {index}: vctrl {float(level):.4f} V, span {span:.2f} ps, "
+            log(f"{name} run {index}: vctrl {float(level):.4f} V, span {span:.2f} ps, "
                 f"pump charge {charge:+.3f} fC a cycle")
-            points.append((span, charge))
-        offset, gain = balance_offset(points)
-        spans = [point[0] for point in points]
-        delay_slope = (spans[-1] - spans[0]) / (levels[-1] - levels[0])
+            points.append((float(level), span, charge))
+        return points
+
+    def balance(self, levels):
+        points = self.balance_runs(levels, "balance")
+        (first, span0, _), (last, span1, _) = points[0], points[-1]
+        delay_slope = (span1 - span0) / (last - first)
+
+        # a static error far beyond the first pair gets one more run at its zero
+        span, _ = charge_zero([point[1:] for point in points])
+        if min(abs(point[1] - span) for point in points) > BALANCE_REACH_PS:
+            level = first + (span - span0) / delay_slope
+            log(f"balance: zero near {span - PERIOD_PS:+.1f} ps, one more run at {level:.4f} V")
+            points += self.balance_runs([level], "balance_far")
+            points = sorted(points, key=lambda point: abs(point[1] - span))[:2]
+
+        offset, gain = balance_offset([point[1:] for point in points])
         loop_gain = gain * 1e-15 * delay_slope / (LOOP_CAPACITANCE_PF * 1e-12)
         log(f"balance: zero charge at {offset:+.2f} ps of static error, {gain:.4f} fC/ps, "
             f"{delay_slope / 1e3:.2f} ps/mV of span, loop gain {loop_gain:.3f} a cycle")
