@@ -300,13 +300,22 @@ Pump current followed the supply and the poly corner
    whose Vgs a follower (MN2) forces across an 18 um res_high_po (RS), and a copy of 1.5 icp
    is taken off that current in the diode node pref. The Vgs of MN1 falls where the poly
    resistance falls, and the subtraction removes most of the supply term, so the diode
-   current spreads by about +-16 % where icp spreads by 2.1. The pump mirrors are lvt PMOS
-   (18 units source, 17 units sink of the 4-unit diode), because a regular PMOS diode left
-   MN2 with 0.1 V of drain voltage at ss_cold, and the sink is one unit smaller because it
-   carried 6 % more than the source at the lock vctrl. pfd_cp (pump biased by rakto_bias,
-   commit ff78bd8, schematic) reads 97.7 and 97.4 uA for sink and source at the ss_cold
-   lock vctrl, incremental gains of 0.098 and 0.091 fC/ps either side of zero, and a static
-   offset of -3.8 ps.
+   current spreads by about +-16 % where icp spreads by 2.1. The pump mirrors are lvt PMOS,
+   because a regular PMOS diode left MN2 with 0.1 V of drain voltage at ss_cold. The sink
+   is 17.5 units against 18 for the source: 18 gave -21 ps of static offset at the ss_cold
+   lock vctrl and 17 gave +50 ps at V_floor at ss_hot, where the charge then kept its sign
+   past +50 ps. pfd_cp (pump biased by rakto_bias, pump of commit 720c552, schematic) reads
+   at the lock vctrl:
+
+   ========  ===========  =============  ==============  ============  ===========
+   Corner    Sink (uA)    Source (uA)    Gain lead,      Static        Reset
+                                         lag (fC/ps)     offset (ps)   width (ps)
+   ========  ===========  =============  ==============  ============  ===========
+   tt        96.2         92.4           0.100, 0.099    -8.0          146.9
+   ss_hot    78.2         78.5           0.078, 0.073    -3.3          199.3
+   ss_cold   100.2        97.4           0.098, 0.093    -11.2         194.8
+   ff_cold   116.2        108.1          0.113, 0.118    -8.5          109.4
+   ========  ===========  =============  ==============  ============  ===========
 
 pfd_cp charge curve rippled at the lock vctrl
    Cause: a second rakto_bias in the bench, added to feed the other pump copies, read the
