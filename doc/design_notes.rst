@@ -31,14 +31,17 @@ Whole-circuit run over its CPU budget
 Lock point moved with the time step
    Cause: the pump moves about 0.1 fC per ps of phase error into a node that holds about
    1 pC, so the relative truncation error never shortens the step during a pump pulse, and
-   the maximum step decides how well each 200 ps pulse is integrated. In the model's
-   closed-loop deck at ss_cold (new pump, schematic blocks with the extracted core), gear at
-   40 ps left the loop resting at -21.0 ps when released 15 mV below the lock, against
-   -16.4 ps at 20 ps. Trapezoidal integration at 40 ps had left a 26 ps band with the old
-   pump. Fix: every deck whose figure rests on the charge balance states its method and
-   maximum step, gear at 20 ps for the model's balance and loop decks, gear at 5 ps for
-   pfd_cp, and ``make convergence`` reruns them at half the step and with the other method
-   and records the shift in runs/.
+   the maximum step decides how well each 200 ps pulse is integrated. Gear integration also
+   lengthens the line at a coarse step (16 cells, 7.6 ps longer at 20 ps than at 10 ps at
+   ss_cold). Trapezoidal integration left the closed loop resting at two points, 26 ps apart
+   at 40 ps with the old pump and 8.8 ps apart at 20 ps with the new one. Fix: every deck
+   whose figure rests on the charge balance states its method and maximum step. The model's
+   balance and loop decks run gear at 10 ps and pfd_cp gear at 5 ps. At ss_cold the model's
+   balance static error reads -9.53, -14.15 and -14.40 ps at gear 20, 10 and 5 ps, and
+   pfd_cp's static offset -11.22 ps at 5 ps, -12.19 at 2.5 ps and -12.03 with trapezoidal
+   integration (model and pfd_cp benches, schematic blocks with the extracted core,
+   runs/convergence_ss_cold.md at commit 4b3ded7, and one balance run at gear 5 ps).
+   ``make convergence`` reruns these decks at half the step and with the other method.
 
 PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
@@ -367,13 +370,22 @@ Pump current followed the supply and the poly corner
    whose Vgs a follower (MN2) forces across an 18 um res_high_po (RS), and a copy of 1.5 icp
    is taken off that current in the diode node pref. The Vgs of MN1 falls where the poly
    resistance falls, and the subtraction removes most of the supply term, so the diode
-   current spreads by about +-16 % where icp spreads by 2.1. The pump mirrors are lvt PMOS
-   (18 units source, 17 units sink of the 4-unit diode), because a regular PMOS diode left
-   MN2 with 0.1 V of drain voltage at ss_cold, and the sink is one unit smaller because it
-   carried 6 % more than the source at the lock vctrl. pfd_cp (pump biased by rakto_bias,
-   commit ff78bd8, schematic) reads 97.7 and 97.4 uA for sink and source at the ss_cold
-   lock vctrl, incremental gains of 0.098 and 0.091 fC/ps either side of zero, and a static
-   offset of -3.8 ps.
+   current spreads by about +-16 % where icp spreads by 2.1. The pump mirrors are lvt PMOS,
+   because a regular PMOS diode left MN2 with 0.1 V of drain voltage at ss_cold. The sink
+   is 17.5 units against 18 for the source: 18 gave -21 ps of static offset at the ss_cold
+   lock vctrl and 17 gave +50 ps at V_floor at ss_hot, where the charge then kept its sign
+   past +50 ps. pfd_cp (pump biased by rakto_bias, pump of commit 720c552, schematic) reads
+   at the lock vctrl:
+
+   ========  ===========  =============  ==============  ============  ===========
+   Corner    Sink (uA)    Source (uA)    Gain lead,      Static        Reset
+                                         lag (fC/ps)     offset (ps)   width (ps)
+   ========  ===========  =============  ==============  ============  ===========
+   tt        96.2         92.4           0.100, 0.099    -8.0          146.9
+   ss_hot    78.2         78.5           0.078, 0.073    -3.3          199.3
+   ss_cold   100.2        97.4           0.098, 0.093    -11.2         194.8
+   ff_cold   116.2        108.1          0.113, 0.118    -8.5          109.4
+   ========  ===========  =============  ==============  ============  ===========
 
 pfd_cp charge curve rippled at the lock vctrl
    Cause: a second rakto_bias in the bench, added to feed the other pump copies, read the
@@ -526,6 +538,20 @@ Static phase error beyond the trim range
    mid code reaches only about -58 ps, so ss_cold sample 1 of the model cannot be trimmed
    (single shot 0.460 LSB). Still open: less pump and fbbuf mismatch (separate instances,
    longer mirror devices) or more trim range below mid code.
+
+Model's closed loop crept without settling
+   Cause: with about 40 uA of pump current the loop removed only about 0.035 of its error a
+   cycle, and trapezoidal integration at 40 ps left a band in which it rested anywhere, so
+   40 free cycles often ended still drifting (7 of the 32 model runs of the last CI run
+   printed no figure). Fix: the model takes the static error from two balance runs instead.
+   The pump drives the line's own vctrl, held 5 mV either side of the one-period vctrl
+   through 300 ohm, and the span at which the net charge per cycle is zero is the lock point.
+   rakto_ctrl stays in those runs as the load on the REF-side buffer: without it the
+   balance read -17.0 ps at ss_cold against -0.64 ps in the closed loop, and with it -3.4 ps
+   (model bench, schematic blocks with the extracted core, commit 4b3ded7 and the pump of
+   commit ff78bd8). The remaining 2.8 ps is not explained. The balance runs also give the
+   loop gain per cycle, 0.083 at ss_cold. ``make convergence`` closes the loop from 15 mV
+   either side of the balance point and prints both lock points.
 
 Latch offsets three to four times the budget
    Cause: the preamplifier gain is only about 1.7 (0.35 um res_high_po loads, a small tail on
