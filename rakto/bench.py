@@ -18,10 +18,6 @@ VTP_CURRENT_PER_SQUARE = 100e-9
 TOP_MARGIN_V = 0.15
 EDGE_PS = 100.0
 
-# integration of every deck whose figure rests on the loop's charge balance
-INTEGRATION = ".option method=gear chgtol=1e-15"
-MAX_STEP_PS = 40
-
 class BenchError(Exception):
     """A simulation of the bench failed."""
 

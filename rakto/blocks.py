@@ -22,7 +22,7 @@ NGSPICE_LIMIT_S = 600
 # charge-balance decks, chosen by the convergence run
 CHARGE_METHOD = "gear"
 CHARGE_MAX_STEP_PS = 10.0
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 1
 
 # line runs: first guess of the lock vctrl and the step of the second run
 VCTRL_GUESS = {"ss": 0.49, "tt": 0.86, "ff": 1.12, "sf": 0.86, "fs": 0.86}

@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 from rakto import bench, measure
+from rakto.blocks import CHARGE_SETTINGS as CHARGE
 from rakto.bench import (EDGE_PS, LEVELS, ROOT, BenchError, environment, log, phase_chain,
                          phase_differences, phase_saves, run_ngspice)
 from rakto.measure import PERIOD_PS, PHASES, MeasureError
@@ -129,9 +130,10 @@ xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 * line load: phase wires and preamplifier inputs of the capture array
 {phase_load(netlist)}
 
-* KLU runs this circuit about twice as fast as the default sparse solver
-.option klu
-{bench.INTEGRATION}
+* KLU runs this circuit about twice as fast as the default sparse solver. The lock
+* point rests on the pump's charge balance, so the integration is the one that the
+* convergence run settled for the model's charge-balance decks.
+{CHARGE.options()}
 
 .control
 set num_threads=1
@@ -139,7 +141,7 @@ save {saves}
 
 * run to the first release after the ramp
 stop when time > 10n when v(xtop.bias_ready) > {vdd / 2} when v(xtop.lf_rst) < {vdd / 4}
-tran 10p {wait}p 0 {bench.MAX_STEP_PS}p
+{CHARGE.tran(wait)}
 delete all
 let release = time[length(time) - 1]
 echo "ramp_release_s $&release"

@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 from rakto import bench, measure, model, trim
+from rakto.blocks import CHARGE_SETTINGS as CHARGE
 from rakto.bench import (EDGE_PS, LEVELS, ROOT, TOP_MARGIN_V, BenchError, environment, log,
                          load_threshold, phase_chain, phase_differences, phase_saves,
                          release_time, run_ngspice)
@@ -99,9 +100,10 @@ xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 rakto_top
 * Q loads, the input inverter of a dfxtp_1 on each
 {loads}
 
-* KLU runs this circuit about twice as fast as the default sparse solver
-.option klu
-{bench.INTEGRATION}
+* KLU runs this circuit about twice as fast as the default sparse solver. The lock
+* point rests on the pump's charge balance, so the integration is the one that the
+* convergence run settled for the model's charge-balance decks.
+{CHARGE.options()}
 
 .control
 set num_threads=1
@@ -109,7 +111,7 @@ save {saves} v(xtop.vctrl) v(xtop.lf_rst) v(hit) i(vmacro) {currents}
 
 * run to the loop reset release
 stop when time > {en_edge}p when v(xtop.lf_rst) < {vdd / 2}
-tran 10p {wait}p 0 {bench.MAX_STEP_PS}p
+{CHARGE.tran(wait)}
 delete all
 let release = time[length(time) - 1]
 echo "release_s $&release"
