@@ -43,6 +43,29 @@ Lock point moved with the time step
    runs/convergence_ss_cold.md at commit 4b3ded7, and one balance run at gear 5 ps).
    ``make convergence`` reruns these decks at half the step and with the other method.
 
+Charge tolerance and the lock point
+   The step halving of the convergence run was checked against the other lever on the same
+   error, the charge tolerance. In the model's closed-loop deck at ss_cold (new pump,
+   released 15 mV below the lock), gear at 40 ps with the default chgtol of 10 fC rested at
+   -21.0 ps, while with chgtol = 1e-16 the loop kept approaching and reached -3.2 ps after
+   110 cycles. With chgtol = 1e-16 a 20 ps step followed the 40 ps trace within 0.2 ps at
+   every cycle, and chgtol = 1e-15 stayed within 0.7 ps of it at cycle 60 with 1.95 times the
+   time points of the default. The model's open-loop balance run at ss_cold read -13.93 ps
+   at gear, 40 ps and chgtol = 1e-15, against -14.15 ps at gear, 10 ps and the default
+   chgtol (model bench on the tree of commit 3fad02d, nominal sample, schematic blocks with
+   the extracted core). Both settings therefore settle the lock point, at about the same
+   CPU time a simulated ns in the loop deck (5.1 s). Every charge-balance deck keeps the one
+   setting of the convergence record, gear at 10 ps. The closed-loop decks behind these
+   figures were one-off runs and are not kept in the project.
+
+Sense sources stalled the whole circuit
+   Cause: to print the current of each part, the tdc bench first put a 0 V source in series
+   with the supply of each block of rakto_top. With those sources the operating point of the
+   whole circuit failed gmin stepping, and after source stepping the first gear step failed
+   with "timestep too small" on the capture array's source. Fix: the bench's copy of
+   rakto_top feeds each part from a source of its own at the supply value, from the part's
+   supply net to VSS, and the macro current is the sum of the parts.
+
 PWL times rounded to a nanosecond
    Cause: the HIT source of the tdc bench wrote its PWL times in seconds with six digits, so
    points a few hundred nanoseconds into the run collapsed onto each other.
@@ -785,8 +808,12 @@ Loop reset released after the tdc schedule at the slow corners
    it the release of lf_rst, came 24 ns later at tt (64.7 ns) and at 102.5 and 110.1 ns at
    ss_cold and ss_hot, past the 75 ns that the tdc schedule accepted (CI run of commit
    db42566). The ss runs printed no figure. Fix: the schedule plans the release at 85 ns and
-   accepts one from 5 to 135 ns, which adds about 60 ns to every tdc run. Still open: a
-   faster start of the detector mirror, so that lock after EN takes less time in all.
+   accepts one from 5 to 135 ns, which adds about 60 ns to every tdc run. Since then the
+   supply detector starts faster (bias_ready 18 to 34 ns after EN, bias_ready deck), and the
+   tdc and restart decks no longer guess the release: each stops at the release, sets the
+   start of the HIT burst and sweep, or of the EN pulse, from the release time with ngspice's
+   alter, and resumes. The tdc bench prints release_ns, the time from EN to the release,
+   held to 40 ns by the project row loop_release.
 
 Restart lock judged inside the loop's slow tail
    Cause: at ss_hot the loop, released during the supply ramp, still drifted by 0.033 LSB a
