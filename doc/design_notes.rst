@@ -425,7 +425,12 @@ Static phase error beyond the trim range
    and by -80 to +30 ps over mismatch samples, against the ±30 ps of the plan. Trim below
    mid code reaches only about -58 ps, so ss_cold sample 1 of the model cannot be trimmed
    (single shot 0.460 LSB). Still open: less pump and fbbuf mismatch (separate instances,
-   longer mirror devices) or more trim range below mid code.
+   longer mirror devices) or more trim range below mid code. With the pump reference and
+   the balance runs (model bench, ss_cold, commit e02cc02) the static error reads -78.1 ps
+   at sample 1 and +45.7 ps at sample 2, against -14.2 ps nominal and a trim range of -112
+   to +99 ps there, so both samples trim (codes 6 and 23). The pump's own offset at the
+   lock vctrl is only -3 to -11 ps over the corners (pfd_cp, nominal), so most of the spread
+   lies in the feedback path, which was not split by block over mismatch.
 
 Model's closed loop crept without settling
    Cause: with about 40 uA of pump current the loop removed only about 0.035 of its error a
