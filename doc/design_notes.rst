@@ -58,6 +58,15 @@ Charge tolerance and the lock point
    setting of the convergence record, gear at 10 ps. The closed-loop decks behind these
    figures were one-off runs and are not kept in the project.
 
+Half-step model run over the ngspice limit
+   Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,
+   and the model's closed-loop deck at gear, 5 ps passed the 600 s limit that the model
+   sets on one ngspice run, so runs/convergence_ss_cold.md (commit 67ca37a) has no figure
+   for the half step. Its log holds the balance run that finished before: -12.98 ps of
+   static error against -13.32 ps at the chosen gear, 10 ps (+0.34 ps). The other method
+   (trapezoidal, 10 ps) moved every model figure by at most 0.93 ps, and pfd_cp held at
+   half its step. Still open: the half-step run on an idle machine.
+
 Sense sources stalled the whole circuit
    Cause: to print the current of each part, the tdc bench first put a 0 V source in series
    with the supply of each block of rakto_top. With those sources the operating point of the

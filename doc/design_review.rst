@@ -283,3 +283,115 @@ gives the fix as built and the row or test that covers it.
        from -T/2 to +T/2.
      - Rows pfd_charge_monotonic, pfd_charge_lead and pfd_charge_lag at every corner;
        lock_cycles with the drift rule of R14.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+These findings came from a reading of the circuit with its drawn core extracted, its CI logs
+and reruns of its decks. Figures marked run E come from the clean-clone CI run named in the
+README; the others name the bench run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R21
+     - Trapezoidal integration at a 40 ps maximum step leaves a 26 ps band in which the loop
+       rests anywhere, so the two lock points, the sawtooth at tt and the model's creeping
+       loop runs are artefacts of the deck.
+     - critical
+     - Every deck whose figure rests on the charge balance states its integration. The
+       model's balance and loop decks, and the tdc and restart decks, run gear at a 10 ps
+       maximum step, and pfd_cp gear at 5 ps. At ss_cold the model's balance static error
+       read -9.53 ps at gear 20 ps, -14.15 ps at gear 10 ps and -14.40 ps at gear 5 ps, and
+       -13.93 ps at gear 40 ps with a charge tolerance of 1e-15 C, so the step and the charge
+       tolerance settle the same point. Trapezoidal integration at 20 ps still leaves the
+       closed loop 8.8 ps apart from the two starts.
+     - ``make convergence`` (runs/convergence_ss_cold.md: the model's balance and loop decks
+       and pfd_cp at the chosen setting, half the step and the other method, shift at most
+       1 ps); restart_lock_repeat and the tdc lock window on the settled decks.
+   * - R22
+     - The pump runs at about 40 uA in the circuit, because icp from rakto_bias follows the
+       supply and the poly corner, and its source and sink halves differ by a factor of three
+       in incremental gain. pfd_cp judged a pump fed from an ideal source.
+     - major
+     - rakto_cp makes its own reference from icp: a wide lvt NMOS near weak inversion whose
+       Vgs is forced across a res_high_po, less a copy of 1.5 icp, so the reference tracks the
+       poly corner and drops most of the supply term. pfd_cp biases its pumps from rakto_bias
+       on the real vctrl load (the loop capacitor and the load PMOS gates) and holds each
+       phase error for three cycles. It reads 78 to 116 uA over the four corners, with
+       incremental gains of 0.073 to 0.118 fC/ps and the two halves within a factor of 1.07
+       (pfd_cp, schematic, commit 720c552). The loop gain is 0.085 to 0.105 a cycle at
+       ss_cold from the model's balance runs, against 0.035 before. The restart bench prints
+       icp and the pump bias at each release.
+     - Rows pfd_gain_lead, pfd_gain_lag and pfd_gain_sides at every corner, with the pfd_*
+       rows of R13 and R20; lock_cycles.
+   * - R23
+     - The supply current is 18.55 mA at tt, set by the tap capacitance and by current that
+       sets no delay (cell 18 powered, preamplifier tails on vbn at a tenth of a cell).
+     - critical
+     - Cell 18 is an unpowered gate pair, the replica runs at a quarter of the cell, the
+       preamplifiers have a bias of their own, and the interpolator resistors are 2 and 3 um
+       long, because their bodies load the taps. The line bench reads 12.61 mA for core and
+       bias at tt, against 15.15 (commit e3dcea0, extracted core). The drawn tap wiring is
+       unchanged at 22 to 23 fF, so the narrower slice that the 13 mA target needs is not
+       drawn, and the whole circuit is still over its limit. The tdc bench prints the
+       current of each part.
+     - supply_current from the tdc bench, with idd of each part; core_tau_floor and
+       bias_headroom at every corner. supply_current and bias_headroom stand on
+       signoff/pending.
+   * - R24
+     - The capture array's input common mode follows the line's current and the poly corner,
+       so a latch takes about 1 ns from HIT to Q at the slow corners and 8 bits read wrong
+       at ss_hot.
+     - major
+     - The 36 preamplifier tails take their bias from rakto_capbias, which holds a replica
+       preamplifier at a load drop of 13 % of VDD set by a divider of like resistors, and
+       the array takes EN instead of vbn. The capture bench prints the latch input common
+       mode (1.35 to 1.63 V). It reads no wrong bit at any corner or crossed corner, and 322,
+       476, 513 and 221 ps from HIT to Q at tt, ss_hot, ss_cold and ff_cold (schematic,
+       commit 6c5701a). The latch whose phase crosses during integration still sets 513 ps at
+       ss_cold; the input hold switches that were tried cost wrong bits and were not kept.
+     - capture_code_errors, capture_clk_to_q, capture_start and hit_skew at every corner;
+       capture_clk_to_q at ss_cold stands on signoff/pending.
+   * - R25
+     - CI takes 86 minutes, a tdc run 33 to 60 CPU minutes and a model run 4 to 9, and the
+       settings of R21 add time points.
+     - major
+     - The supply detector runs its mirror at three times the current, so bias_ready rises
+       18 to 34 ns after EN (bias_ready deck, commit 5952713). The tdc and restart decks stop
+       at each release and place HIT, or the EN pulse, from the release time, and the lock
+       is judged over cycles 120 to 128 after release. The model takes its static error from
+       short balance runs and no bench runs simulations in parallel. The settled integration
+       of R21 costs about twice the time points of the old deck, so a tdc run is still over
+       its 35 CPU minutes.
+     - release_ns (row loop_release) and ready_time; cpu_minutes of every command bench and
+       the wall time of every bench run in the CI log; cpu_budget on signoff/pending.
+   * - R26
+     - Even and odd bins alternate by about 0.2 LSB at every corner.
+     - minor
+     - Each tap edge leaves its level late and settles slowly after its crossing, so the
+       average of two taps 78 ps apart crosses about 4.7 ps after their midpoint. The odd
+       phase weights the earlier tap by 0.6 (2 um against 3 um of res_high_po, in two arrays).
+       The line bench reads an alternation of -0.002 to -0.013 LSB at the four corners,
+       against 0.242 LSB before (extracted core, commit e3dcea0).
+     - Row line_midpoint_error (at most 2 ps) at every corner; even_odd_lsb and the bins of
+       the tdc bench.
+   * - R27
+     - The feedback buffers take 316 to 668 ps, so any mismatch between them is a fraction of
+       that delay, and the static error spreads over mismatch beyond the trim range.
+     - major
+     - The buffer's amplifier drives a strong trim inverter and an output driver, and the
+       trim is on floating-plate MIM capacitors at the inverter's output. At trim code 0 it
+       reads 181, 281, 249 and 124 ps at tt, ss_hot, ss_cold and ff_cold, with rising edges of
+       49 to 83 ps into the PFD and its wire and 1.65 to 3.59 ps a step (fbbuf bench at
+       800 MHz, schematic, commit 6c5701a). 150 ps is not reached at the slow corners, where
+       the amplifier alone takes 75 to 110 ps to mid-rail with its input pair fixed by the
+       tap replicas.
+     - Rows fbbuf_delay, fbbuf_edge and fbbuf_trim_monotonic at every corner; fbbuf_delay
+       stands on signoff/pending.
