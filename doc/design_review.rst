@@ -312,9 +312,11 @@ README; the others name the bench run that made them.
        -13.93 ps at gear 40 ps with a charge tolerance of 1e-15 C, so the step and the charge
        tolerance settle the same point. Trapezoidal integration at 20 ps still leaves the
        closed loop 8.8 ps apart from the two starts.
-     - ``make convergence`` (runs/convergence_ss_cold.md: the model's balance and loop decks
-       and pfd_cp at the chosen setting, half the step and the other method, shift at most
-       1 ps); restart_lock_repeat and the tdc lock window on the settled decks.
+     - ``make convergence`` (runs/convergence_ss_cold.md, commit 67ca37a: the model's
+       balance and loop decks and pfd_cp at the chosen setting, half the step and the other
+       method; every figure that ran moved by at most 0.97 ps, and the model's half-step run
+       passed its ngspice time limit, convergence_half_step on signoff/pending);
+       restart_lock_repeat and the tdc lock window on the settled decks.
    * - R22
      - The pump runs at about 40 uA in the circuit, because icp from rakto_bias follows the
        supply and the poly corner, and its source and sink halves differ by a factor of three

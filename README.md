@@ -3,7 +3,7 @@
 RAKTO is a hard-macro fine time-to-digital converter for the all-digital PLL of a 2.4 GHz radio in SKY130. A delay-locked loop stretches one 800 MHz REF period (1250 ps) over 16 differential delay cells, and a res_high_po interpolator places a midpoint between each pair of taps, so 32 phases lie one LSB (39.06 ps) apart. On the rising edge of HIT, 32 StrongARM flip-flops sample every phase at once and hold a cyclic thermometer word Q[31:0] with half ones, whose single rising transition gives the code. Each flip-flop sits behind a small preamplifier, so the delay line sees the same load whether HIT is high or low.
 
 ```
-REF ─▶ refin ─▶ cell A ─▶ slice0 ─▶ slice1 … slice16 ─▶ slice17 ─▶ cell 18 (input load only)
+REF ─▶ refin ─▶ cell A ─▶ slice0 ─▶ slice1 … slice16 ─▶ slice17 ─▶ cell 18 (unpowered gate load)
                           (dummy)    │ tap0      │ tap16 (dummy)
                  fbbuf(TRIM=16) ◀────┘           └────▶ fbbuf(TRIM)     equal wires to the PFD
                          └──────────▶ pfd ◀──────────────────┘
@@ -14,93 +14,108 @@ EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells). Run C is `.ci/run` on a clean clone of commit db42566 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml). In run C the tdc bench at ss_hot and ss_cold stopped without figures, because the loop reset was released at 110.1 and 102.5 ns, after the 75 ns that its schedule then accepted. Run D is `signoff sim signoff/rakto.toml tdc --corner C` at each corner on the widened schedule of commit 4e52bdc (release accepted from 5 to 135 ns; the simulated circuit is that of db42566); its figures replace run C's for the tdc bench. Every other figure is from run C. The whole table of run C is doc/results.md, and every row that missed stands on signoff/pending.
+Every figure below comes from run E, `.ci/run` on a clean clone of commit 1717655 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml), and was read from its spec/values.csv and bench logs. The drawn core is simulated as extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells), so the figures of the whole circuit are extracted-core figures. The whole table of run E is doc/results.md, and every row that missed stands on signoff/pending.
 
-Whole circuit (tdc bench, run D, at the trim code that the model finds at each corner):
+Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code | | 16 | 15 | 18 | 16 |
-| loop reset released (ns after time zero) | | 64.7 | 110.1 | 102.5 | 43.2 |
-| lock cycles | at most 200 | 80 | 157 | 111 | 71 |
-| wrap bin (LSB) | 0.7 to 1.3 | **1.338** | 0.904 | 0.975 | 1.158 |
-| model's wrap bin (LSB) | | 1.111 | 0.912 | 0.995 | 1.068 |
-| vctrl at lock (V) | at least 0.25 | 0.837 | 0.531 | 0.469 | 1.130 |
-| VDD minus vctrl (V) | at least 0.30 | 0.963 | 1.089 | 1.151 | 0.851 |
-| codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
-| backward steps | 0 | 0 | 0 | 0 | 0 |
-| supply current (mA) | at most 14 at tt | **18.55** | 21.76 | 20.54 | 16.70 |
-| agreement (LSB) | at most 0.15 at tt | 0.019 | 0.008 | 0.007 | 0.011 |
-| CPU minutes of the run | plan: 30 | 37.9 | 32.8 | 35.4 | 60.3 |
+| trim code | | 17 | 14 | 13 | 21 |
+| loop reset released after EN (ns) | at most 40 | 29.7 | 38.9 | 38.8 | 23.2 |
+| restarts of the loop after the first release | | 0 | 0 | **10** | 0 |
+| lock cycles | at most 200 | 66 | 64 | **none** | 59 |
+| wrap bin (LSB) | 0.7 to 1.3 | 0.946 | 0.810 | **none** | 0.926 |
+| model's wrap bin (LSB) | | 1.023 | 0.941 | 0.962 | 0.997 |
+| vctrl at lock (V) | at least 0.25 | 0.885 | 0.607 | **none** | 1.164 |
+| VDD minus vctrl (V) | at least 0.30 | 0.915 | 1.013 | **none** | 0.816 |
+| mean even minus mean odd bin (LSB) | | 0.000 | 0.005 | | -0.005 |
+| codes in the HIT sweep | 32 | 32 | 32 | **21** | 32 |
+| backward steps | 0 | 0 | 0 | **11** | 0 |
+| supply current (mA) | at most 14 at tt | **15.03** | 16.32 | | 14.51 |
+| agreement (LSB) | at most 0.15 at tt | 0.011 | 0.016 | | 0.012 |
+| CPU minutes of the run | plan: 35 | 43.7 | 42.8 | 44.1 | 47.3 |
 
-The loop locks within the 200-cycle budget at every corner. At tt the wrap bin is 0.038 LSB over its limit at the trim code that the model found (code 16), because the model predicted 1.111 LSB and the closed loop, which has no unique lock point near zero error, settled 0.23 LSB away from it (about 9 ps). The supply current is over its limit at every corner, because the drawn taps carry 22 to 23 fF of wiring against the 5 fF that the cell was first sized for (doc/design_notes.rst, Supply current over its limit on the extracted core).
+At ss_cold the wrong-period detector of rakto_ctrl reasserts the loop reset each time the line nears one period (doc/design_notes.rst, Wrong-period detector fires at ss_cold with the faster feedback buffer): the redesigned feedback buffer holds tap5_clk high for 797 of the 1250 ps there, so tap 5 falls only about 110 ps before the sample. The loop locks at the three other corners within 66 cycles, with the wrap bin inside its limits at the model's trim code, 32 codes and no backward step. The supply current is 1.03 mA over its limit at tt.
+
+Supply current of each part at tt, HIT at 200 MHz (tdc bench, each part fed from a source of its own in the bench's copy of rakto_top):
+
+| Part | mA |
+|---|---|
+| delay line cells (rakto_core) | 10.90 |
+| capture array with its own bias and HIT tree | 2.01 |
+| three feedback buffers | 0.78 |
+| replica bias, floor follower and supply detector | 0.70 |
+| phase detector | 0.28 |
+| charge pump with its reference | 0.25 |
+| REF input | 0.07 |
+| loop control logic | 0.05 |
+| macro | 15.03 |
 
 ![Bin widths](doc/bins.png)
 
-The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run D) shows the 32 crossing-time bin widths at each corner. Even and odd bins alternate by about 0.2 LSB, which is the midpoint error of the interpolator.
+The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run E) shows the 32 crossing-time bin widths at tt, ss_hot and ff_cold. The alternation of even and odd bins is gone.
 
-Model (run C, from the model's command logs, 8 mismatch samples at each corner, after trim):
+Model (8 mismatch samples at each corner, after trim):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| runs with figures | 8 | 5 | 6 | 6 | 8 |
-| DNL (LSB) | at most 0.6 | 0.21 to 0.28 | 0.17 to 0.23 | 0.17 to 0.22 | 0.24 to 0.32 |
-| INL (LSB) | at most 1.0 | 0.15 to 0.23 | 0.16 to 0.23 | 0.14 to 0.23 | 0.19 to 0.30 |
-| single shot (LSB rms) | at most 0.45 | 0.30 to 0.31 | 0.30 to 0.31 | 0.30 to 0.31 | 0.30 to 0.34 |
-| DNL before trim (LSB) | | 0.26 to 1.19 | 0.23 to 1.68 | 0.24 to 2.19 | 0.28 to 0.90 |
-| jitter estimate from .noise (ps rms) | | 1.05 to 1.65 | 0.65 to 0.87 | 0.67 to 1.14 | 0.89 to 1.62 |
+| runs with figures | 8 | 8 | 8 | 8 | 8 |
+| DNL (LSB) | at most 0.6 | 0.08 to 0.18 | 0.09 to 0.18 | 0.06 to 0.15 | 0.11 to 0.22 |
+| INL (LSB) | at most 1.0 | 0.15 to 0.27 | 0.15 to 0.27 | 0.13 to 0.23 | 0.18 to 0.32 |
+| single shot (LSB rms) | at most 0.45 | 0.30 to 0.32 | 0.30 to 0.32 | 0.29 to 0.31 | 0.30 to 0.34 |
+| trim codes found | | 10 to 19 | 11 to 17 | 9 to 16 | 7 to 25 |
+| CPU minutes a run | plan: 4 | 3.9 to 5.5 | 3.5 to 4.2 | 4.1 to 5.5 | 4.3 to 5.8 |
 
-The jitter is an estimate from .noise, because ngspice devices are silent in transient. Seven of the 32 model runs printed no figure: the model's closed loop crept without settling at tt samples 1, 4 and 6 and ss_cold sample 5, it settled beyond the reach of the fit at ss_hot sample 3, and the wrap bin moved against the trim at ss_hot and ss_cold sample 2.
+Untrimmed, the worst sample reads a DNL of up to 0.83 LSB. The jitter from .noise is an estimate (0.5 to 3.1 ps rms), because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
 
-Restart (run C, line loaded by the preamplifiers of the capture array, TRIM 16):
+RESTART_TABLE
 
-| Figure | Limit | ss_hot | ss_cold |
-|---|---|---|---|
-| periods after the ramp and after the EN pulse | exactly 1 | 1, 1 | 1, 1 |
-| lock cycles after the ramp | | 189 | 133 |
-| relock cycles after the EN pulse | at most 200 | 106 | 65 |
-| lock-point shift, pulse against ramp (LSB) | at most 0.15 | **0.180** | **0.648** |
-| CPU minutes | plan: 20 | 23.5 | 24.0 |
-
-The loop settles at two lock points after the ramp and after the EN pulse, each flat for more than 100 cycles; the cause is not found (doc/design_notes.rst, Two lock points at ss_cold).
-
-Blocks (run C):
+Blocks:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| pfd_dead_zone, floor, lock and top | at least 0.5 | 1.04 to 1.11 | 1.00 to 1.11 | 1.01 to 1.09 | 1.09 to 1.11 |
-| pfd_static_offset at lock (ps) | -25 to 25 | -7.6 | -4.5 | -2.5 | -8.5 |
-| pfd_charge_lead, lag at 620 ps (fC) | at least 31 | 53.6, 49.8 | 55.8, 48.0 | 53.2, 49.6 | 53.4, 50.2 |
-| pfd_reset_width (ps) | 100 to 200 | 146.9 | 198.8 | 194.3 | 108.9 |
-| bias_stability, worst (deg) | at least 60 | 80.2 | 75.6 | 76.8 | 79.4 |
-| bias_headroom | at least 0.25 | 0.389 | **0.104** | **0.218** | 0.589 |
-| bias_startup (ns) | at most 50 | 32.6 | 38.0 | 30.8 | 30.6 |
-| floor_before_release (ns) | at least 0 | 36.5 | 79.1 | 71.3 | 16.9 |
-| line_tau_floor (ps) | at most 66 | 40.9 | 59.8 | 58.8 | 27.9 |
-| line_lock_margin (V) | at least 0 | 0.521 | 0.680 | 0.496 | 0.391 |
-| ready_trip_rise, 8 samples (V) | at most 1.59 | 1.50 to 1.54 | 1.52 to 1.55 | 1.53 to 1.56 | 1.49 to 1.53 |
-| ready_trip_fall, 8 samples (V) | per corner | 1.397 to 1.435 (1.28) | 1.408 to 1.447 (1.34) | 1.433 to 1.469 (1.41) | 1.387 to 1.424 (1.22) |
-| hit_skew, 8 samples (ps) | at most 2 | 0.05 to 0.09 | 0.08 to 0.15 | 0.05 to 0.11 | 0.03 to 0.05 |
-| capture_code_errors (bits) | 0 | 0 | **8** | 0 | 0 |
-| capture_clk_to_q (ps) | at most 500 | 336 | **992** | **1053** | 225 |
-| core_tau_floor, rakto_core alone (ps) | at most 66 | 40.9 | 59.8 | 58.8 | 27.9 |
+| pfd_gain_lead, pfd_gain_lag at lock (fC/ps) | 0.07 to 0.13 | 0.100, 0.099 | 0.078, 0.073 | 0.098, 0.093 | 0.113, 0.118 |
+| pfd_gain_sides at lock | at most 1.5 | 1.01 | 1.07 | 1.05 | 1.04 |
+| pfd_static_offset at lock (ps) | -25 to 25 | -8.0 | -3.3 | -11.2 | -8.5 |
+| pfd_charge_lead, lag, least of three vctrl (fC) | at least 31 | 44.2, 43.6 | 37.5, 35.2 | 46.5, 49.2 | 53.4, 53.6 |
+| pfd_reset_width (ps) | 100 to 200 | 146.9 | 199.3 | 194.8 | 109.4 |
+| bias_stability, worst (deg) | at least 60 | PM_TT | PM_SH | PM_SC | PM_FC |
+| bias_headroom | at least 0.25 | 0.412 | **0.144** | 0.258 | 0.595 |
+| bias_startup (ns) | at most 50 | 34.8 | 41.2 | 32.5 | 29.5 |
+| floor_before_release (ns) | at least 0 | 4.7 | 11.3 | 10.5 | 0.8 |
+| ready_time (ns) | at most 35 | 24.6 | 33.5 | 33.1 | 18.1 |
+| line_tau_floor (ps) | at most 66 | 39.8 | 57.5 | 56.3 | 27.5 |
+| line_lock_margin (V) | at least 0 | 0.491 | 0.633 | 0.461 | 0.365 |
+| line_midpoint_error (ps) | -2 to 2 | -0.04 | -0.18 | -0.25 | -0.21 |
+| ready_trip_rise, 8 samples (V) | at most 1.59 | 1.498 to 1.533 | 1.501 to 1.539 | 1.536 to 1.566 | 1.491 to 1.522 |
+| ready_trip_fall, 8 samples (V) | per corner | 1.449 to 1.485 (1.28) | 1.456 to 1.494 (1.34) | 1.486 to 1.521 (1.41) | 1.438 to 1.474 (1.22) |
+| hit_skew, 8 samples (ps) | at most 2 | 0.05 to 0.09 | 0.09 to 0.13 | 0.06 to 0.10 | 0.04 to 0.05 |
+| capture_code_errors (bits) | 0 | 0 | 0 | 0 | 0 |
+| capture_clk_to_q (ps) | at most 500 | 322 | 476 | **513** | 221 |
+| latch input common mode (V) | | 1.495 | 1.349 | 1.356 | 1.632 |
+| capture_start (ns) | at most 100 | 9.4 | 17.5 | 18.2 | 4.5 |
+| fbbuf_delay at code 0 (ps) | at most 150 | **181** | **281** | **249** | 124 |
+| fbbuf_edge at code 0 (ps) | at most 100 | 62 | 81 | 83 | 49 |
+| trim step (ps) | | 2.72 | 3.59 | 3.24 | 1.65 |
+| core_tau_floor, rakto_core alone (ps) | at most 66 | CORE_TT | CORE_SH | CORE_SC | CORE_FC |
 
-logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run C). The capture array was tuned at the bias of the replica before its loads grew to 5.5 um for the extracted core; at the new bias it reads 8 wrong bits at ss_hot and over 1 ns from HIT to Q at the slow corners, where the same circuit read 0 bits and 557 to 590 ps before.
+LOGIC_AND_CORE
 
-`make crossed` (runs/crossed.md, commit d9d0e40 and the capture rerun of the next commit) ran the seven block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. 25 of the 28 runs met their rows. At slow transistors, 105 C and 1.62 V with low poly resistance, bias_ready never rises, the delay headroom is 0.128 and the capture bench reads 515 ps from HIT to Q; these three stand on signoff/pending.
+`make crossed` (runs/crossed.md) ran the block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. CROSSED_SUMMARY
+
+`make convergence` (runs/convergence_ss_cold.md, commit 67ca37a) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every figure that ran moved by at most 0.97 ps; the model's decks at half the step passed their 600 s ngspice limit on a machine loaded by a CI run beside them, so that run has no figure (its balance run read +0.34 ps against the chosen setting in its log).
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run after sign-off, and the tdc, model and restart benches print their own CPU minutes. In run C the bench runs took 522 minutes of wall time in all, with at most eight at once on the eight cores (and, for part of the run, four tdc runs of run D beside them), and run C took 86 minutes of wall time.
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. The settled integration of the charge-balance decks (gear at 10 ps) costs about twice the time points of the old decks, so the tdc run is over its plan even though the schedule is shorter.
 
-| Bench | Runs | CPU minutes a run (run C, tdc from run D) | Plan |
+| Bench | Runs | CPU minutes a run (run E) | Plan |
 |---|---|---|---|
-| tdc (model and trim search included) | 4 | 37.9, 32.8, 35.4 and 60.3 at tt, ss_hot, ss_cold and ff_cold | 30 |
-| model | 32 | 4.0 to 7.9 | 3 |
-| restart | 2 | 23.5 and 24.0 | 20 |
-| all bench runs | | 522 minutes of wall time | 270 CPU minutes |
+| tdc (model and trim search included) | 4 | 43.7, 42.8, 44.1 and 47.3 at tt, ss_hot, ss_cold and ff_cold | 35 |
+| model | 32 | 3.5 to 5.8 | 4 |
+| restart | 2 | RESTART_CPU | 20 |
 
-The tdc, model and restart runs are over the plan's budgets, and so is all of CI, which stands on signoff/pending as cpu_budget. The model runs three block simulations at once, so its CPU time can exceed its wall time. The tdc bench's time-out is 100 minutes.
+WALL_TIME
 
 ## Ports
 
@@ -115,7 +130,7 @@ The tdc, model and restart runs are over the plan's budgets, and so is all of CI
 
 ## Trim
 
-The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it by adding about 5.3 ps a step at tt (6.8 ps at ss_cold, fbbuf bench) to the line-side feedback buffer. A trim capacitor whose bit is clear has its bottom plate held at VDD. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a binary search on the width of the wrap bin in code-density histograms, one histogram a trim code:
+The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it by adding about 2.7 ps a step at tt (3.2 ps at ss_cold, 1.7 ps at ff_cold; fbbuf bench, schematic, commit 6c5701a) to the line-side feedback buffer. The trim capacitors are MIM capacitors with a floating plate at the output of the buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a binary search on the width of the wrap bin in code-density histograms, one histogram a trim code:
 
 ```
 python3 -m rakto.trim FOLDER
@@ -123,15 +138,15 @@ python3 -m rakto.trim FOLDER
 
 FOLDER holds code_NN.txt (NN from 00 to 31), each 32 lines with the count of output codes 0 to 31 at trim code NN. The search reads only the codes that it tries, prints each with its wrap width, and ends with `trim_code = N`. It stops with a one-line reason on a missing or truncated file, a count that is not a non-negative integer, an empty histogram, or a wrap bin that moves against the trim.
 
-The model (`python3 -m rakto.model`, the model bench) feeds the same search. At its corner and mismatch sample it simulates the loaded line at its lock point, the closed loop for the static phase error that it settles to, the capture array (latch offsets by a search, and HIT arrival at each latch), the delay of every trim code, and a .noise estimate of the cell jitter, then runs a code-density test of 2^20 hits at each trim code it needs. The tdc bench calls the model at its corner (nominal sample) and runs the whole circuit at the trim code that the model finds.
+The model (`python3 -m rakto.model`, the model bench) feeds the same search. At its corner and mismatch sample it simulates the loaded line at its lock point, two balance runs of the pump on the line's own vctrl for the static phase error (the span at which the net pump charge a cycle is zero), the capture array (latch offsets by a search, and HIT arrival at each latch), the delay of every trim code, and a .noise estimate of the cell jitter, then runs a code-density test of 2^20 hits at each trim code it needs. The tdc bench calls the model at its corner (nominal sample) and runs the whole circuit at the trim code that the model finds.
 
 ## Layout
 
-rakto_core, the delay line with its interpolator, is drawn by `layout/rakto_core.tcl` in Magic with the PDK's device generators: cell A, dummy slice 0, slices 1 to 16, dummy slice 17 and the load-only cell 18 in one row at an 18.5 um pitch, 407.0 x 42.3 um in all. Each slice holds one delay cell (input pair drawn ABBA) and its eight interpolator resistors in common-centroid order. vctrl, vbn and the supplies run through the row on metal2, the phase pins leave on metal1 at the bottom edge toward the capture array, and taps 0, 5 and 16 leave on identical metal3 routes at the top edge.
+rakto_core, the delay line with its interpolator, is drawn by `layout/rakto_core.tcl` in Magic with the PDK's device generators: cell A, dummy slice 0, slices 1 to 16, dummy slice 17 and cell 18, the unpowered gate pair of a next cell, in one row at an 18.5 um pitch, 358.0 x 36.9 um in all. Each slice holds one delay cell (input pair drawn ABBA) and its interpolator resistors in two arrays, 2 um for the even phase and the earlier tap of the odd phase and 3 um for the later tap, so the odd phase weights the earlier tap by 0.6. vctrl, vbn and the supplies run through the row on metal2, the phase pins leave on metal1 at the bottom edge toward the capture array, and taps 0, 5 and 16 leave on identical metal3 routes at the top edge.
 
 ![Core layout](doc/core_layout.png)
 
-The plot is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes. signoff/rakto_core.toml is the configuration of kind analog for the drawn core: zero DRC errors, an LVS match against the core without wire capacitors, and the core bench (benches/core.sp) on the extracted netlist at the four corners. The models configuration gives rakto_core its layout, so every bench that contains the core simulates its extraction. Each drawn tap carries 22 to 23 fF of wiring (25.2 fF on taps 0 and 16), against the 5 fF that the schematic estimated, so the delay cell has 11 um loads, and the supply current is over its limit (see Results).
+The plot is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes. signoff/rakto_core.toml is the configuration of kind analog for the drawn core: zero DRC errors, an LVS match against the core without wire capacitors, and the core bench (benches/core.sp) on the extracted netlist at the four corners. The models configuration gives rakto_core its layout, so every bench that contains the core simulates its extraction. Each drawn tap carries 22 to 23 fF of wiring (25.3 fF on taps 0 and 16), against the 5 fF that the schematic estimated, so the delay cell has 11 um loads, and the supply current is over its limit (see Results).
 
 ## Using the project
 
@@ -151,7 +166,7 @@ make sim-tdc
 
 `make all` netlists the xschem leaf cells, synthesises rakto_ctrl and draws the core, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending, runs `signoff run` on signoff/rakto.toml and signoff/rakto_core.toml, and prints the wall time of every bench run.
 
-`make crossed` runs the block benches outside CI at four crossings of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md.
+`make crossed` runs the block benches outside CI at four crossings of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md. `make convergence` reruns the model's balance and loop decks and pfd_cp at ss_cold at their chosen integration, at half the maximum step and with the other method, and records the shift of each lock-point figure in runs/convergence_ss_cold.md, failures too.
 
 ## Layout of the sources
 

@@ -9,10 +9,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 80.361 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.58153 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 75.344 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.58771 fraction | met on the schematic |
 
-bias_loop ff_cold_rc_high: vctrl_lock_v=1.1073, loop_gain_db=-15.544, phase_margin_deg=80.361..81.633, unity_gain_mhz=146.72..309.08, regulated_edge_v=0.51121, tau_edge_ps=32.693, delay_headroom=0.58153
+bias_loop ff_cold_rc_high: vctrl_lock_v=1.1343, loop_gain_db=-16.686, phase_margin_deg=75.344..75.983, unity_gain_mhz=195.57..380.13, regulated_edge_v=0.51945, tau_edge_ps=32.21, delay_headroom=0.58771
 
 ## bias_loop at ff_hot_1v62
 
@@ -20,10 +20,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 82.234 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.28587 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 76.664 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.31359 fraction | met on the schematic |
 
-bias_loop ff_hot_1v62: vctrl_lock_v=0.82992, loop_gain_db=-9.6133, phase_margin_deg=82.234..84.325, unity_gain_mhz=97.843..169.69, regulated_edge_v=0.57167, tau_edge_ps=55.792, delay_headroom=0.28587
+bias_loop ff_hot_1v62: vctrl_lock_v=0.85649, loop_gain_db=-8.8308, phase_margin_deg=76.664..80.361, unity_gain_mhz=125.16..214.26, regulated_edge_v=0.55798, tau_edge_ps=53.626, delay_headroom=0.31359
 
 ## bias_loop at ss_cold_1v98
 
@@ -31,10 +31,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 77.251 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.42675 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 70.457 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.44865 fraction | met on the schematic |
 
-bias_loop ss_cold_1v98: vctrl_lock_v=0.84628, loop_gain_db=-12.91, phase_margin_deg=77.251..78.326, unity_gain_mhz=130.67..318.65, regulated_edge_v=0.41304, tau_edge_ps=44.785, delay_headroom=0.42675
+bias_loop ss_cold_1v98: vctrl_lock_v=0.87858, loop_gain_db=-10.819, phase_margin_deg=70.457..73.781, unity_gain_mhz=174.05..395.35, regulated_edge_v=0.40714, tau_edge_ps=43.075, delay_headroom=0.44865
 
 ## bias_loop at ss_hot_rc_low
 
@@ -42,10 +42,10 @@ signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 75.432 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.12849 fraction | missed on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 68.551 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.16114 fraction | missed on the schematic |
 
-bias_loop ss_hot_rc_low: vctrl_lock_v=0.54804, loop_gain_db=-6.2893, phase_margin_deg=75.432..81.433, unity_gain_mhz=88.617..183.6, regulated_edge_v=0.406, tau_edge_ps=68.087, delay_headroom=0.12849
+bias_loop ss_hot_rc_low: vctrl_lock_v=0.58986, loop_gain_db=-6.7267, phase_margin_deg=68.551..76.844, unity_gain_mhz=113.68..238.2, regulated_edge_v=0.40666, tau_edge_ps=65.536, delay_headroom=0.16114
 
 ## bias_startup at ff_cold_rc_high
 
@@ -53,10 +53,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 32.657 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 28.611 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 30.733 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 5.306 ns | met on the schematic |
 
-bias_startup ff_cold_rc_high: settle_ns=32.657, ramp_ready_ns=-142.72, ready_vdd_v=1.4994, floor_settle_ns=22.646, floor_margin_ns=28.611
+bias_startup ff_cold_rc_high: settle_ns=30.733, ramp_ready_ns=-167.5, ready_vdd_v=1.4504, floor_settle_ns=24.055, floor_margin_ns=5.306
 
 ## bias_startup at ff_hot_1v62
 
@@ -64,10 +64,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 31.331 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 45.824 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 33.248 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.7093 ns | met on the schematic |
 
-bias_startup ff_hot_1v62: settle_ns=31.331, ramp_ready_ns=56.468, ready_vdd_v=1.5495, floor_settle_ns=22.255, floor_margin_ns=45.824
+bias_startup ff_hot_1v62: settle_ns=33.248, ramp_ready_ns=30.126, ready_vdd_v=1.5068, floor_settle_ns=24.067, floor_margin_ns=4.7093
 
 ## bias_startup at ss_cold_1v98
 
@@ -75,10 +75,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 38.54 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 33.307 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 35.187 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.7082 ns | met on the schematic |
 
-bias_startup ss_cold_1v98: settle_ns=38.54, ramp_ready_ns=-81.189, ready_vdd_v=1.6213, floor_settle_ns=22.799, floor_margin_ns=33.307
+bias_startup ss_cold_1v98: settle_ns=35.187, ramp_ready_ns=-101.36, ready_vdd_v=1.5813, floor_settle_ns=24.172, floor_margin_ns=4.7082
 
 ## bias_startup at ss_hot_rc_low
 
@@ -95,9 +95,9 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 282.59 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 262.67 ps | met on the schematic |
 
-capture ff_cold_rc_high: hit_skew_ps=0.06, clk_to_q_ps=282.59, late_margin_ps=180.38, code_errors=0, capture_ma=2.6652
+capture ff_cold_rc_high: latch_cm_v=1.6243, latch_drop_v=0.35572, hit_skew_ps=0.06, clk_to_q_ps=262.67, late_margin_ps=200.3, code_errors=0, capture_ma=2.2117
 
 ## capture at ff_hot_1v62
 
@@ -106,9 +106,9 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 357.01 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 351 ps | met on the schematic |
 
-capture ff_hot_1v62: hit_skew_ps=0.06, clk_to_q_ps=357.01, late_margin_ps=393.51, code_errors=0, capture_ma=2.5568
+capture ff_hot_1v62: latch_cm_v=1.3383, latch_drop_v=0.28173, hit_skew_ps=0.06, clk_to_q_ps=351, late_margin_ps=399.51, code_errors=0, capture_ma=2.0815
 
 ## capture at ss_cold_1v98
 
@@ -117,9 +117,9 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 348.43 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 301.5 ps | met on the schematic |
 
-capture ss_cold_1v98: hit_skew_ps=0.06, clk_to_q_ps=348.43, late_margin_ps=252.58, code_errors=0, capture_ma=2.9659
+capture ss_cold_1v98: latch_cm_v=1.6482, latch_drop_v=0.33181, hit_skew_ps=0.06, clk_to_q_ps=301.5, late_margin_ps=299.52, code_errors=0, capture_ma=2.2301
 
 ## capture at ss_hot_rc_low
 
@@ -128,9 +128,9 @@ signoff sim exit status 1 (FAILED)
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 514.6 ps | missed on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 520.72 ps | missed on the schematic |
 
-capture ss_hot_rc_low: hit_skew_ps=0.06, clk_to_q_ps=514.6, late_margin_ps=484, code_errors=0, capture_ma=3.428
+capture ss_hot_rc_low: latch_cm_v=1.3412, latch_drop_v=0.27883, hit_skew_ps=0.06, clk_to_q_ps=520.72, late_margin_ps=477.91, code_errors=0, capture_ma=2.1674
 
 ## fbbuf at ff_cold_rc_high
 
@@ -138,39 +138,47 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 129.87 ps | met on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 49.704 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_cold_rc_high: delay_ps=320.5, trim_step_ps=3.8582, trim_range_ps=119.6, trim_monotonic=1, fbbuf_ua=166.76
+fbbuf ff_cold_rc_high: delay_ps=178.19, delay_code0_ps=129.87, edge_code0_ps=49.704, edge_code31_ps=75.567, trim_step_ps=2.5653, trim_range_ps=79.523, trim_monotonic=1, fbbuf_ua=314.2
 
 ## fbbuf at ff_hot_1v62
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 207.69 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 67.885 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_hot_1v62: delay_ps=456.49, trim_step_ps=4.777, trim_range_ps=148.09, trim_monotonic=1, fbbuf_ua=127.16
+fbbuf ff_hot_1v62: delay_ps=246.97, delay_code0_ps=207.69, edge_code0_ps=67.885, edge_code31_ps=93.256, trim_step_ps=2.2454, trim_range_ps=69.608, trim_monotonic=1, fbbuf_ua=214.9
 
 ## fbbuf at ss_cold_1v98
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 163.2 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 58.723 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_cold_1v98: delay_ps=437.33, trim_step_ps=5.5214, trim_range_ps=171.16, trim_monotonic=1, fbbuf_ua=162.2
+fbbuf ss_cold_1v98: delay_ps=220.82, delay_code0_ps=163.2, edge_code0_ps=58.723, edge_code31_ps=85.445, trim_step_ps=2.967, trim_range_ps=91.976, trim_monotonic=1, fbbuf_ua=316.54
 
 ## fbbuf at ss_hot_rc_low
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 272.68 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 80.621 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_hot_rc_low: delay_ps=662.86, trim_step_ps=7.4305, trim_range_ps=230.34, trim_monotonic=1, fbbuf_ua=121.06
+fbbuf ss_hot_rc_low: delay_ps=322.37, delay_code0_ps=272.68, edge_code0_ps=80.621, edge_code31_ps=106.74, trim_step_ps=2.7997, trim_range_ps=86.789, trim_monotonic=1, fbbuf_ua=204.52
 
 ## line at ff_cold_rc_high
 
@@ -178,9 +186,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 28.199 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 27.764 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | 0.35455 ps | met on the schematic |
 
-line ff_cold_rc_high: tau_floor_ps=28.199, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.1077, lock_margin_v=0.40166, tail_ua=657.9, core_ma=14.041, vfloor_v=0.29399, clamp_settle_ns=2.8133
+line ff_cold_rc_high: tau_floor_ps=27.764, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.1345, lock_margin_v=0.37489, tail_ua=580.33, core_ma=11.776, alternation_lsb=0.018153, midpoint_error_ps=0.35455, vfloor_v=0.29396, clamp_settle_ns=2.8134
 
 ## line at ff_hot_1v62
 
@@ -188,9 +197,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 42.754 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 41.784 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -1.1367 ps | met on the schematic |
 
-line ff_hot_1v62: tau_floor_ps=42.754, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.83003, lock_margin_v=0.54092, tail_ua=622.8, core_ma=13.234, vfloor_v=0.19551, clamp_settle_ns=4.0268
+line ff_hot_1v62: tau_floor_ps=41.784, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.85641, lock_margin_v=0.51454, tail_ua=551.65, core_ma=11.13, alternation_lsb=-0.058198, midpoint_error_ps=-1.1367, vfloor_v=0.19547, clamp_settle_ns=4.0268
 
 ## line at ss_cold_1v98
 
@@ -198,9 +208,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 40.041 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 38.916 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | 0.011729 ps | met on the schematic |
 
-line ss_cold_1v98: tau_floor_ps=40.041, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.84663, lock_margin_v=0.47099, tail_ua=821.26, core_ma=17.379, vfloor_v=0.29372, clamp_settle_ns=2.4192
+line ss_cold_1v98: tau_floor_ps=38.916, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.87877, lock_margin_v=0.43885, tail_ua=719.42, core_ma=14.449, alternation_lsb=0.00060053, midpoint_error_ps=0.011729, vfloor_v=0.29367, clamp_settle_ns=2.4192
 
 ## line at ss_hot_rc_low
 
@@ -208,9 +219,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 58.737 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 56.809 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -0.64195 ps | met on the schematic |
 
-line ss_hot_rc_low: tau_floor_ps=58.737, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.54825, lock_margin_v=0.65798, tail_ua=817.59, core_ma=17.219, vfloor_v=0.19232, clamp_settle_ns=5.0278
+line ss_hot_rc_low: tau_floor_ps=56.809, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.59, lock_margin_v=0.61623, tail_ua=711.63, core_ma=14.202, alternation_lsb=-0.032868, midpoint_error_ps=-0.64195, vfloor_v=0.19226, clamp_settle_ns=5.0278
 
 ## pfd_cp at ff_cold_rc_high
 
@@ -218,31 +230,37 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -9.1867 ps | met on the schematic |
-| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 0.99223 ratio | met on the schematic |
+| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -12.96 ps | met on the schematic |
+| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.0165 ratio | met on the schematic |
 | Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 0 steps | met on the schematic |
-| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 54.693 fC | met on the schematic |
-| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 50.373 fC | met on the schematic |
+| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 38.134 fC | met on the schematic |
+| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 37.126 fC | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps ahead of REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.080465 fC/ps | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps behind REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.084753 fC/ps | met on the schematic |
+| Larger over smaller of the two incremental charge gains at the lock vctrl (transistors) | at least 1, at most 1.5 | 1.0533 ratio | met on the schematic |
 | PFD reset pulse width (transistors) | at least 100, at most 200 | 120.4 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ff_cold_rc_high: gain_ratio=0.99223..1.0314, gain_ratio_40ps=0.70985..0.98268, charge_errors=0, static_offset_low_ps=9.0516, charge_lead_fc=54.693..57.958, discharge_lag_fc=50.373..62.263, static_offset_lock_ps=-9.1867, static_offset_top_ps=-12.05, reset_width_ps=120.4, icp_up_ua=102.25, icp_dn_ua=96.533, icp_up_floor_ua=92.521, icp_dn_floor_ua=98.801, cp_mismatch_pct=5.7529, pfd_cp_current_ua=496.98, clamp_settle_ns=2.6408, arm_ok=1
+pfd_cp ff_cold_rc_high: gain_lead_low_fc_ps=0.072795, gain_lag_low_fc_ps=0.066353, gain_sides_low=1.0971, gain_ratio=1.0165..1.0385, gain_ratio_40ps=0.81617..1.0165, charge_errors=0, static_offset_low_ps=16.804, charge_lead_fc=38.134..45.03, discharge_lag_fc=37.126..52.589, gain_lead_lock_fc_ps=0.080465, gain_lag_lock_fc_ps=0.084753, gain_sides_lock=1.0533, static_offset_lock_ps=-12.96, gain_lead_top_fc_ps=0.073525, gain_lag_top_fc_ps=0.078575, gain_sides_top=1.0687, static_offset_top_ps=-24.267, reset_width_ps=120.4, icp_up_ua=84.35, icp_dn_ua=77.447, cp_mismatch_pct=8.5321, pfd_cp_current_ua=507.15, clamp_settle_ns=3.9038, arm_ok=1
 
 ## pfd_cp at ff_hot_1v62
 
-signoff sim exit status 0
+signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -5.1348 ps | met on the schematic |
-| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.1068 ratio | met on the schematic |
-| Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 0 steps | met on the schematic |
-| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 42.922 fC | met on the schematic |
-| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 49.108 fC | met on the schematic |
+| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -0.66702 ps | met on the schematic |
+| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.0754 ratio | met on the schematic |
+| Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 1 steps | missed on the schematic |
+| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 34.324 fC | met on the schematic |
+| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 42.72 fC | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps ahead of REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.094597 fC/ps | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps behind REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.093314 fC/ps | met on the schematic |
+| Larger over smaller of the two incremental charge gains at the lock vctrl (transistors) | at least 1, at most 1.5 | 1.0137 ratio | met on the schematic |
 | PFD reset pulse width (transistors) | at least 100, at most 200 | 152.88 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ff_hot_1v62: gain_ratio=1.1068..1.1266, gain_ratio_40ps=0.71856..0.95233, charge_errors=0, static_offset_low_ps=23.72, charge_lead_fc=42.922..54.139, discharge_lag_fc=49.108..60.399, static_offset_lock_ps=-5.1348, static_offset_top_ps=-44.341, reset_width_ps=152.88, icp_up_ua=99.598, icp_dn_ua=85.633, icp_up_floor_ua=90.696, icp_dn_floor_ua=98.538, cp_mismatch_pct=15.078, pfd_cp_current_ua=428.27, clamp_settle_ns=3.0697, arm_ok=1
+pfd_cp ff_hot_1v62: gain_lead_low_fc_ps=0.082867, gain_lag_low_fc_ps=0.078168, gain_sides_low=1.0601, gain_ratio=1.0754..1.1139, gain_ratio_40ps=0.91822..1.0974, charge_errors=0..1, static_offset_low_ps=36.566, charge_lead_fc=34.324..47.354, discharge_lag_fc=42.72..58.957, gain_lead_lock_fc_ps=0.094597, gain_lag_lock_fc_ps=0.093314, gain_sides_lock=1.0137, static_offset_lock_ps=-0.66702, gain_lead_top_fc_ps=0.07279, gain_lag_top_fc_ps=0.083336, gain_sides_top=1.1449, static_offset_top_ps=-68.33, reset_width_ps=152.88, icp_up_ua=91.242, icp_dn_ua=92.543, cp_mismatch_pct=-1.4168, pfd_cp_current_ua=469.28, clamp_settle_ns=2.9369, arm_ok=1
 
 ## pfd_cp at ss_cold_1v98
 
@@ -250,15 +268,18 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -7.2423 ps | met on the schematic |
-| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.0156 ratio | met on the schematic |
+| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -10.025 ps | met on the schematic |
+| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.115 ratio | met on the schematic |
 | Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 0 steps | met on the schematic |
-| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 53.731 fC | met on the schematic |
-| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 49.871 fC | met on the schematic |
-| PFD reset pulse width (transistors) | at least 100, at most 200 | 141.39 ps | met on the schematic |
+| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 45.452 fC | met on the schematic |
+| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 45.646 fC | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps ahead of REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.10032 fC/ps | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps behind REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.10237 fC/ps | met on the schematic |
+| Larger over smaller of the two incremental charge gains at the lock vctrl (transistors) | at least 1, at most 1.5 | 1.0204 ratio | met on the schematic |
+| PFD reset pulse width (transistors) | at least 100, at most 200 | 141.89 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ss_cold_1v98: gain_ratio=1.0156..1.1203, gain_ratio_40ps=0.81388..0.98102, charge_errors=0, static_offset_low_ps=13.966, charge_lead_fc=53.731..59.525, discharge_lag_fc=49.871..61.875, static_offset_lock_ps=-7.2423, static_offset_top_ps=-8.723, reset_width_ps=141.39, icp_up_ua=100.8, icp_dn_ua=97.362, icp_up_floor_ua=91.985, icp_dn_floor_ua=98.234, cp_mismatch_pct=3.466, pfd_cp_current_ua=479.63, clamp_settle_ns=2.9518, arm_ok=1
+pfd_cp ss_cold_1v98: gain_lead_low_fc_ps=0.08928, gain_lag_low_fc_ps=0.080171, gain_sides_low=1.1136, gain_ratio=1.115..1.1239, gain_ratio_40ps=0.73028..0.95862, charge_errors=0, static_offset_low_ps=17.502, charge_lead_fc=45.452..56.591, discharge_lag_fc=45.646..63.807, gain_lead_lock_fc_ps=0.10032, gain_lag_lock_fc_ps=0.10237, gain_sides_lock=1.0204, static_offset_lock_ps=-10.025, gain_lead_top_fc_ps=0.096574, gain_lag_top_fc_ps=0.098978, gain_sides_top=1.0249, static_offset_top_ps=-14.143, reset_width_ps=141.89, icp_up_ua=101.27, icp_dn_ua=94.225, cp_mismatch_pct=7.2085, pfd_cp_current_ua=528.76, clamp_settle_ns=4.1038, arm_ok=1
 
 ## pfd_cp at ss_hot_rc_low
 
@@ -266,15 +287,18 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -5.016 ps | met on the schematic |
-| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.0156 ratio | met on the schematic |
+| Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -2.9832 ps | met on the schematic |
+| Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 1.0564 ratio | met on the schematic |
 | Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 0 steps | met on the schematic |
-| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 53.365 fC | met on the schematic |
-| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 47.934 fC | met on the schematic |
-| PFD reset pulse width (transistors) | at least 100, at most 200 | 183.35 ps | met on the schematic |
+| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 54.613 fC | met on the schematic |
+| Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 51.191 fC | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps ahead of REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.11101 fC/ps | met on the schematic |
+| Incremental charge gain with fb 0 to 40 ps behind REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.10764 fC/ps | met on the schematic |
+| Larger over smaller of the two incremental charge gains at the lock vctrl (transistors) | at least 1, at most 1.5 | 1.0313 ratio | met on the schematic |
+| PFD reset pulse width (transistors) | at least 100, at most 200 | 183.85 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ss_hot_rc_low: gain_ratio=1.0156..1.1167, gain_ratio_40ps=0.78348..0.98098, charge_errors=0, static_offset_low_ps=28.564, charge_lead_fc=53.365..54.831, discharge_lag_fc=47.934..60.976, static_offset_lock_ps=-5.016, static_offset_top_ps=-12.187, reset_width_ps=183.35, icp_up_ua=98.511, icp_dn_ua=95.155, icp_up_floor_ua=89.3, icp_dn_floor_ua=97.978, cp_mismatch_pct=3.4659, pfd_cp_current_ua=415.84, clamp_settle_ns=3.3577, arm_ok=1
+pfd_cp ss_hot_rc_low: gain_lead_low_fc_ps=0.098421, gain_lag_low_fc_ps=0.089792, gain_sides_low=1.0961, gain_ratio=1.0564..1.0967, gain_ratio_40ps=0.98811..1.0345, charge_errors=0, static_offset_low_ps=34.386, charge_lead_fc=54.613..56.576, discharge_lag_fc=51.191..69.742, gain_lead_lock_fc_ps=0.11101, gain_lag_lock_fc_ps=0.10764, gain_sides_lock=1.0313, static_offset_lock_ps=-2.9832, gain_lead_top_fc_ps=0.104, gain_lag_top_fc_ps=0.10937, gain_sides_top=1.0517, static_offset_top_ps=-25.597, reset_width_ps=183.85, icp_up_ua=109.22, icp_dn_ua=109.77, cp_mismatch_pct=-0.49939, pfd_cp_current_ua=488.73, clamp_settle_ns=2.9889, arm_ok=1
 
 ## refin at ff_cold_rc_high
 
