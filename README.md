@@ -68,7 +68,19 @@ Model (8 mismatch samples at each corner, after trim):
 
 Untrimmed, the worst sample reads a DNL of up to 0.83 LSB. The jitter from .noise is an estimate (0.5 to 3.1 ps rms), because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
 
-RESTART_TABLE
+Restart (line loaded by the preamplifiers of the capture array, TRIM 16; a 1 us supply ramp with EN high, then a 1 ns EN-low pulse 132 cycles after the release):
+
+| Figure | Limit | ss_hot | ss_cold |
+|---|---|---|---|
+| periods at lock | exactly 1 | 1, 1 | 1 (after the pulse) |
+| restarts of the loop after the ramp | | 0 | **3** |
+| lock cycles after the ramp | | 108 | **none** |
+| relock cycles after the EN pulse | at most 200 | 108 | **none** |
+| lock-point shift, pulse against ramp (LSB) | at most 0.15 | 0.003 | **none** |
+| icp and pump bias at the ramp release (V) | | 0.543, 0.646 | 0.397, 0.732 |
+| CPU minutes | plan: 20 | 32.9 | 32.1 |
+
+At ss_hot the two lock points now agree within 0.003 LSB, against 0.180 LSB with the old integration. At ss_cold the wrong-period detector resets the loop as in the tdc run, so no lock figure is printed there.
 
 Blocks:
 
@@ -79,7 +91,7 @@ Blocks:
 | pfd_static_offset at lock (ps) | -25 to 25 | -8.0 | -3.3 | -11.2 | -8.5 |
 | pfd_charge_lead, lag, least of three vctrl (fC) | at least 31 | 44.2, 43.6 | 37.5, 35.2 | 46.5, 49.2 | 53.4, 53.6 |
 | pfd_reset_width (ps) | 100 to 200 | 146.9 | 199.3 | 194.8 | 109.4 |
-| bias_stability, worst (deg) | at least 60 | PM_TT | PM_SH | PM_SC | PM_FC |
+| bias_stability, worst (deg) | at least 60 | 73.9 | 68.9 | 76.5 | 74.6 |
 | bias_headroom | at least 0.25 | 0.412 | **0.144** | 0.258 | 0.595 |
 | bias_startup (ns) | at most 50 | 34.8 | 41.2 | 32.5 | 29.5 |
 | floor_before_release (ns) | at least 0 | 4.7 | 11.3 | 10.5 | 0.8 |
@@ -97,11 +109,11 @@ Blocks:
 | fbbuf_delay at code 0 (ps) | at most 150 | **181** | **281** | **249** | 124 |
 | fbbuf_edge at code 0 (ps) | at most 100 | 62 | 81 | 83 | 49 |
 | trim step (ps) | | 2.72 | 3.59 | 3.24 | 1.65 |
-| core_tau_floor, rakto_core alone (ps) | at most 66 | CORE_TT | CORE_SH | CORE_SC | CORE_FC |
+| core_tau_floor, rakto_core alone (ps) | at most 66 | 39.8 | 57.5 | 56.3 | 27.5 |
 
-LOGIC_AND_CORE
+logic_bench and logic_reset read 0 and 0, and pfd_dead_zone (0.97 to 1.15), pfd_charge_monotonic (0 steps), pfd_arming and fbbuf_trim_monotonic are met at every corner. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run E).
 
-`make crossed` (runs/crossed.md) ran the block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. CROSSED_SUMMARY
+`make crossed` (runs/crossed.md) ran the block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. The run of commit fd837fc, whose circuits are those of run E, met the rows of 21 of the 28 bench runs. At slow transistors, 105 C and 1.62 V with low poly resistance, bias_ready never rises, the delay headroom is 0.161 and the capture bench reads 521 ps from HIT to Q; the feedback buffer misses 150 ps at three crossings, as at the locked corners; and at fast transistors, 105 C and 1.62 V, pfd_cp reads one step of charge that does not fall with phase error. All of these stand on signoff/pending.
 
 `make convergence` (runs/convergence_ss_cold.md, commit 67ca37a) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every figure that ran moved by at most 0.97 ps; the model's decks at half the step passed their 600 s ngspice limit on a machine loaded by a CI run beside them, so that run has no figure (its balance run read +0.34 ps against the chosen setting in its log).
 
@@ -113,9 +125,9 @@ The whole-circuit transient sets the CI time. .ci/run prints the wall time of ev
 |---|---|---|---|
 | tdc (model and trim search included) | 4 | 43.7, 42.8, 44.1 and 47.3 at tt, ss_hot, ss_cold and ff_cold | 35 |
 | model | 32 | 3.5 to 5.8 | 4 |
-| restart | 2 | RESTART_CPU | 20 |
+| restart | 2 | 32.9 and 32.1 at ss_hot and ss_cold | 20 |
 
-WALL_TIME
+Run E took 86 minutes of wall time, and its bench runs added up to 512 minutes. For part of it the model's convergence runs (three at a time) and `make crossed` (five at a time) shared the eight cores with it. The plan's 60 minutes is not met (cpu_budget on signoff/pending).
 
 ## Ports
 
