@@ -5,7 +5,9 @@ The plan of RAKTO was reviewed before any circuit existed, by reviewers who had 
 and read only the specification, the locked limits and the plan. Each finding below has a
 failing case, a severity, the fix as it is built now, and the test or run that covers it. A
 second reading of the plan added cases C1 to C4. "Not built yet" means the part that would
-carry the fix does not exist, and the case stands on signoff/pending.
+carry the fix does not exist, and the case stands on signoff/pending. Run C is ``.ci/run`` on
+a clean clone of commit db42566, run D the tdc bench at each corner on commit 4e52bdc, and
+run E ``.ci/run`` on a clean clone of commit 1717655.
 
 Findings of the first review
 ----------------------------
