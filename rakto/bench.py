@@ -45,9 +45,9 @@ def run_ngspice(deck_path, log_path, cpu_seconds, stops=0):
     """Run one deck in batch mode, one thread; return the CPU seconds it took.
 
     A deck that pauses at breakpoints of its own passes stops, the number of
-    conditions it sets. ngspice reports each met condition as an interrupted
-    simulation, so exactly one such line is accepted for each, and any other
-    error fails.
+    conditions it sets, or None when that number follows the run. ngspice reports
+    each met condition as an interrupted simulation, so exactly one such line is
+    accepted for each, and any other error fails.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as handle:
@@ -61,7 +61,7 @@ def run_ngspice(deck_path, log_path, cpu_seconds, stops=0):
     pause = r"^\s*(?:tran )?simulation interrupted\s*$"
     paused = len(re.findall(pause, text, re.MULTILINE))
     rest = re.sub(pause, "", text, flags=re.MULTILINE)
-    if result.returncode != 0 or met > stops or paused != met or \
+    if result.returncode != 0 or (stops is not None and met > stops) or paused != met or \
             re.search(r"^\s*Error|simulation interrupted|aborted", rest,
                       re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")

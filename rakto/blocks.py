@@ -867,26 +867,6 @@ def noise_result(text):
 
 # Running the blocks
 
-def run_with_stops(deck_path, log_path, cpu_seconds):
-    """Run a deck that pauses at breakpoints of its own.
-
-    ngspice reports every pause at a breakpoint as an interrupted simulation,
-    so exactly one such line is accepted after each met breakpoint, and any
-    other error fails as in run_ngspice.
-    """
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
-                                timeout=cpu_seconds)
-    text = Path(log_path).read_text(errors="replace")
-    met = len(re.findall(r"condition met: stop", text))
-    paused = len(re.findall(r"^\s*(?:tran )?simulation interrupted\s*$", text, re.MULTILINE))
-    rest = re.sub(r"^\s*(?:tran )?simulation interrupted\s*$", "", text, flags=re.MULTILINE)
-    if result.returncode != 0 or paused != met or \
-            re.search(r"^\s*Error|simulation interrupted|aborted", rest, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
-
-
 class Runner:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
@@ -900,7 +880,7 @@ class Runner:
         deck.write_text(text)
         started = time.time()
         if stops:
-            run_with_stops(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
+            run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S, stops=None)
         else:
             run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
         log(f"{name}: done in {time.time() - started:.0f} s")

@@ -83,3 +83,8 @@ def test_tdc_schedule_follows_the_release():
     assert times[0] > sweep and times[-1] < end
     steps = [b - a for a, b in zip(times, times[1:])]
     assert steps == pytest.approx([2 * PERIOD_PS + LSB_PS / 4] * 127)
+
+
+def test_deck_whose_breakpoints_follow_the_run(stop_deck):
+    bench.run_ngspice(stop_deck, stop_deck.parent / "any.log", 60, stops=None)
+    assert bench.logged_value(stop_deck.parent / "any.log", "pause_s") > 2e-9
