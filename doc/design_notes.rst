@@ -59,21 +59,21 @@ Charge tolerance and the lock point
    figures were one-off runs and are not kept in the project.
 
 Wrong-period detector fires at ss_cold with the faster feedback buffer
-   Cause: rakto_ctrl samples tap 5, through the third fbbuf, on the rising edge of the
-   REF-side fbbuf, and reads a one-period line as low. Tap 5 crosses about 390 ps after tap
-   0 at lock, so at a 50 % duty cycle it falls about 235 ps before the sample. The
-   redesigned fbbuf stretches its high time at ss_cold: tap5_clk stays high for 797 ps of
-   the 1250 ps period, so it falls only 106 to 162 ps before ref_clk rises while the line
-   lengthens toward one period, and the flop read it high. In the clean-clone CI run of
+   Cause: not found. rakto_ctrl samples tap 5, through the third fbbuf, on the rising edge
+   of the REF-side fbbuf, and reads a one-period line as low. In the clean-clone CI run of
    commit 1717655 (run E) the ss_cold tdc run released the loop at 43.75 ns, the line grew
    from 813 to 1189 ps in 26 cycles, and then wrong_period rose at 75.7 ns and reasserted
    lf_rst, ten times in the run, so no lock, wrap or vctrl figure was printed and the sweep
    read 21 codes with 11 reversals. A copy of that deck to 80 ns which saves bias_ready,
    wrong_period, tap5_clk and ref_clk showed bias_ready high throughout and wrong_period
-   rising at 75.69 ns. Still open. Two fixes, neither built yet: sample tap 5 inverted (the
-   fbbuf inputs swapped, so the sample sits about 235 ps after one edge and 560 ps before
-   the next, with the logic reading a one-period line as high), or restore the fbbuf's duty
-   cycle.
+   rising at 75.69 ns. It also showed that the redesigned fbbuf holds tap5_clk high for 797
+   of the 1250 ps at ss_cold, so tap5_clk fell only 106 to 162 ps before ref_clk rose. A
+   second copy with the third fbbuf's inputs swapped and the flop fed the inverted level
+   (through an and3b_1 in the control netlist), which moves the sample to about 350 ps
+   after one tap5_clk edge and 390 ps before the next, still set wrong_period, at 72.9 and
+   116.6 ns, so the sample margin alone does not explain the event. Both copies were
+   one-off decks and are not kept. Still open, with every ss_cold figure of the tdc and
+   restart benches that needs the loop to stay released.
 
 Half-step model run over the ngspice limit
    Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,

@@ -35,7 +35,7 @@ Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 | agreement (LSB) | at most 0.15 at tt | 0.011 | 0.016 | | 0.012 |
 | CPU minutes of the run | plan: 35 | 43.7 | 42.8 | 44.1 | 47.3 |
 
-At ss_cold the wrong-period detector of rakto_ctrl reasserts the loop reset each time the line nears one period (doc/design_notes.rst, Wrong-period detector fires at ss_cold with the faster feedback buffer): the redesigned feedback buffer holds tap5_clk high for 797 of the 1250 ps there, so tap 5 falls only about 110 ps before the sample. The loop locks at the three other corners within 66 cycles, with the wrap bin inside its limits at the model's trim code, 32 codes and no backward step. The supply current is 1.03 mA over its limit at tt.
+At ss_cold the wrong-period detector of rakto_ctrl reasserts the loop reset each time the line nears one period, and its cause is not found yet (doc/design_notes.rst, Wrong-period detector fires at ss_cold with the faster feedback buffer). The loop locks at the three other corners within 66 cycles, with the wrap bin inside its limits at the model's trim code, 32 codes and no backward step. The supply current is 1.03 mA over its limit at tt.
 
 Supply current of each part at tt, HIT at 200 MHz (tdc bench, each part fed from a source of its own in the bench's copy of rakto_top):
 
