@@ -466,6 +466,17 @@ def trim_result(text):
     return delays
 
 
+def loop_head(header, netlist, vdd, code):
+    """Line, feedback path and pump of the closed-loop decks, driven and trimmed at code."""
+    return f"""{includes(header, netlist)}
+{open_loop_top(netlist, closed=True)}
+vmacro vmacro 0 {vdd}
+vbench vbench 0 {vdd}
+
+{drivers(vdd, RELEASE_PS)}
+{trim_sources(code, vdd)}"""
+
+
 def loop_deck(header, netlist, vdd, vctrl, code, raw_name, cycles=LOOP_CYCLES):
     """The loop closed on its own line from a vctrl held near lock, TRIM at code.
 
@@ -477,13 +488,7 @@ def loop_deck(header, netlist, vdd, vctrl, code, raw_name, cycles=LOOP_CYCLES):
     free = RELEASE_PS + LOOP_HOLD_PS
     stop = free + cycles * PERIOD_PS
     return f"""model closed loop
-{includes(header, netlist)}
-{open_loop_top(netlist, closed=True)}
-vmacro vmacro 0 {vdd}
-vbench vbench 0 {vdd}
-
-{drivers(vdd, RELEASE_PS)}
-{trim_sources(code, vdd)}
+{loop_head(header, netlist, vdd, code)}
 
 * hold vctrl near lock, then open the gate mid-cycle
 vstart vstart 0 {vctrl:.5f}
@@ -530,13 +535,7 @@ write {name}_{index}.raw dtap0 dtap16 v(xtop.ref_clk) i(vhold)
 echo "progress: run {index} at vctrl {level:.5f} V written"
 """)
     return f"""model balance
-{includes(header, netlist)}
-{open_loop_top(netlist, closed=True)}
-vmacro vmacro 0 {vdd}
-vbench vbench 0 {vdd}
-
-{drivers(vdd, RELEASE_PS)}
-{trim_sources(MID_CODE, vdd)}
+{loop_head(header, netlist, vdd, MID_CODE)}
 
 vhold hold 0 {levels[0]:.5f}
 rhold hold vctrl {BALANCE_HOLD_OHM}
