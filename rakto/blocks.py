@@ -624,7 +624,7 @@ def search_levels():
     return [SEARCH_FIRST_STEP_MV / 2 ** index for index in range(SEARCH_EVENTS)]
 
 
-def capture_deck(header, netlist, vdd, vctrl, common_v, raw_name):
+def capture_deck(header, netlist, vdd, common_v, raw_name):
     """Capture array with held phases, searching each latch's offset one HIT event at a time.
 
     A first event at the bottom of the range leaves every latch in a known
@@ -1031,7 +1031,7 @@ def simulate_blocks(header, netlist, folder, vdd, process):
     levels = [vctrl - BALANCE_STEP_V, vctrl + BALANCE_STEP_V]
     balance_job = runner.submit(runner.balance, levels)
     capture_job = runner.submit(lambda: capture_result(runner.simulate(
-        "capture", capture_deck(header, netlist, vdd, vctrl, common, "capture.raw"), stops=True),
+        "capture", capture_deck(header, netlist, vdd, common, "capture.raw"), stops=True),
         vdd, (folder / "capture.log").read_text(errors="replace")))
     noise_job = runner.submit(lambda: noise_result(runner.simulate(
         "noise", noise_deck(header, netlist, vdd, vctrl, tap_common, common), raw=False)))
