@@ -82,7 +82,9 @@ Half-step model run over the ngspice limit
    for the half step. Its log holds the balance run that finished before: -12.98 ps of
    static error against -13.32 ps at the chosen gear, 10 ps (+0.34 ps). The other method
    (trapezoidal, 10 ps) moved every model figure by at most 0.93 ps, and pfd_cp held at
-   half its step. Still open: the half-step run on an idle machine.
+   half its step. Fix: ngspice runs of the project carry no limit in seconds, because a
+   wall-clock limit depends on the load of the machine. Every deck ends at a fixed
+   simulated time or stop count, and a signoff bench is bounded by its minutes setting.
 
 Sense sources stalled the whole circuit
    Cause: to print the current of each part, the tdc bench first put a 0 V source in series

@@ -41,7 +41,7 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def run_ngspice(deck_path, log_path, cpu_seconds, stops=0):
+def run_ngspice(deck_path, log_path, stops=0):
     """Run one deck in batch mode, one thread; return the CPU seconds it took.
 
     A deck that pauses at breakpoints of its own passes stops, the number of
@@ -52,8 +52,7 @@ def run_ngspice(deck_path, log_path, cpu_seconds, stops=0):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
-                                timeout=cpu_seconds)
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = Path(log_path).read_text(errors="replace")
@@ -158,7 +157,7 @@ echo "vtp_found $&vtp"
 .endc
 .end
 """)
-    run_ngspice(deck, folder / "vtp.log", 300)
+    run_ngspice(deck, folder / "vtp.log")
     found = re.search(r"vtp_found\s+([0-9.e+-]+)", (folder / "vtp.log").read_text())
     if not found:
         raise BenchError("the threshold run printed no value")

@@ -17,8 +17,6 @@ from rakto.model import (MID_CODE, TRIM_CODES, Blocks, LineRun, ModelError, esti
                          fit_in_span, lock_span, locked_line)
 from rakto.rawfile import RawFileError, read_raw
 
-NGSPICE_LIMIT_S = 600
-
 # charge-balance decks, chosen by the convergence run
 CHARGE_METHOD = "gear"
 CHARGE_MAX_STEP_PS = 10.0
@@ -879,9 +877,9 @@ class Runner:
         deck.write_text(text)
         started = time.time()
         if stops:
-            run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S, stops=None)
+            run_ngspice(deck, self.folder / f"{name}.log", stops=None)
         else:
-            run_ngspice(deck, self.folder / f"{name}.log", NGSPICE_LIMIT_S)
+            run_ngspice(deck, self.folder / f"{name}.log")
         log(f"{name}: done in {time.time() - started:.0f} s")
         if not raw:
             return (self.folder / f"{name}.log").read_text(errors="replace")

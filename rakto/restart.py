@@ -203,7 +203,7 @@ def main():
         deck.write_text(deck_text(header, netlist, vdd, "restart.raw"))
         log(f"simulating the {RAMP_NS:.0f} ns ramp, a pulse {PULSE_AFTER_CYCLES} cycles after the "
             f"release and {RELOCK_CYCLES} cycles after the relock")
-        cpu = run_ngspice(deck, folder / "restart.log", 4 * 3600, stops=3)
+        cpu = run_ngspice(deck, folder / "restart.log", stops=3)
         log(f"{cpu / 60:.1f} CPU minutes")
         pulse_ps = bench.logged_value(folder / "restart.log", "pulse_s") * 1e12
         try:

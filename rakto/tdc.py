@@ -145,7 +145,7 @@ def simulate(header, netlist, folder, vdd, name, trim_code):
     deck.write_text(deck_text(header, netlist, top, vdd, f"{name}.raw", trim_code))
     log(f"{name}: simulating to {(EN_RISE_NS + RELEASE_WAIT_NS) :.0f} ns or the release, "
         f"then {schedule(0.0)[2] / 1000:.0f} ns")
-    cpu = run_ngspice(deck, folder / f"{name}.log", 3 * 3600, stops=2)
+    cpu = run_ngspice(deck, folder / f"{name}.log", stops=2)
     log(f"{name}: {cpu / 60:.1f} CPU minutes")
     release_ps = bench.logged_value(folder / f"{name}.log", "release_s") * 1e12
     try:

@@ -60,14 +60,14 @@ def stop_deck(tmp_path_factory):
 
 def test_deck_with_its_breakpoint_runs(stop_deck):
     print("running ngspice on the tiny stop deck")
-    bench.run_ngspice(stop_deck, stop_deck.parent / "run.log", 60, stops=1)
+    bench.run_ngspice(stop_deck, stop_deck.parent / "run.log", stops=1)
     pause = bench.logged_value(stop_deck.parent / "run.log", "pause_s")
     assert 2.2e-9 < pause < 2.4e-9
 
 
 def test_unexpected_breakpoint_fails(stop_deck):
     with pytest.raises(BenchError):
-        bench.run_ngspice(stop_deck, stop_deck.parent / "run.log", 60, stops=0)
+        bench.run_ngspice(stop_deck, stop_deck.parent / "run.log", stops=0)
 
 
 def test_tdc_schedule_follows_the_release():
@@ -86,5 +86,5 @@ def test_tdc_schedule_follows_the_release():
 
 
 def test_deck_whose_breakpoints_follow_the_run(stop_deck):
-    bench.run_ngspice(stop_deck, stop_deck.parent / "any.log", 60, stops=None)
+    bench.run_ngspice(stop_deck, stop_deck.parent / "any.log", stops=None)
     assert bench.logged_value(stop_deck.parent / "any.log", "pause_s") > 2e-9
