@@ -59,21 +59,25 @@ Charge tolerance and the lock point
    figures were one-off runs and are not kept in the project.
 
 Wrong-period detector fires at ss_cold with the faster feedback buffer
-   Cause: not found. rakto_ctrl samples tap 5, through the third fbbuf, on the rising edge
-   of the REF-side fbbuf, and reads a one-period line as low. In the clean-clone CI run of
-   commit 1717655 (run E) the ss_cold tdc run released the loop at 43.75 ns, the line grew
-   from 813 to 1189 ps in 26 cycles, and then wrong_period rose at 75.7 ns and reasserted
-   lf_rst, ten times in the run, so no lock, wrap or vctrl figure was printed and the sweep
-   read 21 codes with 11 reversals. A copy of that deck to 80 ns which saves bias_ready,
-   wrong_period, tap5_clk and ref_clk showed bias_ready high throughout and wrong_period
-   rising at 75.69 ns. It also showed that the redesigned fbbuf holds tap5_clk high for 797
-   of the 1250 ps at ss_cold, so tap5_clk fell only 106 to 162 ps before ref_clk rose. A
-   second copy with the third fbbuf's inputs swapped and the flop fed the inverted level
-   (through an and3b_1 in the control netlist), which moves the sample to about 350 ps
-   after one tap5_clk edge and 390 ps before the next, still set wrong_period, at 72.9 and
-   116.6 ns, so the sample margin alone does not explain the event. Both copies were
-   one-off decks and are not kept. Still open, with every ss_cold figure of the tdc and
-   restart benches that needs the loop to stay released.
+   Cause: a setup violation in the detector flop. rakto_ctrl sampled tap5_clk on the rising
+   edge of ref_clk, and both come through fbbufs whose falling output lags the rising one by
+   about 170 ps at ss_cold (high for about 800 of the 1250 ps). The sample therefore sat
+   T/2 - 5T/16 - 170 ps, about 64 ps, after the falling edge of tap5_clk at lock, and 106 to
+   127 ps after it while the line crept toward one period. In the clean-clone CI run of
+   commit 1717655 (run E) the ss_cold tdc run released the loop at 43.75 ns, and a copy of
+   its deck that saves the flop's inner nodes shows the master latch of the dfrtp_1 left at
+   0.55 V at the 74.95 ns edge, 111 ps after tap5_clk fell. It resolved to 1 about 700 ps
+   later, the slave passed it at the next falling clock, and wrong_period rose at 75.7 ns
+   and reasserted lf_rst, ten times in the run. An earlier one-off deck that inverted the
+   sample through an and3b_1 fired as well, because the gate's own delay put the data edge
+   back into the setup window.
+   Fix: the tap 5 buffer takes its inputs crossed (tap5n_clk), and the flop samples it
+   directly as period_ok, set while run is low, so the sample follows an edge of the same
+   type as the clock and the buffer's duty cycle no longer moves it. The same ss_cold deck
+   of run E with this change (one-off copy, 200 ns) samples 224 ps after the rising edge of
+   tap5n_clk and 523 ps before its falling edge at lock, and never reasserts lf_rst.
+   At two periods the sample falls 156 ps before the rising edge and 300 ps after the
+   falling edge of tap5n_clk, so the flop reads low and the loop restarts.
 
 Half-step model run over the ngspice limit
    Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,

@@ -130,7 +130,7 @@ def open_loop_top(netlist, closed=False):
     Open, the pump drives its own node vcp, which the bench holds, so the line
     runs at the vctrl that the bench sets while the pump charge can still be
     measured. Closed, the pump drives vctrl. Either way rakto_ctrl stays as the
-    load on ref_clk and tap5_clk, its own reset output on a node of its own,
+    load on ref_clk and tap5n_clk, its own reset output on a node of its own,
     because that load moves the REF-side buffer's edge and so the balance point.
     """
     text = (ROOT / "spice/rakto_top.spice").read_text()

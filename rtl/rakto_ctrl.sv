@@ -5,28 +5,30 @@ module rakto_ctrl (
     input  logic en,
     input  logic bias_ready,
     input  logic tap0_clk,
-    input  logic tap5,
+    input  logic tap5_n,
     output logic lf_rst
 );
 
     logic       run;
-    logic       wrong_period;
+    logic       period_ok;
     logic       sync_clear_n;
     logic [3:0] sync;
 
     assign run = en & bias_ready;
 
-    // Sample tap 5 on tap 0. It is cleared with run low, because a stopped line
-    // gives no tap0_clk edge and would otherwise hold lf_rst forever.
+    // Sample tap 5 on tap 0. tap5_n comes from a feedback buffer with crossed inputs, so it
+    // rises with a falling tap 5, like tap0_clk with a rising tap 0, and the buffer's duty
+    // cycle cannot move the sample into the flop's setup window. A stopped line gives no
+    // tap0_clk edge, so the flop is set with run low.
     always_ff @(posedge tap0_clk or negedge run) begin
         if (!run)
-            wrong_period <= 1'b0;
+            period_ok <= 1'b1;
         else
-            wrong_period <= tap5;
+            period_ok <= tap5_n;
     end
 
     // Release lf_rst through four REF flops
-    assign sync_clear_n = run & ~wrong_period;
+    assign sync_clear_n = run & period_ok;
 
     always_ff @(posedge \ref  or negedge sync_clear_n) begin
         if (!sync_clear_n)

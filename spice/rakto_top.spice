@@ -12,9 +12,9 @@ xcore refp refn vctrl vbn VPWR VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n p
 + ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p
 + ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
-* feedback buffers, REF side and wrong-period tap at mid code
+* feedback buffers at mid code, REF side and the wrong-period tap with crossed inputs
 xfbref tap0_p tap0_n VSS VSS VSS VSS VPWR ref_clk VPWR VSS rakto_fbbuf
-xfbtap5 tap5_p tap5_n VSS VSS VSS VSS VPWR tap5_clk VPWR VSS rakto_fbbuf
+xfbtap5 tap5_n tap5_p VSS VSS VSS VSS VPWR tap5n_clk VPWR VSS rakto_fbbuf
 xfbline tap16_p tap16_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 fb_clk VPWR VSS rakto_fbbuf
 
 * phase detector, charge pump and bias
@@ -22,7 +22,7 @@ xpfd ref_clk fb_clk lf_rst up upb dn dnb VPWR VSS rakto_pfd
 xcp up upb dn dnb lf_rst EN icp vfloor vctrl VPWR VSS rakto_cp
 * The replica tail gate vbr joins vbn here, which closes the bias loop outside the cell.
 xbias EN vctrl vbn vbn vfloor icp bias_ready VPWR VSS rakto_bias
-xctrl REF EN bias_ready ref_clk tap5_clk lf_rst VPWR VSS rakto_ctrl
+xctrl REF EN bias_ready ref_clk tap5n_clk lf_rst VPWR VSS rakto_ctrl
 
 * capture array
 xcapture HIT EN ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n
@@ -37,7 +37,7 @@ xcapture HIT EN ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_
 * Taps 0 and 16 reach the PFD over equal 150 um routes.
 cw_ref_clk ref_clk VSS 22f
 cw_fb_clk fb_clk VSS 22f
-cw_tap5_clk tap5_clk VSS 15f
+cw_tap5n_clk tap5n_clk VSS 15f
 cw_vctrl vctrl VSS 30f
 cw_vbn vbn VSS 30f
 cw_up up VSS 3f

@@ -10,7 +10,7 @@ module rakto_ctrl_reset_tb;
     logic en = 1'b1;
     logic bias_ready = 1'b0;
     logic tap0_clk = 1'b0;
-    logic tap5 = 1'b0;
+    logic tap5_n = 1'b1;
     logic lf_rst;
 
     int unknowns = 0;
@@ -22,7 +22,7 @@ module rakto_ctrl_reset_tb;
         .en(en),
         .bias_ready(bias_ready),
         .tap0_clk(tap0_clk),
-        .tap5(tap5),
+        .tap5_n(tap5_n),
         .lf_rst(lf_rst)
     );
 

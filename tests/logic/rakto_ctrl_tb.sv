@@ -11,7 +11,7 @@ module rakto_ctrl_tb;
     logic en = 1'b0;
     logic bias_ready = 1'b0;
     logic tap0_clk = 1'b0;
-    logic tap5 = 1'b0;
+    logic tap5_n = 1'b1;
     logic lf_rst;
 
     int failures = 0;
@@ -24,7 +24,7 @@ module rakto_ctrl_tb;
         .en(en),
         .bias_ready(bias_ready),
         .tap0_clk(tap0_clk),
-        .tap5(tap5),
+        .tap5_n(tap5_n),
         .lf_rst(lf_rst)
     );
 
@@ -37,7 +37,7 @@ module rakto_ctrl_tb;
         if (!(en && bias_ready))
             model_wrong <= 1'b0;
         else if (tap0_clk)
-            model_wrong <= tap5;
+            model_wrong <= ~tap5_n;
     end
 
     always @(posedge ref_clk or negedge en or negedge bias_ready or posedge model_wrong) begin
@@ -91,8 +91,8 @@ module rakto_ctrl_tb;
             case ($urandom_range(0, 99))
                 0, 1:  en = ~en;
                 2, 3:  bias_ready = ~bias_ready;
-                4:     begin tap5 = 1'b1; wrong_events++; end
-                default: tap5 = 1'b0;
+                4:     begin tap5_n = 1'b0; wrong_events++; end
+                default: tap5_n = 1'b1;
             endcase
             #20 check("input change");
             if (cycle % 5000 == 0)
