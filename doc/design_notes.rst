@@ -76,8 +76,10 @@ Wrong-period detector fires at ss_cold with the faster feedback buffer
    type as the clock and the buffer's duty cycle no longer moves it. The same ss_cold deck
    of run E with this change (one-off copy, 200 ns) samples 224 ps after the rising edge of
    tap5n_clk and 523 ps before its falling edge at lock, and never reasserts lf_rst.
-   At two periods the sample falls 156 ps before the rising edge and 300 ps after the
-   falling edge of tap5n_clk, so the flop reads low and the loop restarts.
+   At two periods the same edge delays put the sample about 156 ps before the rising edge
+   and 300 ps after the falling edge of tap5n_clk (worked out from the figures above, not
+   simulated), so the flop reads low and the loop restarts. The restart bench checks
+   that case at ss_hot and ss_cold.
 
 Half-step model run over the ngspice limit
    Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,
