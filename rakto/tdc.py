@@ -17,7 +17,9 @@ from rakto.rawfile import RawFileError, read_raw
 
 EN_RISE_NS = 5.0
 RELEASE_WAIT_NS = 150.0
-CROSSING_WINDOW = measure.LOCK_WINDOW
+# The loop settles within 66 cycles at tt, ss_hot and ff_cold (run E), so the tdc judges its
+# lock from cycle 88 on. The restart bench keeps the later window of its slower relock.
+CROSSING_WINDOW = (88, 96)
 BURST_AFTER_CYCLES = 2
 BURST_PULSES = 5
 CURRENT_SKIP_CYCLES = 2
