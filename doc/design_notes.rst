@@ -79,7 +79,12 @@ Wrong-period detector fires at ss_cold with the faster feedback buffer
    At two periods the same edge delays put the sample about 156 ps before the rising edge
    and 300 ps after the falling edge of tap5n_clk (worked out from the figures above, not
    simulated), so the flop reads low and the loop restarts. The restart bench checks
-   that case at ss_hot and ss_cold.
+   that case at ss_hot and ss_cold. With the fix at commit fe7dac7 (schematic blocks,
+   extracted core) the tdc bench at ss_cold made no restart, locked in 51 cycles with a
+   wrap bin of 0.949 LSB and read 32 codes with no backward step, and the restart bench at
+   ss_cold made no restart and read one period after the ramp and after the EN pulse, lock
+   in 65 cycles, relock in 78, the two lock points 0.0003 LSB apart (signoff sim of each
+   bench at ss_cold).
 
 Half-step model run over the ngspice limit
    Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,
