@@ -141,10 +141,13 @@ Cases of the second reading
      - A supply ramp with EN high lets bias_ready rise near 1.1 V, where the line is slower
        than one period, so the loop can lock to two periods.
      - rakto_bias gates bias_ready with a supply detector with hysteresis, and rakto_ctrl
-       samples tap 5 (through a third fbbuf) on the rising edge of the tap 0 buffer and
-       restarts the loop when the line spans two periods. Already handled by the circuit.
-       The restart bench now runs in CI at ss_hot and ss_cold and judges the period count
-       after a 1 us ramp with EN high.
+       samples tap 5 on the rising edge of the tap 0 buffer and restarts the loop when the
+       line spans two periods. Already handled by the circuit. Tap 5 comes through a third
+       fbbuf with crossed inputs, so the sample follows an edge of the same type as the
+       clock. With the inputs in order, the buffer's duty cycle put the sample in the flop's
+       setup window at ss_cold, and the detector fired as the line neared one period (run E,
+       design notes). The restart bench runs in CI at ss_hot and ss_cold and judges the
+       period count after a 1 us ramp with EN high.
      - Row restart_periods (ss_hot, ss_cold); logic bench (wrong-period events).
    * - C2
      - HIT skew between latches changes DNL, but no judged figure sees it.
