@@ -10,26 +10,27 @@ set pair_nf 2
 set tail_w 40.0
 set tail_l 0.15
 set tail_nf 4
-set res_w 1.41
-set res_l 2.0         ;# even phases and the odd phase resistors from the earlier tap
-set res_l_late 3.0    ;# odd phase weighted toward the earlier tap
+set res_model res_high_po_0p69
+set res_w 0.69
+set res_l 0.6         ;# even phases and the odd phase resistors from the earlier tap
+set res_l_late 1.14   ;# odd phase weighted toward the earlier tap
 set replica_w 0.84
 set replica_l 0.15
 set gate_load_w 8.0
 set gate_load_l 0.15
 
 # Floorplan in um: slice pitch, tap bus split, device columns, metal3 jumpers and tap routes
-set pitch 18.5
-set split 12.05
+set pitch 15.2
+set split 8.3
 set res_left 0.415
-set replica_x {1.0 3.1}
-set tail_x 7.6
-set pair_left 11.85
-set load_left 8.2
-set jumper_in_p 11.45
-set jumper_in_n 8.6
-set tap_route_p 4.0
-set tap_route_n 6.0
+set replica_x {12.77 14.35}
+set tail_x 4.2
+set pair_left 8.025
+set load_left 3.96
+set jumper_in_p 7.5
+set jumper_in_n 5.2
+set tap_route_p 1.5
+set tap_route_n 3.2
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "."}]
 
 units internal
@@ -224,13 +225,14 @@ set pair [device nfet_01v8 [expr {$pair_w / $pair_nf}] $pair_l [expr {$pair_nf /
 # of 0.15 um fingers on alternate sides.
 set tail [device nfet_01v8 [expr {$tail_w / $tail_nf}] $tail_l 1 top]
 set replica [device nfet_01v8 $replica_w $replica_l 1 bottom]
+set replica_up [device nfet_01v8 $replica_w $replica_l 1 top]
 set gate_load [device nfet_01v8 $gate_load_w $gate_load_l 1 bottom]
 
 # Make the two resistor arrays of the interpolator, the second for the odd phase resistors from
 # the later tap. The rings stand 0.45 um apart, because abutted rings of unequal height put their
 # diffusion contacts too close.
 proc res_array {nx l vias} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$::res_model \
         w $::res_w l $l nx $nx guard 1 viagl $vias]
     lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
     return [list $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $l $nx]
@@ -286,14 +288,17 @@ set rails [list VPWR 0.8 vctrl 0.3 vbn 0.3 VSS 0.8]
 
 # Check that the rows fit the pitch and the jumpers sit on their own bus segments
 set load_width [lindex $load 1]
-set jumper_out_p [expr {max($load_left + $load_width, $split + 0.5)}]
+set jumper_out_p [expr {$load_left + 2 * $load_width}]
 set jumper_out_n [expr {$load_left + 3 * $load_width}]
 check {$load_left + 4 * $load_width + 0.3 < $pitch} "load row runs past the slice"
 check {$pair_left + 4 * [lindex $pair 1] < $pitch} "input pair runs past the slice"
 set tail_width [expr {$tail_nf * [lindex $tail 1]}]
 check {$tail_x + $tail_width / 2.0 + 0.3 < $pair_left} "tail reaches the input pair"
-check {[lindex $replica_x 1] + [lindex $replica 1] / 2.0 + 0.3 < $tail_x - $tail_width / 2.0} \
-    "replicas reach the tail"
+check {[lindex $replica_x 0] - [lindex $replica 1] / 2.0 - 0.45 > $res_left + $res_width} \
+    "replicas reach the resistor arrays"
+check {[lindex $replica_x 1] + [lindex $replica 1] / 2.0 + 0.45 < $pitch + $res_left} \
+    "replicas reach the next slice"
+check {[lindex $replica_x 0] > $split + 0.5} "replicas off the output bus"
 check {$res_left + $res_width + 0.5 < $pitch} "resistor array reaches the next slice"
 check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && $jumper_out_p - 0.45 > $split} \
     "bus split between the jumpers"
@@ -361,7 +366,9 @@ foreach track {VPWR vctrl vbn VSS} { unset -nocomplain track_x($track) }
 paint_tracks
 paint_vias
 
-# Draw the interpolator: R1 R5 R6 R2 R3 R7 R8 R4, heads on the tap bus, tails to the phases
+# Draw the interpolator: R1 R2 R3 R5 R6 R7 R8 R4, heads on the tap bus, tails to the phases
+# The p and n resistors of each tap stand in groups of their own, because neighbouring p and n
+# heads couple the two sides of a tap, which the differential swing doubles.
 cellname create rakto_interp
 load rakto_interp
 set res_top [expr {$res_y + $res_height / 2.0}]
@@ -376,8 +383,8 @@ foreach array $res_arrays {
     set x [expr {$x + $width + $res_gap}]
 }
 set shift [expr {$res_w / 2.0 - 0.25}]
-foreach position {0 1 2 3 4 5 6 7} head {in_p in_n in_n in_p in_p in_n out_n out_p} \
-        tail_net {pe_p pe_n pe_n pe_p po_p po_n po_n po_p} {
+foreach position {0 1 2 3 4 5 6 7} head {in_p in_p in_p in_n in_n in_n out_n out_p} \
+        tail_net {pe_p pe_p po_p pe_n pe_n po_n po_n po_p} {
     set x [lindex $res_pos $position]
     set pad_bottom [lindex $pad_bottoms $position]
     set net [lindex [split $head _] 1]
@@ -408,7 +415,8 @@ via via1 $guard_x $track_y(VSS) VSS
 paint_tracks
 paint_vias
 
-# Make the slice and the gate-only fbbuf input replica pair, which sits on the input taps
+# Make the slice and the gate-only fbbuf input replica pair, which sits on the output taps beside
+# the resistors
 cellname create rakto_slice
 load rakto_slice
 getcell rakto_dcell child 0 0 parent 0 0
@@ -416,7 +424,7 @@ getcell rakto_interp child 0 0 parent 0 0
 
 cellname create rakto_fbreplica
 load rakto_fbreplica
-gate_loads $replica $replica_x $nmos_bottom {in_p in_n} {bus_p bus_n}
+gate_loads $replica_up $replica_x [expr {$res_top - [lindex $replica_up 2]}] {out_n out_p} {bus_n bus_p}
 paint_tracks
 paint_vias
 check_shorts "slice"
@@ -428,7 +436,7 @@ load rakto_core
 getcell rakto_dcell child 0 0 parent 0 0
 for {set k 0} {$k <= 17} {incr k} {
     getcell rakto_slice child 0 0 parent [u [expr {($k + 1) * $pitch}]] 0
-    if {$k >= 2 && $k <= 16 && $k != 6} {
+    if {$k >= 1 && $k <= 15 && $k != 5} {
         getcell rakto_fbreplica child 0 0 parent [u [expr {($k + 1) * $pitch}]] 0
     }
 }
@@ -482,7 +490,7 @@ foreach k {0 5 16} {
 }
 proc phase_pins {slice even odd} {
     set base [expr {($slice + 1) * $::pitch}]
-    foreach name [list ${even}_p ${even}_n ${odd}_p ${odd}_n] position {0 1 7 6} {
+    foreach name [list ${even}_p ${even}_n ${odd}_p ${odd}_n] position {0 3 7 6} {
         set x [expr {$base + [lindex $::res_pos $position]}]
         pin $name metal1 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
     }
