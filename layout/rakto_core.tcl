@@ -13,7 +13,7 @@ set tail_nf 4
 set res_model res_high_po_0p69
 set res_w 0.69
 set res_l 0.6         ;# even phases and the odd phase resistors from the earlier tap
-set res_l_late 1.14   ;# odd phase weighted toward the earlier tap
+set res_l_late 1.25   ;# odd phase weighted toward the earlier tap
 set replica_w 0.84
 set replica_l 0.15
 set gate_load_w 8.0
@@ -220,13 +220,13 @@ proc gate_loads {dev xs bottom gates gate_tracks} {
 
 # Make the device cells
 set load [device pfet_01v8_lvt [expr {$load_w / $load_nf}] $load_l $load_nf bottom]
-set pair [device nfet_01v8 [expr {$pair_w / $pair_nf}] $pair_l [expr {$pair_nf / 2}] top]
+set pair [device nfet_01v8_lvt [expr {$pair_w / $pair_nf}] $pair_l [expr {$pair_nf / 2}] top]
 # Draw the tail fingers as separate devices, because the kit generator puts the gate contacts
 # of 0.15 um fingers on alternate sides.
 set tail [device nfet_01v8 [expr {$tail_w / $tail_nf}] $tail_l 1 top]
 set replica [device nfet_01v8 $replica_w $replica_l 1 bottom]
 set replica_up [device nfet_01v8 $replica_w $replica_l 1 top]
-set gate_load [device nfet_01v8 $gate_load_w $gate_load_l 1 bottom]
+set gate_load [device nfet_01v8_lvt $gate_load_w $gate_load_l 1 bottom]
 
 # Make the two resistor arrays of the interpolator, the second for the odd phase resistors from
 # the later tap. The rings stand 0.45 um apart, because abutted rings of unequal height put their

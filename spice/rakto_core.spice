@@ -33,8 +33,8 @@ xs16 tap15_p tap15_n tap16_p tap16_n ph30_p ph30_n ph31_p ph31_n vctrl vbn VPWR 
 * dummy slice 17 and cell 18
 * Cell 18 is only the gate pair of a next cell, unpowered, because its output drives nothing.
 xs17 tap16_p tap16_n tap17_p tap17_n d32_p d32_n d33_p d33_n vctrl vbn VPWR VSS rakto_slice
-xcell18_p VSS tap17_p VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcell18_n VSS tap17_n VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcell18_p VSS tap17_p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcell18_n VSS tap17_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fbbuf input replicas on taps without a real fbbuf
 * The gate-only pair is always inverted, so it slightly over-estimates the

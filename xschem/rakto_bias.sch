@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l89 lab=rep}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=vctrl}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l91 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=rep}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rtail}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=VDD}

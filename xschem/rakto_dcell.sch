@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 lab=outn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=vctrl}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=inp}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
-T {W=8: low on-resistance keeps the tail node up at low vctrl, gain above 1 up to the range top} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=8 lvt: the low on-resistance leaves the tail its drain voltage at low vctrl, for 25 % delay headroom at ss_hot} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l23 lab=inn}

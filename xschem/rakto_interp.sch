@@ -26,8 +26,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=R3 L=0.6 model=res_high_po
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 lab=ta_p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=po_p}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l9 lab=VSS}
-T {L=1.14 from tb against 0.6 from ta: a 0.57 weight on the earlier tap puts the odd phase midway, because each tap settles slowly after its crossing} 640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R4 L=1.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {L=1.25 from tb against 0.6 from ta: a 0.58 weight on the earlier tap puts the odd phase midway, because each tap settles slowly after its crossing} 640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R4 L=1.25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l10 lab=tb_p}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l11 lab=po_p}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=VSS}
@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 600 300 0 0 {name=R7 L=0.6 model=res_high_
 C {devices/lab_pin.sym} 600 270 0 0 {name=l19 lab=ta_n}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l20 lab=po_n}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 900 300 0 0 {name=R8 L=1.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 300 0 0 {name=R8 L=1.25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l22 lab=tb_n}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l23 lab=po_n}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l24 lab=VSS}
