@@ -160,6 +160,21 @@ Even and odd bins alternate by a quarter LSB
    extracted. The tdc run at tt reads 0.983 LSB for the even bins and 1.011 LSB for the odd
    bins on average with 3.3 and 5 um (commit 5ab6325), and 0.994 and 1.012 LSB with 2 and
    3 um (commit e3dcea0), where run D read about 0.2 LSB apart.
+   The 15.2 um slice uses 0.69 um wide resistors of 0.6 um from the earlier tap and 1.14 um
+   from the later one, a weight of 0.568, and with its p and n resistors grouped apart the
+   line bench read 0.65 ps at tt (commit dbe2a27), 0.51 to 0.58 ps at the other corners. A
+   later-tap resistor of 1.25 um (weight 0.580) reads 0.06 ps at tt, -0.03 ps at ss_hot,
+   -0.21 ps at ss_cold and -0.36 ps at ff_cold (line bench, commit 7ae3df1, extracted).
+
+DRC errors in the first draft of the 15.2 um slice
+   Cause: three slips of the narrower floorplan. The kit's generator draws a 0.69 um
+   res_high_po of 0.5 um length with a 0.01 um xhrpoly sliver, which Magic reports as P+
+   poly.1a (108 errors, six a slice); lengths of 0.6 to 1.0 um are clean. The output-tap head
+   of the later-tap resistor landed its via 0.175 um from the drain via of the input pair on
+   the same bus (KLayout via.2, 18 errors). The guard rings of the tail and the input pair
+   stood 0.4 um apart, closer than the tap spacing (diff/tap.3). Fix: resistors of at least
+   0.6 um, the input pair moved so that its drain riser and the head riser share one via, and
+   the tail moved 0.25 um left so that the rings stand 0.67 um apart.
 
 Capture array and REF input
 ---------------------------
@@ -815,10 +830,36 @@ Supply current over its limit on the extracted core
    (commit e3dcea0) the line bench reads 12.61 mA at tt: 11.96 mA in the cells (629 uA a
    tail) and 0.65 mA in the bias, the replica down to 161 uA, and the tdc run at tt reads
    15.18 mA for the whole circuit (trim code 15, wrap bin 0.923 LSB, lock in 80 cycles).
-   Still open: 10.3 mA
-   for core and bias at tt needs about 10 % less tap capacitance, and each tap still carries
-   22 to 23 fF of drawn wiring, which only a narrower slice can cut (the two resistor arrays
-   and the load row set the 18.5 um pitch).
+   At that point 10.3 mA for core and bias at tt needed about 10 % less tap capacitance.
+
+   A third round narrowed the slice and then the cell itself. The 18.5 um pitch was set by
+   the resistor row (eight 1.41 um resistors) and by the NMOS row, where the two fbbuf
+   replica gates stood beside the tail. Two one-off decks on the line deck of commit 8b7c63b
+   (12.67 mA, 629 uA a tail) sized the levers first. Moving the 4.28 fF between p and n of
+   each tap to VSS, which removes its doubling by the differential swing, read 11.59 mA, so
+   coupling between the two sides of a tap costs about twice its value. Swapping the
+   resistors for 0.69 um ones of nearly the same resistance (0.5 and 1.0 um long) read
+   12.27 mA, because their bodies and heads are a quarter of the area. The drawn changes:
+
+   ================================================  ================  ======================
+   Change                                            Core and bias mA  Run
+   ================================================  ================  ======================
+   none (18.5 um slice)                              12.67             8b7c63b
+   15.2 um slice, 0.69 um resistors, heads grouped   11.22             dbe2a27
+   input pair and replica device on nfet_01v8_lvt    10.61             7ae3df1
+   ================================================  ================  ======================
+
+   The extraction of the 15.2 um slice puts 20.9 fF of wiring on taps 1 to 15 (20.1 to
+   21.6 fF, 3.7 fF of it between p and n) against 22.6 fF (21.9 to 23.0 fF, 4.3 fF between p
+   and n) at 18.5 um, and 23.9 fF on taps 0 and 16 against 25.3 fF. Grouping the p and n
+   heads alone cut 0.5 fF of the coupling. The lvt input pair reaches the same delay with a
+   lower tail current, because at the same gate area it steers the tail at a lower overdrive.
+   At commit 7ae3df1 the line bench reads 10.61 mA at tt (523 uA a tail, 9.95 mA in the 19
+   powered cells and 0.67 mA in the bias), 12.11 mA at ss_hot, 11.72 mA at ss_cold and
+   9.79 mA at ff_cold. The tdc bench was not run on this slice. In run E the tdc bench read
+   11.6 mA for cells and bias at tt where the line bench of the same circuit read 12.67 mA,
+   so the same ratio puts this slice at about 9.7 mA, against 10.2 mA that the 13 mA target
+   leaves for cells and bias.
 
 Delay headroom at ss_hot on the extracted core
    Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair
@@ -833,7 +874,24 @@ Delay headroom at ss_hot on the extracted core
    edge up from 0.418 to 0.437 V (0.075 against 0.099), so it was not kept. With the lighter
    taps of commit 5ab6325 the row reads 0.121 at ss_hot and 0.238 at ss_cold, and with the
    2 and 3 um resistors of commit e3dcea0 0.144 at ss_hot and 0.258 at ss_cold (bias_loop,
-   extracted). Still open at ss_hot, with the supply current.
+   extracted). The attempts on the 15.2 um slice (bias_loop at ss_hot, extracted):
+
+   ================================================  ========  ==========  ================
+   Change                                            Headroom  Edge (V)    Run
+   ================================================  ========  ==========  ================
+   15.2 um slice, 0.69 um resistors                  0.202     0.413       dbe2a27
+   cell tails of 48 um, replica tail 12 um           0.213     0.402       one-off deck
+   input pair and replica device on nfet_01v8_lvt    0.273     0.390       one-off deck
+   the same, drawn                                   0.273     0.389       7ae3df1
+   ================================================  ========  ==========  ================
+
+   The one-off decks are the bias_loop deck of commit dbe2a27 with the devices edited in its
+   extracted netlist and in rakto_bias. Fix: the lvt input pair, in the cells and as the
+   replica's input device. Its lower threshold leaves the tail more drain voltage when the low
+   level (vctrl) is low, and it also makes the cell faster at a given vctrl, so the lock moves
+   up from 0.629 to 0.655 V at ss_hot. bias_loop at commit 7ae3df1 reads 0.488 at tt, 0.273 at
+   ss_hot, 0.379 at ss_cold and 0.626 at ff_cold, with a phase margin of at least
+   69.0 degrees (ss_hot).
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator

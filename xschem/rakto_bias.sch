@@ -146,6 +146,7 @@ C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=rep}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rtail}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSS}
+T {lvt, as the cell pair: a quarter of its width, on at VDD} 1260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l96 lab=rtail}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=VSS}
