@@ -847,12 +847,16 @@ Supply current over its limit on the extracted core
    none (18.5 um slice)                              12.67             8b7c63b
    15.2 um slice, 0.69 um resistors, heads grouped   11.22             dbe2a27
    input pair and replica device on nfet_01v8_lvt    10.61             7ae3df1
+   lvt input pair of 6 um, replica device 1.5 um     10.31             one-off deck
    ================================================  ================  ======================
 
-   The extraction of the 15.2 um slice puts 20.9 fF of wiring on taps 1 to 15 (20.1 to
-   21.6 fF, 3.7 fF of it between p and n) against 22.6 fF (21.9 to 23.0 fF, 4.3 fF between p
-   and n) at 18.5 um, and 23.9 fF on taps 0 and 16 against 25.3 fF. Grouping the p and n
-   heads alone cut 0.5 fF of the coupling. The lvt input pair reaches the same delay with a
+   The 6 um pair is the line deck of commit 7ae3df1 with the pair and the replica device
+   edited, and it was not kept (see Delay headroom at ss_hot on the extracted core). The
+   extraction of the 15.2 um slice (commit 7ae3df1) puts 20.7 fF of wiring on each side of
+   taps 1 to 15 on average (20.1 to 21.4 fF, 3.6 fF of it between p and n), against 22.4 fF
+   (21.9 to 23.0 fF, 4.2 fF between p and n) at 18.5 um (commit 8b7c63b). Taps 0, 5 and 16,
+   which also carry the metal3 routes to the top edge, read 23.9 and 22.6 fF against 25.3 and
+   23.9 fF. Grouping the p and n heads alone cut 0.5 fF of the coupling. The lvt input pair reaches the same delay with a
    lower tail current, because at the same gate area it steers the tail at a lower overdrive.
    At commit 7ae3df1 the line bench reads 10.61 mA at tt (523 uA a tail, 9.95 mA in the 19
    powered cells and 0.67 mA in the bias), 12.11 mA at ss_hot, 11.72 mA at ss_cold and
@@ -883,15 +887,18 @@ Delay headroom at ss_hot on the extracted core
    cell tails of 48 um, replica tail 12 um           0.213     0.402       one-off deck
    input pair and replica device on nfet_01v8_lvt    0.273     0.390       one-off deck
    the same, drawn                                   0.273     0.389       7ae3df1
+   lvt input pair of 6 um, replica device 1.5 um     0.216     0.450       one-off deck
    ================================================  ========  ==========  ================
 
-   The one-off decks are the bias_loop deck of commit dbe2a27 with the devices edited in its
-   extracted netlist and in rakto_bias. Fix: the lvt input pair, in the cells and as the
+   The one-off decks are the bias_loop deck of commit dbe2a27, and of commit 7ae3df1 for the
+   6 um pair, with the devices edited in the extracted netlist and in rakto_bias. The 6 um pair
+   saves 3 % of the current but gives the headroom back, so the pair stays at 8 um. Fix: the lvt input pair, in the cells and as the
    replica's input device. Its lower threshold leaves the tail more drain voltage when the low
    level (vctrl) is low, and it also makes the cell faster at a given vctrl, so the lock moves
    up from 0.629 to 0.655 V at ss_hot. bias_loop at commit 7ae3df1 reads 0.488 at tt, 0.273 at
    ss_hot, 0.379 at ss_cold and 0.626 at ff_cold, with a phase margin of at least
-   69.0 degrees (ss_hot).
+   69.0 degrees (ss_hot), and 0.280 at the crossed corner of slow transistors, 1.62 V, 105 C
+   and low poly resistance (0.161 in runs/crossed.md).
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
