@@ -27,8 +27,12 @@ set replica_x {12.77 14.35}
 set tail_x 4.2
 set pair_left 8.025
 set load_left 3.96
-set jumper_in_p 7.5
-set jumper_in_n 5.2
+set jumper_in_p 5.2
+set jumper_in_n 7.5
+# Each output jumper runs down between drain risers of its own side, because a jumper over the
+# other side's risers couples p to n, which the differential swing doubles.
+set jumper_out_p 11.185
+set jumper_out_n 9.0
 set tap_route_p 1.5
 set tap_route_n 3.2
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "."}]
@@ -288,8 +292,6 @@ set rails [list VPWR 0.8 vctrl 0.3 vbn 0.3 VSS 0.8]
 
 # Check that the rows fit the pitch and the jumpers sit on their own bus segments
 set load_width [lindex $load 1]
-set jumper_out_p [expr {$load_left + 2 * $load_width}]
-set jumper_out_n [expr {$load_left + 3 * $load_width}]
 check {$load_left + 4 * $load_width + 0.3 < $pitch} "load row runs past the slice"
 check {$pair_left + 4 * [lindex $pair 1] < $pitch} "input pair runs past the slice"
 set tail_width [expr {$tail_nf * [lindex $tail 1]}]
@@ -300,10 +302,10 @@ check {[lindex $replica_x 1] + [lindex $replica 1] / 2.0 + 0.45 < $pitch + $res_
     "replicas reach the next slice"
 check {[lindex $replica_x 0] > $split + 0.5} "replicas off the output bus"
 check {$res_left + $res_width + 0.5 < $pitch} "resistor array reaches the next slice"
-check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && $jumper_out_p - 0.45 > $split} \
+check {max($jumper_in_p, $jumper_in_n) + 0.45 < $split && min($jumper_out_p, $jumper_out_n) - 0.45 > $split} \
     "bus split between the jumpers"
 check {$load_nf % 2 == 0 && $pair_nf % 2 == 0} "loads and input pair need an even finger count"
-check {$tap_route_p > 0.6 && $tap_route_n + 0.75 < $jumper_in_n && abs($tap_route_p - $tap_route_n) > 0.8} \
+check {$tap_route_p > 0.6 && max($tap_route_p, $tap_route_n) + 0.75 < min($jumper_in_p, $jumper_in_n) && abs($tap_route_p - $tap_route_n) > 0.8} \
     "tap routes off the input bus segments"
 
 # Draw the delay cell: loads mirrored, input pair ABBA, tail, jumpers and tap bus
@@ -317,7 +319,7 @@ foreach net {p n} {
 rect nwell 0 [expr {$pmos_bottom - 0.265}] $pitch [expr {$pmos_bottom + [lindex $load 2] + 0.265}]
 
 set x [expr {$load_left + $load_width / 2.0}]
-foreach net {p p n n} gate {out_p vctrl vctrl out_n} {
+foreach net {n n p p} gate {out_n vctrl vctrl out_p} {
     set gate_track [expr {$gate eq "vctrl" ? "vctrl" : "g_out_$net"}]
     set track_y(g_out_$net) $track_y(g_out)
     set strips {}
