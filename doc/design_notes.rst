@@ -164,7 +164,8 @@ Even and odd bins alternate by a quarter LSB
    from the later one, a weight of 0.568, and with its p and n resistors grouped apart the
    line bench read 0.65 ps at tt (commit dbe2a27), 0.51 to 0.58 ps at the other corners. A
    later-tap resistor of 1.25 um (weight 0.580) reads 0.06 ps at tt, -0.03 ps at ss_hot,
-   -0.21 ps at ss_cold and -0.36 ps at ff_cold (line bench, commit 7ae3df1, extracted).
+   -0.21 ps at ss_cold and -0.36 ps at ff_cold (line bench, commit 7ae3df1, extracted), and
+   0.06, -0.04, -0.20 and -0.36 ps with the jumpers of commit 2d9d934.
 
 DRC errors in the first draft of the 15.2 um slice
    Cause: three slips of the narrower floorplan. The kit's generator draws a 0.69 um
@@ -848,19 +849,25 @@ Supply current over its limit on the extracted core
    15.2 um slice, 0.69 um resistors, heads grouped   11.22             dbe2a27
    input pair and replica device on nfet_01v8_lvt    10.61             7ae3df1
    lvt input pair of 6 um, replica device 1.5 um     10.31             one-off deck
+   output jumpers between their own side's risers    10.55             2d9d934
    ================================================  ================  ======================
 
    The 6 um pair is the line deck of commit 7ae3df1 with the pair and the replica device
-   edited, and it was not kept (see Delay headroom at ss_hot on the extracted core). The
-   extraction of the 15.2 um slice (commit 7ae3df1) puts 20.7 fF of wiring on each side of
-   taps 1 to 15 on average (20.1 to 21.4 fF, 3.6 fF of it between p and n), against 22.4 fF
-   (21.9 to 23.0 fF, 4.2 fF between p and n) at 18.5 um (commit 8b7c63b). Taps 0, 5 and 16,
-   which also carry the metal3 routes to the top edge, read 23.9 and 22.6 fF against 25.3 and
-   23.9 fF. Grouping the p and n heads alone cut 0.5 fF of the coupling. The lvt input pair reaches the same delay with a
-   lower tail current, because at the same gate area it steers the tail at a lower overdrive.
-   At commit 7ae3df1 the line bench reads 10.61 mA at tt (523 uA a tail, 9.95 mA in the 19
-   powered cells and 0.67 mA in the bias), 12.11 mA at ss_hot, 11.72 mA at ss_cold and
-   9.79 mA at ff_cold. The tdc bench was not run on this slice. In run E the tdc bench read
+   edited, and it was not kept (see Delay headroom at ss_hot on the extracted core). In the
+   last row each output jumper runs down between the drain risers of its own side instead of
+   over the other side's, the loads stand n n p p so that each gate track still reaches its
+   jumper, and the input jumpers swap places so that the in_p jumper no longer crosses the
+   inn track. The lvt input pair reaches the same delay with a lower tail current, because at
+   the same gate area it steers the tail at a lower overdrive.
+
+   The extraction of the 15.2 um slice (commit 2d9d934) puts 20.5 fF of wiring on each side
+   of taps 1 to 15 on average (20.2 to 20.9 fF, 3.4 fF of it between p and n), against
+   22.4 fF (21.9 to 23.0 fF, 4.2 fF between p and n) at 18.5 um (commit 8b7c63b). Taps 0, 5
+   and 16, which also carry the metal3 routes to the top edge, read 22.8 and 23.4 fF (p and n)
+   against 25.3 and 23.9 fF. Grouping the p and n heads alone cut 0.5 fF of the coupling, and
+   the jumper moves another 0.2 fF. At commit 2d9d934 the line bench reads 10.55 mA at tt
+   (520 uA a tail, 9.88 mA in the 19 powered cells and 0.67 mA in the bias), 12.04 mA at
+   ss_hot, 11.65 mA at ss_cold and 9.73 mA at ff_cold. The tdc bench was not run on this slice. In run E the tdc bench read
    11.6 mA for cells and bias at tt where the line bench of the same circuit read 12.67 mA,
    so the same ratio puts this slice at about 9.7 mA, against 10.2 mA that the 13 mA target
    leaves for cells and bias.
@@ -898,7 +905,9 @@ Delay headroom at ss_hot on the extracted core
    up from 0.629 to 0.655 V at ss_hot. bias_loop at commit 7ae3df1 reads 0.488 at tt, 0.273 at
    ss_hot, 0.379 at ss_cold and 0.626 at ff_cold, with a phase margin of at least
    69.0 degrees (ss_hot), and 0.280 at the crossed corner of slow transistors, 1.62 V, 105 C
-   and low poly resistance (0.161 in runs/crossed.md).
+   and low poly resistance (0.161 in runs/crossed.md). With the jumpers moved (commit
+   2d9d934) it reads 0.492, 0.275, 0.381 and 0.628, with a phase margin of at least 69.1
+   degrees.
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
