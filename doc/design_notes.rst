@@ -907,7 +907,7 @@ Delay headroom at ss_hot on the extracted core
    69.0 degrees (ss_hot), and 0.280 at the crossed corner of slow transistors, 1.62 V, 105 C
    and low poly resistance (0.161 in runs/crossed.md). With the jumpers moved (commit
    2d9d934) it reads 0.492, 0.275, 0.381 and 0.628, with a phase margin of at least 69.1
-   degrees.
+   degrees, and 0.285 at the crossed corner.
 
 Loop reset released after the tdc schedule at the slow corners
    Cause: the supply detector's own mirror (MS8 into the wide diode MS9 and the comparator
