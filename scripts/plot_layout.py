@@ -53,9 +53,16 @@ def main():
     if missing:
         sys.exit(f"plot_layout: no shapes on {', '.join(missing)}")
 
+    # find the slice origins, so that the close-up starts at slice 4
+    origins = sorted(instance.dtrans.disp.x for instance in cell.each_inst()
+                     if instance.cell.name == "rakto_slice")
+    if len(origins) < 5 + SLICES:
+        sys.exit(f"plot_layout: {len(origins)} rakto_slice instances, expected 18")
+    pitch = origins[5] - origins[4]
+    print(f"plot_layout: slice pitch {pitch:.2f} um")
+
     # render the whole core and three slices, one above the other
-    pitch = whole.width() / 22
-    zoom = kdb.DBox(5 * pitch, whole.bottom, (5 + SLICES) * pitch, whole.top)
+    zoom = kdb.DBox(origins[4], whole.bottom, origins[4] + SLICES * pitch, whole.top)
     top = render(view, whole, int(WIDTH * whole.height() / whole.width()) + 1)
     bottom = render(view, zoom, int(WIDTH * zoom.height() / zoom.width()) + 1)
     gap = 12
