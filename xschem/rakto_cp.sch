@@ -57,18 +57,18 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l78 lab=upb}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l79 lab=vrep}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l80 lab=VSS}
 T {dump path; upb lags up by one inverter} 240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPDON L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPDON L=0.15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l137 lab=vctrl}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l138 lab=dnb}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l139 lab=psrc}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l140 lab=VDD}
-T {on with dnb, before dnd opens the dump path} 1140 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPDOFF L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on with dnb, before dnd opens the dump path; W=15 keeps psrc within 25 mV of vctrl at the usable top of ff, 1.62 V, 105 C} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPDOFF L=0.15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=vrep}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=dnd}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=psrc}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=VDD}
-T {dump path on dnd, one inverter after dnb} -60 1850 0 0 0.2 0.2 {}
+T {dump path on dnd, one inverter after dnb; as wide as MPDON, so psrc sits at the same level on either side} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=MPAT L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 lab=pref}
@@ -155,12 +155,12 @@ C {devices/lab_pin.sym} -20 3000 0 0 {name=l202 lab=dnb}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l203 lab=dnd}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l204 lab=VDD}
 T {delays the dump switch by one stage} -60 3050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNAT L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNAT L=1 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l205 lab=ntail}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l206 lab=nbias}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l208 lab=VSS}
-T {x8/4 of the NMOS diode, 40 uA tail of the upper half} -60 3350 0 0 0.2 0.2 {}
+T {x16/4 of the NMOS diode, 80 uA tail of the upper half: at the usable top the follower must also carry the source deficit of the idle pump} -60 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3600 0 0 {name=MNAP L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3570 0 0 {name=l209 lab=pmir}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l210 lab=vctrl}
@@ -173,13 +173,13 @@ C {devices/lab_pin.sym} -20 3900 0 0 {name=l214 lab=vrep}
 C {devices/lab_pin.sym} 20 3930 0 0 {name=l215 lab=ntail}
 C {devices/lab_pin.sym} 20 3900 0 0 {name=l216 lab=VSS}
 T {matches the input device} -60 3950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=MPAD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=MPAD L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 4170 0 0 {name=l217 lab=VDD}
 C {devices/lab_pin.sym} -20 4200 0 0 {name=l218 lab=pmir}
 C {devices/lab_pin.sym} 20 4230 0 0 {name=l219 lab=pmir}
 C {devices/lab_pin.sym} 20 4200 0 0 {name=l220 lab=VDD}
-T {lvt load leaves the NMOS pair in saturation at the top} -60 4250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4500 0 0 {name=MPAM L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide, short lvt load: with L=1 W=8 MPAM went into triode near the top and vrep sat 74 mV under vctrl, so psrc jumped at every switching and the charge kept its sign beyond 50 ps} -60 4250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4500 0 0 {name=MPAM L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 4470 0 0 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} -20 4500 0 0 {name=l222 lab=pmir}
 C {devices/lab_pin.sym} 20 4530 0 0 {name=l223 lab=vrep}
