@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 4420 1230 0 0 {name=l172 lab=VSS}
 C {devices/lab_pin.sym} 4380 1200 0 0 {name=l173 lab=rdc}
 C {devices/lab_pin.sym} 4420 1200 0 0 {name=l174 lab=VSS}
 T {supply detector} 0 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=94 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RS1 L=87 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l175 lab=rtop}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l176 lab=dv}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l177 lab=VSS}
@@ -267,7 +267,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RS2 L=153.6 model=res_h
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l178 lab=dv}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l179 lab=dh}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l180 lab=VSS}
-T {with RS1: ready rises near 1.55 V and falls near 1.50 V at ss_cold} 840 1580 0 0 0.2 0.2 {}
+T {with RS1: ready rises near 1.49 V and falls near 1.44 V at ss_cold; 87 um also keeps the rising trip under 1.62 V at ss, 105 C with low poly resistance} 840 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MS1 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l181 lab=sd}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l182 lab=VSS}
