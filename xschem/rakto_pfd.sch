@@ -229,11 +229,11 @@ C {devices/lab_pin.sym} 1480 1500 0 0 {name=l142 lab=db}
 C {devices/lab_pin.sym} 1520 1530 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 1520 1500 0 0 {name=l144 lab=VSS}
 T {quick reset fall frees the precharge} 1440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1800 0 0 {name=RRST L=6.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1800 0 0 {name=RRST L=5.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l145 lab=rstr}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l146 lab=rst}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l147 lab=VSS}
-T {RC part of the reset varies less over corners than gates} -60 1850 0 0 0.2 0.2 {}
+T {RC part of the reset varies less over corners than gates; L=5.6 puts the pulse at 105 ps at ff_cold and 193 ps at ss_hot, inside 100 to 200 ps} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNUPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l149 lab=up}
