@@ -445,6 +445,42 @@ pfd_cp charge curve rippled at the lock vctrl
    Fix: the bench bias reads the held level, and every vbn in the bench carries the gates
    of 20 cell tails. The same curve then falls by 0.45 to 0.5 fC per 5 ps step.
 
+Charge kept its sign beyond 50 ps at the usable top at ff, 1.62 V, 105 C
+   Cause: at this crossing the usable top is 1.371 V, only 0.25 V under VDD. A DC deck of
+   the pump with vctrl held there read a source current of 69 uA against a sink of 94 uA,
+   and the idle pump dumped that difference into vrep. The dump-node follower could not
+   carry it, because its upper-half load (MPAM, lvt, L=1 W=8) went into triode, so vrep sat
+   at 1.297 V, 74 mV under vctrl. psrc follows vrep while the pump is idle, so it jumped by
+   about 60 mV at every switching, and its charge was taken from vctrl. pfd_cp at this
+   crossing read a static offset of -68 ps at the top, and the charge at 50 ps of lead
+   already had the sink's sign (pfd_charge_monotonic, runs/crossed.md before this fix).
+   The shortest run that shows it is the top copy of pfd_cp alone (22 s). In that deck an
+   ideal copy of vctrl on the dump switches, tried only as a diagnosis, moved the offset from
+   -64 to -19 ps. Wider source mirrors (W = 8 to 32 per unit, L = 1 to 2) lowered the
+   current deficit to 8 % but added junction charge on psrc, and the offset grew to -101 ps.
+   Fix: a short, wide follower load (MPAD and MPAM at L=0.5 W=32), twice the upper-half
+   tail (80 uA) and dump and output switches of W = 15 um on the source side. The top-only
+   deck then reads -10.3 ps. pfd_cp at commit 6cd8cca, schematic:
+
+   ========  ================  ============  ===========  ===========  =========
+   Corner    Gain lead, lag    Offset at     Offset at    Offset at    Reset
+             (fC/ps)           V_floor (ps)  lock (ps)    top (ps)     width (ps)
+   ========  ================  ============  ===========  ===========  =========
+   tt        0.113, 0.099      14.5          -14.2        -4.7         141.9
+   ss_hot    0.087, 0.077      23.1          -10.7        -12.3        192.8
+   ss_cold   0.102, 0.095      7.4           -17.2        -21.6        188.8
+   ff_cold   0.125, 0.115      7.5           -10.7        1.5          105.4
+   ========  ================  ============  ===========  ===========  =========
+
+   The wider PMOS switches move the offset at the lock vctrl by about -5 ps at every corner
+   against the pump of commit 720c552. Every charge curve falls at every step.
+
+Reset pulse at the edge of its range at ss_hot
+   Cause: the reset path reached 199.3 ps at ss_hot against a limit of 200 ps. Fix: RRST
+   at L = 5.6 um. The RC part of the reset is largest where the poly resistance is high, so
+   a shorter resistor takes more off the slow corner (193 ps at ss_hot) than off the fast
+   one (105 ps at ff_cold).
+
 Delay headroom and the supply detector
 --------------------------------------
 
@@ -499,29 +535,61 @@ HIT skew over 2 ps in one mismatch sample
 
 Supply detector never ready at ss, 105 C with low poly resistance
    Cause: the comparator's current comes from the reference resistor, so its threshold, and
-   with it both trips, move with the poly corner. After the detector was moved up by about
-   20 mV to centre its trips between the locked rows, the rising trip at ss, 1.62 V, 105 C
-   with low resistance lies above 1.62 V, and bias_startup at that crossing finds no rising
-   bias_ready at all (make crossed, runs/crossed.md, commit d9d0e40). In a deck of the
-   detector alone, 6 of 8 mismatch samples never become ready there. A trial with MS1 at
-   twice the W/L halved the poly sensitivity (83 mV between the two ss_hot resistor corners)
-   but more than tripled the temperature spread, so the locked trips no longer fit between
-   1.34 V and 1.59 V. The faster detector below has the same structure, and bias_trip at
-   that crossing still finds ready low at the full 1.62 V in all 8 samples (signoff sim of
-   signoff/crossed/crossed.toml, schematic). The same deck with the supply held at 1.95 V
-   reads a rising trip of 1.644 V and a falling trip of 1.595 V for sample 1, about 110 mV
-   above ss_hot with high poly resistance. Moving every trip down far enough to bring that
-   corner under 1.59 V would leave the falling trips at ss_cold within a few mV of their
-   1.41 V row.
+   with it both trips, move with the poly corner. The threshold is the gate voltage of MS1 at
+   a current of (VDD - Vgs) / RREF, and MS1 sits near its zero temperature coefficient, so
+   its overdrive (about 0.3 V) turns every per cent of resistance into about 0.15 % of trip
+   voltage. After the detector was centred between the locked rows, the rising trip at ss,
+   1.62 V, 105 C with low resistance lay above 1.62 V, and bias_startup at that crossing found
+   no rising bias_ready at all (make crossed, runs/crossed.md, commit d9d0e40). The same
+   deck with the supply held at 1.95 V read a rising trip of 1.644 V for sample 1, about
+   110 mV above ss_hot with high poly resistance.
 
-   The threshold is the gate voltage of MS1 at a current of (VDD - Vgs) / RREF, and MS1
-   sits near its zero temperature coefficient, so its overdrive (about 0.3 V) turns every
-   per cent of resistance into about 0.15 % of trip voltage. Degenerating MS1 with a like
-   resistor does not help, because the resistor drop is fixed by the ratio while the
-   overdrive still follows the current. A threshold that is a ratio of like resistors needs
-   a second, poly-independent term of opposite temperature slope, such as the difference
-   of two gate voltages at unequal current densities in weak inversion, scaled by a
-   resistor ratio. Still open.
+   Partial fix: RS1 at 87 um moves every trip down by about 60 mV. The window between the
+   falling-trip row at ss_cold (1.41 V) and a rising trip under 1.62 V at the low-poly
+   crossing is then shared, with about 14 mV left on the first and 12 mV on the second.
+   bias_trip with 8 samples (commit 881a186, schematic):
+
+   ================  ==============  ==============  ================
+   Corner            Rising (V)      Falling (V)     Falling-trip row
+   ================  ==============  ==============  ================
+   tt                1.435 to 1.468  1.384 to 1.421  1.28
+   ss_hot            1.435 to 1.470  1.390 to 1.428  1.34
+   ss_cold           1.477 to 1.506  1.425 to 1.460  1.41
+   ff_cold           1.428 to 1.461  1.371 to 1.410  1.22
+   ss_hot_rc_low     1.567 to 1.608  1.530 to 1.572  none
+   ff_hot_1v62       1.399 to 1.436  1.362 to 1.400  none
+   ss_cold_1v98      1.485 to 1.514  1.415 to 1.450  none
+   ff_cold_rc_high   1.352 to 1.383  1.248 to 1.311  none
+   ================  ==============  ==============  ================
+
+   bias_ready reads 24.7 ns from EN at tt, 32.7 ns at ss_hot, 31.1 ns at ss_cold and
+   18.1 ns at ff_cold, and bias_startup at the low-poly crossing finds ready at 1.608 V of
+   the ramp. Four of the eight samples there still lie above the 1.59 V rising-trip row.
+
+   Still open: a threshold set by a ratio of like resistors. Attempts, each in a DC and
+   transient deck of the detector alone:
+
+   1. An NMOS pair at unequal current densities (one unit against eight, the wide side
+      degenerated by RSP, both on a shared RSC) with a PMOS mirror as load, so the trip is
+      Vgs + 2 (RSC / RSP) n Ut ln 8 scaled by the divider. At about 0.4 uA a side the trips
+      at ss_hot moved by 39 mV between the two poly corners (against 110 mV). With a pair of
+      W = 8 um, L = 2 um and a 16 x 8 um mirror, the rising trip spread by 7.6 mV sigma over
+      8 mismatch samples at ss_cold, but the mirror output did not rise within 390 ns after
+      the reference switched on at 1.62 V, against about 25 ns that ready_time leaves.
+   2. The same pair at about 5 uA a side (W = 25 um, L = 0.5 um, lvt mirror of L = 0.5 um)
+      and a divider four times lower in resistance: 38 to 44 mV between the poly corners,
+      but the output still rose 41 ns (ff_cold) to 92 ns (ss_cold) after the reference.
+   3. A PMOS pair with its own wells and poly loads, read by a second differential stage:
+      the regular PMOS needed about 1.25 V of gate drive at the trip, above what the supply
+      leaves at 1.5 V, and the lvt PMOS put ss_cold 240 mV above the other corners.
+   4. The NMOS pair of attempt 2 with diode loads and a second stage: fast, but the loads
+      left only about 10 mV between the two sides per 100 mV of supply, so the second
+      stage's own offset moved the trips by up to 150 mV.
+
+   A pair in weak inversion is as fast as its current density allows, and the density that
+   keeps the trip independent of the poly corner leaves the output node too slow for
+   ready_time. A reference that stays on while EN is low would meet ready_time, but it would
+   draw current while the bias is off.
 
 Supply detector slow after EN
    Cause: the detector mirror (MS8 into the wide diode MS9 and MS2, about 0.8 pF of gate)
