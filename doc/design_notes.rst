@@ -563,8 +563,10 @@ Supply detector never ready at ss, 105 C with low poly resistance
    ================  ==============  ==============  ================
 
    bias_ready reads 24.7 ns from EN at tt, 32.7 ns at ss_hot, 31.1 ns at ss_cold and
-   18.1 ns at ff_cold, and bias_startup at the low-poly crossing finds ready at 1.608 V of
-   the ramp. Four of the eight samples there still lie above the 1.59 V rising-trip row.
+   18.1 ns at ff_cold, and 24.3 to 25.3 ns at the four crossed corners. bias_startup at the
+   low-poly crossing finds ready at 1.608 V of the ramp. Four of the eight samples there
+   still lie above the 1.59 V rising-trip row. The detector draws 94 uA at tt (mirror 58,
+   comparator 29 and divider 7 uA, bias_ready deck with series probes, schematic).
 
    Still open: a threshold set by a ratio of like resistors. Attempts, each in a DC and
    transient deck of the detector alone:
