@@ -54,9 +54,10 @@ test:
 sim-tdc: all
 	signoff sim signoff/rakto.toml tdc --corner tt
 
-# block benches at the crossed corners, recorded whether they pass or not
+# block benches at the crossed corners, recorded whether they pass or not; each run takes one
+# core, so make -j8 crossed runs eight at a time
 CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ss_hot_rc_low
-CROSSED_BENCHES := line bias_loop bias_startup capture refin fbbuf pfd_cp
+CROSSED_BENCHES := line bias_loop bias_startup bias_trip bias_ready capture refin fbbuf pfd_cp
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/%_$(corner).status))
 
 crossed: all
@@ -69,7 +70,7 @@ crossed: all
 build/crossed/%.status:
 	@mkdir -p build/crossed
 	stem=$*; bench=$$(echo $$stem | sed -E 's/_(ss|ff)_.*//'); corner=$${stem#$${bench}_}; \
-	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner --out build/crossed/$* \
+	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$* \
 	    > build/crossed/$*.log 2>&1; echo $$? > $@
 
 # charge-balance decks rerun at half their step and with the other method, recorded whether
