@@ -317,11 +317,10 @@ README; the others name the bench run that made them.
        -13.93 ps at gear 40 ps with a charge tolerance of 1e-15 C, so the step and the charge
        tolerance settle the same point. Trapezoidal integration at 20 ps still leaves the
        closed loop 8.8 ps apart from the two starts.
-     - ``make convergence`` (runs/convergence_ss_cold.md, commit 67ca37a: the model's
+     - ``make convergence`` (runs/convergence_ss_cold.md, commit 6cd8cca: the model's
        balance and loop decks and pfd_cp at the chosen setting, half the step and the other
-       method; every figure that ran moved by at most 0.97 ps, and the model's half-step run
-       passed its ngspice time limit, convergence_half_step on signoff/pending);
-       restart_lock_repeat and the tdc lock window on the settled decks.
+       method; every lock-point figure moved by at most 0.90 ps); restart_lock_repeat and
+       the tdc lock window on the settled decks.
    * - R22
      - The pump runs at about 40 uA in the circuit, because icp from rakto_bias follows the
        supply and the poly corner, and its source and sink halves differ by a factor of three
@@ -335,20 +334,26 @@ README; the others name the bench run that made them.
        incremental gains of 0.073 to 0.118 fC/ps and the two halves within a factor of 1.07
        (pfd_cp, schematic, commit 720c552). The loop gain is 0.085 to 0.105 a cycle at
        ss_cold from the model's balance runs, against 0.035 before. The restart bench prints
-       icp and the pump bias at each release.
+       icp and the pump bias at each release. At ff, 1.62 V, 105 C the dump-node follower's
+       PMOS load left triode only 74 mV under vctrl at the usable top, so the charge at 50 ps
+       of lead took the sink's sign. The follower load is now 32/0.5 um with an 80 uA tail,
+       and pfd_cp reads no step against the phase error at every crossed corner
+       (runs/crossed.md) and gains of 0.077 to 0.125 fC/ps, sides within 1.14, at the four
+       corners (pfd_cp, schematic, commit 6cd8cca).
      - Rows pfd_gain_lead, pfd_gain_lag and pfd_gain_sides at every corner, with the pfd_*
        rows of R13 and R20; lock_cycles.
    * - R23
      - The supply current is 18.55 mA at tt, set by the tap capacitance and by current that
        sets no delay (cell 18 powered, preamplifier tails on vbn at a tenth of a cell).
      - critical
-     - Cell 18 is an unpowered gate pair, the replica runs at a quarter of the cell, the
-       preamplifiers have a bias of their own, and the interpolator resistors are 2 and 3 um
-       long, because their bodies load the taps. The line bench reads 12.61 mA for core and
-       bias at tt, against 15.15 (commit e3dcea0, extracted core). The drawn tap wiring is
-       unchanged at 22 to 23 fF, so the narrower slice that the 13 mA target needs is not
-       drawn, and the whole circuit is still over its limit. The tdc bench prints the
-       current of each part.
+     - Cell 18 is an unpowered gate pair, the replica runs at a quarter of the cell and the
+       preamplifiers have a bias of their own. The core is redrawn at a 15.2 um pitch with
+       0.69 um wide interpolator resistors, the p and n heads grouped apart and the fbbuf
+       replica gates beside the resistors, which cuts the wiring on each tap from 22.4 to
+       20.5 fF and the coupling between p and n from 4.2 to 3.4 fF. The cells' input pair is
+       lvt, so the same delay needs less tail current. The line bench reads 10.55 mA for core
+       and bias at tt, against 12.67 (commit 2d9d934, extracted core). The tdc bench prints
+       the current of each part.
      - supply_current from the tdc bench, with idd of each part; core_tau_floor and
        bias_headroom at every corner. supply_current and bias_headroom stand on
        signoff/pending.
