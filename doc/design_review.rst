@@ -389,9 +389,11 @@ README; the others name the bench run that made them.
      - minor
      - Each tap edge leaves its level late and settles slowly after its crossing, so the
        average of two taps 78 ps apart crosses about 4.7 ps after their midpoint. The odd
-       phase weights the earlier tap by 0.6 (2 um against 3 um of res_high_po, in two arrays).
-       The line bench reads an alternation of -0.002 to -0.013 LSB at the four corners,
-       against 0.242 LSB before (extracted core, commit e3dcea0).
+       phase weights the earlier tap by about 0.58 (0.6 um against 1.25 um of res_high_po,
+       0.69 um wide, heads included). The line bench reads a midpoint error of 0.06, -0.04,
+       -0.20 and -0.36 ps at tt, ss_hot, ss_cold and ff_cold, an alternation of at most
+       0.018 LSB, against 0.242 LSB before, and at worst -1.08 ps at the crossed corners
+       (extracted core, commit 2d9d934).
      - Row line_midpoint_error (at most 2 ps) at every corner; even_odd_lsb and the bins of
        the tdc bench.
    * - R27
