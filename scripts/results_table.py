@@ -35,21 +35,59 @@ def main(values_path, config, run_name):
     print("from xschem with junction areas, and rakto_core extracted from its layout where the")
     print("configuration gives it one; layout: rakto_core alone, extracted; configured: RTL).")
     print()
+    # one line a row, the least and greatest value at each corner
+    corners = []
+    for records in table.values():
+        for record in records:
+            corner = record["where"].split(" sample ")[0]
+            if corner not in corners:
+                corners.append(corner)
+    print("## By corner")
+    print()
+    print("A range is the least and greatest value over the mismatch samples of that corner.")
+    print()
+    print("| Row | Limit | Unit | " + " | ".join(corners) + " |")
+    print("|---|---|---|" + "---|" * len(corners))
+    for name, records in table.items():
+        found = {}
+        for record in records:
+            corner = record["where"].split(" sample ")[0]
+            found.setdefault(corner, []).append(float(record["value"]))
+        cells = []
+        for corner in corners:
+            values = found.get(corner)
+            if not values:
+                cells.append("")
+            elif len(values) == 1:
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g}")
+        print(f"| {name} | {bound_text(rows.get(name, {}))} | {records[0]['unit']} | "
+              + " | ".join(cells) + " |")
+
+    # every value as the run recorded it
+    print()
+    print("## Every value")
+    print()
     print("| Row | Limit | Corner | Value | Unit | Netlist |")
     print("|---|---|---|---|---|---|")
     for name, records in table.items():
-        row = rows.get(name, {})
-        bound = []
-        if "min" in row:
-            bound.append(f">= {row['min']}")
-        if "max" in row:
-            bound.append(f"<= {row['max']}")
-        if row.get("stretch"):
-            bound.append("(stretch)")
         for record in records:
-            print(f"| {name} | {' '.join(bound)} | {record['where']} | {record['value']} "
+            print(f"| {name} | {bound_text(rows.get(name, {}))} | {record['where']} | {record['value']} "
                   f"| {record['unit']} | {record['netlist']} |")
     return 0
+
+
+def bound_text(row):
+    """Limit of a row as written in the table, for example '>= 0.7 <= 1.3'."""
+    bound = []
+    if "min" in row:
+        bound.append(f">= {row['min']}")
+    if "max" in row:
+        bound.append(f"<= {row['max']}")
+    if row.get("stretch"):
+        bound.append("(stretch)")
+    return " ".join(bound)
 
 
 if __name__ == "__main__":
