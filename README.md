@@ -154,11 +154,11 @@ The model (`python3 -m rakto.model`, the model bench) feeds the same search. At 
 
 ## Layout
 
-rakto_core, the delay line with its interpolator, is drawn by `layout/rakto_core.tcl` in Magic with the PDK's device generators: cell A, dummy slice 0, slices 1 to 16, dummy slice 17 and cell 18, the unpowered gate pair of a next cell, in one row at an 18.5 um pitch, 358.0 x 36.9 um in all. Each slice holds one delay cell (input pair drawn ABBA) and its interpolator resistors in two arrays, 2 um for the even phase and the earlier tap of the odd phase and 3 um for the later tap, so the odd phase weights the earlier tap by 0.6. vctrl, vbn and the supplies run through the row on metal2, the phase pins leave on metal1 at the bottom edge toward the capture array, and taps 0, 5 and 16 leave on identical metal3 routes at the top edge.
+rakto_core, the delay line with its interpolator, is drawn by `layout/rakto_core.tcl` in Magic with the PDK's device generators: cell A, dummy slice 0, slices 1 to 16, dummy slice 17 and cell 18, the unpowered gate pair of a next cell, in one row at a 15.2 um pitch, 295.3 x 35.3 um in all. Each slice holds one delay cell (lvt input pair drawn ABBA) and its interpolator resistors, res_high_po 0.69 um wide, with the p and n heads in groups of their own: 0.6 um for the even phase and the earlier tap of the odd phase and 1.25 um for the later tap, so the odd phase weights the earlier tap by about 0.58. The gate replicas of the feedback buffers sit beside the resistors on the output taps. vctrl, vbn and the supplies run through the row on metal2, the phase pins leave on metal1 at the bottom edge toward the capture array, and taps 0, 5 and 16 leave on identical metal3 routes at the top edge.
 
 ![Core layout](doc/core_layout.png)
 
-The plot is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes. signoff/rakto_core.toml is the configuration of kind analog for the drawn core: zero DRC errors, an LVS match against the core without wire capacitors, and the core bench (benches/core.sp) on the extracted netlist at the four corners. The models configuration gives rakto_core its layout, so every bench that contains the core simulates its extraction. Each drawn tap carries 22 to 23 fF of wiring (25.3 fF on taps 0 and 16), against the 5 fF that the schematic estimated, so the delay cell has 11 um loads, and the supply current is over its limit (see Results).
+The plot is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes. signoff/rakto_core.toml is the configuration of kind analog for the drawn core: zero DRC errors, an LVS match against the core without wire capacitors, and the core bench (benches/core.sp) on the extracted netlist at the four corners. The models configuration gives rakto_core its layout, so every bench that contains the core simulates its extraction. Each drawn tap carries 20.2 to 20.9 fF of wiring on each side (22.8 and 23.4 fF on taps 0, 5 and 16), against 21.9 to 23.0 fF in the 18.5 um slice before it, with 3.4 fF between the p and n taps (extraction of commit 2d9d934).
 
 ## Using the project
 
