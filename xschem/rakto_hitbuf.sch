@@ -21,25 +21,25 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {root inverter: eight branch inputs, about 250 fF} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {root inverter: eight branch inputs, about 200 fF} -60 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {root inverter: PMOS 2.5 times the NMOS for equal edges} 340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {root PMOS weak: only the rising HIT edge is timed, and a low threshold and a light HIT pin save 50 ps at ss_cold} 340 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {branch inverter: 4 latch clocks, 45 um of wire and its share of the strap, about 50 fF} 740 70 0 0 0.2 0.2 {}
+T {branch inverter: 4 latch clocks, 45 um of wire and its share of the strap, about 50 fF; the NMOS only has to end the evaluation within the 1 ns HIT low time} 740 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=VSS}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 420 430 0 0 {name=l29 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l33 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l34 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l35 sig_type=std_logic lab=VSS}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l37 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l38 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l41 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l42 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 2020 430 0 0 {name=l45 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l46 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l49 sig_type=std_logic lab=c5}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l51 sig_type=std_logic lab=VSS}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 420 830 0 0 {name=l53 sig_type=std_logic lab=c5}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l54 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M15 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l57 sig_type=std_logic lab=c6}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l58 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l59 sig_type=std_logic lab=VSS}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1220 830 0 0 {name=l61 sig_type=std_logic lab=c6}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M17 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l65 sig_type=std_logic lab=c7}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l66 sig_type=std_logic lab=root}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
