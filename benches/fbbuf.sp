@@ -39,6 +39,9 @@ let in_start = 2.6e-9
 let in_stop = 3.3e-9
 let out_start = 3.0e-9
 let out_stop = 3.6e-9
+let fall_start = 3.6e-9
+let fall_stop = 4.15e-9
+let high_phase = 0
 let edges = vector(32)
 
 while code < 32
@@ -73,6 +76,16 @@ while code < 32
   let edge_ps = edges[code] * 1e12
   echo code $&code delay $&now_ps ps edge $&edge_ps ps
 
+  * Time the high phase at mid code, the code of the REF-side and tap 5 copies
+  * The input falls near 3.57 ns, so the falling output lies between 3.6 and 4.15 ns.
+  if code eq 16
+    let first_fall = floor(fall_start / step)
+    let last_fall = floor(fall_stop / step)
+    let k = first_fall + floor(0.5 + mean(v(out)[first_fall,last_fall] gt half[0]) * (last_fall - first_fall + 1))
+    let fall_time = (k - 1 + (half[0] - v(out)[k - 1]) / (v(out)[k] - v(out)[k - 1])) * step
+    let high_phase = fall_time - out_time
+  end
+
   * Average the buffer supply current over one input period
   if code eq 16
     let current = -1e6 * mean(vdd_dut#branch[floor(1.65e-9 / step),floor(4.15e-9 / step)])
@@ -104,6 +117,8 @@ echo "trim_step_ps = $&trim_step"
 echo "trim_range_ps = $&range"
 echo "trim_monotonic = $&monotonic"
 echo "fbbuf_ua = $&current"
+let high_ps = high_phase * 1e12
+echo "high_ps = $&high_ps"
 rusage time
 .endc
 

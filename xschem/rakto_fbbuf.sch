@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {fixed: gate-only replicas copy it} 340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTAIL L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTAIL L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {x6 of the diode} 740 70 0 0 0.2 0.2 {}
+T {x7.5 of the diode, about 150 uA at tt} 740 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MBIAS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=nbias}
@@ -43,36 +43,36 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {about 49 kohm, 20 uA at tt} 1540 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPL L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPL L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l20 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l21 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {small lvt mirror: little gate to slew} 1940 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPR L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {short mirror: the lvt bins stop at L = 0.35 um, and a 0.15 um device has a third of the gate to slew} 1940 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPR L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l24 sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l25 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
 T {matches the diode load} 2340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MN1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l28 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l29 sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {trim driver: strong NMOS, so tn falls as soon as amp rises and each trim step is its own R C} 2740 70 0 0 0.2 0.2 {}
+T {trim driver: strong lvt NMOS, so tn falls as soon as amp leaves the rail and each trim step is its own R C} 2740 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l32 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l33 sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {recovers tn and every trim cap within the half period} 3140 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MN2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MN2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l36 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l37 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {drives the PFD and 22 fF of wire} 3540 70 0 0 0.2 0.2 {}
+T {falling edge untimed: a small NMOS keeps tn light} 3540 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l40 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l41 sig_type=std_logic lab=tn}
