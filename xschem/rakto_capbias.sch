@@ -35,11 +35,11 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l16 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {about 190 kohm in all, 9 uA at 1.8 V} 1540 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB L=58 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB L=116 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l19 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l20 sig_type=std_logic lab=nbo}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {about 55 kohm: 20 uA into the amplifier tail} 1940 70 0 0 0.2 0.2 {}
+T {about 110 kohm: 10 uA into the amplifier tail, which only has to follow the supply} 1940 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l22 sig_type=std_logic lab=nbo}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l23 sig_type=std_logic lab=nbo}
