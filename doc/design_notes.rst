@@ -263,20 +263,59 @@ Feedback buffer half a period slow
 
    The step shrinks from about 4.3 ps at low codes to 2.5 ps at the top, because tn does not
    fully recover within the half period at 800 MHz with most of the caps switched in. At the
-   fast corner the strong trim driver leaves a small range. fbbuf bench, schematic, at
-   800 MHz:
+   fast corner the strong trim driver leaves a small range.
 
-   ==========================  =======  =======  ========  =======
-   Figure                      tt       ss_hot   ss_cold   ff_cold
-   ==========================  =======  =======  ========  =======
-   delay at code 0 (ps)        180.8    280.7    249.2     123.9
-   delay at code 16 (ps)       229.6    360.7    325.6     152.0
-   rising edge at code 0 (ps)  61.9     81.4     82.8      48.9
-   mean trim step (ps)         2.72     3.59     3.24      1.65
-   current at code 16 (uA)     259      225      224       307
-   ==========================  =======  =======  ========  =======
+   A second round took the delay at code 0 from 281 to 238 ps at ss_hot and from 181 to
+   162 ps at tt. The trim inverter's NMOS MN1 is now lvt, so tn starts to fall while amp is
+   still low, the mirror uses 0.15 um standard PMOS (1.5 um) with about a third of the gate
+   of the lvt pair, and the tail is 7 um. In a copy with the 1.5 um MN2 of attempt 10, the
+   time at ss_hot split into about 95 ps from the input crossing to amp at mid-rail, 60 ps
+   from amp to tn and 45 ps from tn to out. The amplifier slews at about 9 mV/ps, limited
+   by its tail current into the gates of the trim inverter. Attempts, in copies of the fbbuf bench of commit 8b7c63b with the
+   buffer edited, figures at ss_hot unless named (schematic):
 
-   Most of the current switches the trim caps and the 22 fF of wire.
+   5. lvt MN1 with MP1 at 2 um, for a lower trip point: 230 ps, but the trim went
+      non-monotonic, because MP1 no longer recovers tn with the caps switched in.
+   6. lvt MN1 and a 1.5 um MN2: 259 ps. With a 9 um tail 246 ps, and with the 0.15 um
+      mirror as well 228 ps, at 268 uA at tt.
+   7. The input pair swapped inside the buffer, so amp falls through its own input device
+      without the mirror's delay, and a third inverter for the polarity: 241 ps with a
+      6 um tail, 218 ps with 9 um, 215 ps with 12 um and 208 ps with 9 um and lvt MN1
+      (151, 202 and 113 ps at tt, ss_cold and ff_cold). Not kept, because it drew 285 uA
+      at tt, held the output high for 894 to 903 ps at the slow corners and went
+      non-monotonic at ss_cold. Each inverter at ss_hot costs about 50 ps with these loads.
+   8. One inverter after the swapped pair, with the trim caps on amp: 255 ps and a 141 ps
+      edge at code 0, and the trim went non-monotonic.
+   9. 1.1 x 1.1 um trim units, to restore 3 ps a step at tt: non-monotonic at ss_cold.
+   10. MN2 at 1.5 um with a 7.5 um tail: 4 to 6 ps faster than the kept design, but the
+       output then reached only 0.64 V before the next rising input at code 31 and
+       ss_cold, against 0.15 V with MN2 at 2.5 um and 0.73 V for the design of commit
+       8b7c63b.
+
+   Still open: 150 ps at code 0. With the input pair fixed by the replicas and the tail
+   current of the present budget, the amplifier and two loaded inverters take about 230 ps
+   at ss_hot. fbbuf bench, schematic, 800 MHz (the crossed corner from
+   signoff/crossed/crossed.toml):
+
+   ==========================  =======  =======  ========  =======  ==============
+   Figure                      tt       ss_hot   ss_cold   ff_cold  ss_hot_rc_low
+   ==========================  =======  =======  ========  =======  ==============
+   delay at code 0 (ps)        162.4    237.9    246.0     120.1    233.1
+   delay at code 16 (ps)       206.3    308.4    317.0     147.3    276.2
+   rising edge at code 0 (ps)  61.3     79.7     82.5      49.4     78.9
+   mean trim step (ps)         2.47     3.33     3.18      1.57     2.45
+   current at code 16 (uA)     260      222      215       320      198
+   high time at code 16 (ps)   700      725      731       680      686
+   ==========================  =======  =======  ========  =======  ==============
+
+   Most of the current switches the trim caps and the 22 fF of wire. The high time is half
+   the period plus the falling delay less the rising delay. On the falling input, amp falls
+   through MIN2 within about 55 ps, but MP1 then has to recharge tn and the set trim caps,
+   and out follows that slow ramp. At ss_cold and code 16 tn crosses mid-rail 285 ps and
+   out 456 ps after the falling input (a copy of the bench with the 1.5 um MN2 of attempt
+   10), against 312 ps for the rising output, so the output stays high for 769 ps. The
+   REF-side and tap 5 copies run at code 16, so the same holds for ref_clk and tap5_clk.
+   The design of commit 8b7c63b read 730, 733, 781 and 719 ps at the four corners.
 
 Device below the smallest model bin
    Cause: a 0.3 um wide NMOS has no model bin, and ngspice stops with "could not find a valid
@@ -719,12 +758,86 @@ Late phase reverses a decision at ss_cold
    the effective sampling instant, so the figure moves by tens of ps with any change of the
    latch (M1 at 3, 4 and 6 um gave 708, 513 and 590 ps at ss_cold, M4 and M5 at 3 um
    539 and 574 ps, M6 and M7 at 3 um 630 ps, a target drop of 15 % of VDD 566 ps, output
-   precharge M8 and M9 at 0.42 um 522 ps, input pair M2 and M3 at 2 um 516 ps). Tried: PMOS hold switches between the preamplifier outputs and the latch
-   pair, opened by the latch clock (23 wrong bits at ss_hot, 947 ps, because the latch then
-   samples the preamplifier output about 2 LSB early), and the same switches opened one gate
-   delay later (6 wrong bits and 609 ps at ss_cold). Neither was kept. Still open: 513 ps at
-   ss_cold and 521 ps at the crossed corner ss, 1.62 V, 105 C with low poly resistance, against
-   500 ps.
+   precharge M8 and M9 at 0.42 um 522 ps, input pair M2 and M3 at 2 um 516 ps). Tried: PMOS
+   hold switches between the preamplifier outputs and the latch pair, opened by the latch
+   clock (23 wrong bits at ss_hot, 947 ps, because the latch then samples the preamplifier
+   output about 2 LSB early), and the same switches opened one gate delay later (6 wrong
+   bits and 609 ps at ss_cold). Neither was kept.
+
+   Copies of the capture bench at ss_cold (commit 8b7c63b, and the same with the tree and
+   output latch below) that save the nodes of the slow latches show why the input
+   reverses. When the clock rises, the StrongARM input pair pulls both preamplifier
+   outputs down through its gate capacitance, and the 15 kohm loads take more than 100 ps
+   to recover.
+   The device with the higher gate is pulled harder, so the 0.35 V difference at the clock
+   edge fell to -0.03 V within 70 ps, and the late phase then decided the latch. Every
+   other latch resolves 250 to 270 ps after its clock. Of that, the StrongARM takes about
+   80 ps, the isolation inverter 55 ps, the set device 32 ps and the q driver 87 ps, and
+   the HIT tree adds 204 ps ahead of it.
+
+   Fix, in three parts:
+
+   * The HIT tree is skewed for the rising edge. The root PMOS is 14 um (was 40) and the
+     branch NMOS 2 um (was 6), which lightens the HIT pin and lowers the root threshold.
+     The tree takes 150 ps at ss_cold (was 204).
+   * The set, reset and q driver devices M16, M17 and M18 grow by half (1.5, 2.25 and
+     3 um), which saves 13 ps.
+   * The StrongARM input pair shrinks from 4 to 2.5 um, so it kicks the preamplifier
+     outputs less. Its larger offset is divided by the preamplifier gain. The model's
+     latch offsets were not taken again for this change.
+
+   Capture bench, schematic, commit aa4fbc2:
+
+   ==============================  ======  =======  ========  =======  ==============
+   Figure                          tt      ss_hot   ss_cold   ff_cold  ss_hot_rc_low
+   ==============================  ======  =======  ========  =======  ==============
+   HIT to Q (ps)                   290.5   473.6    476.3     187.5    385.8
+   wrong bits                      0       0        0         0        0
+   latch input common mode (V)     1.506   1.360    1.369     1.638    1.354
+   array current (mA)              2.033   1.693    1.668     2.536    2.055
+   ==============================  ======  =======  ========  =======  ==============
+
+   hit_skew reads at most 0.13 ps over 8 samples at the four corners, and capture_start
+   at most 28.5 ns (commit aa4fbc2, hit_skew at 0a9b4b3). The ss_cold figure still depends
+   on where the bench's events fall against the latch's sampling instant. Moving every
+   HIT event by -0.5, -0.25, +0.25 and +0.5 LSB in copies of the bench at 0a9b4b3 gave
+   435, 421, 496 and 436 ps at ss_cold. In the runs whose nodes were saved, the latch that
+   sets the figure is the one whose phase crosses within the first 80 ps of its
+   integration. Nothing in the latch bounds that case, because an event that lands
+   exactly on a crossing makes the latch metastable.
+
+Capture array over its current share
+   The capture bench reads 2.03 mA at tt with HIT at 200 MHz (commit aa4fbc2), where the
+   array's share of the 13 mA macro is about 1.6 mA. A copy of the bench at tt with the
+   supplies of the tree, the bias and two latches split out (design of commit 0a9b4b3)
+   read 248 uA in the HIT tree, 75 uA in rakto_capbias, 50.7 uA in a clocked latch, of
+   which its preamplifier draws 35.7 uA, and 35.7 uA in a dummy latch. The 36
+   preamplifiers draw 1.29 mA, and their current is the target drop over the load.
+   Fix so far: the capbias amplifier runs at 10 uA (55 uA less at tt). Attempts, in copies
+   of the capture bench with the tree, output latch and 2.5 um pair of commit 0a9b4b3:
+
+   =======================================  ======  ===========  ==========
+   Attempt                                  mA, tt  ps, ss_cold  wrong bits
+   =======================================  ======  ===========  ==========
+   none (commit 0a9b4b3)                    2.088   459          0
+   loads 18 um, capbias amplifier at 10 uA          663          0
+   loads 19 um                                      629          0
+   loads 21 um                              1.795   519          0
+   loads 20 um, latch pair 1.5 um                   599          0
+   latch pair 1.5 um                                475          4
+   replica with one load and half its tail  2.182                0 at tt
+   =======================================  ======  ===========  ==========
+
+   A longer load raises the time constant of the preamplifier outputs, so they recover
+   more slowly from the kickback. With 19 um loads the four event shifts of the entry
+   above read 424, 476, 471 and 424 ps, so the 629 ps unshifted is a bench event that
+   lands near that latch's metastable point. Capacitance against the kickback did not
+   help. A 1.5 or 2.5 um MIM capacitor between the preamplifier outputs (21 um loads) gave
+   16 and 30 wrong bits, because the latch then samples too early. Neutralizing
+   capacitors from each preamplifier output to the opposite latch node (19 um loads)
+   gave 621 ps with 1 x 1 um MIM and 766 ps with 1.5 um NMOS gates. Still open.
+   A preamplifier with less current needs a latch input that is not loaded by the
+   kickback, for example a source follower or a double-tail latch.
 
 Limit cycle at lock
    Cause: not found. Near zero error the closed loop sits in a periodic pattern: 6 cycles
