@@ -155,7 +155,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RA1 L=16 model=res_high
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l302 sig_type=std_logic lab=VSS}
-T {load 15 kohm: its drop at balance is the 13 % of VDD that rakto_capbias holds in its replica} 740 1670 0 0 0.2 0.2 {}
+T {load 15 kohm: its drop at balance is the 10 % of VDD that rakto_capbias holds in its replica} 740 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1600 0 0 {name=RA2 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1570 0 0 {name=l310 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=l311 sig_type=std_logic lab=an}
