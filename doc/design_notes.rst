@@ -743,7 +743,7 @@ Target drop of the capture bias
    Target                        ss_hot    ss_cold    tt         current, tt
    ============================  ========  =========  =========  ===========
    17 % of VDD                   528 ps                          2.43 mA
-   13 % of VDD (kept)            476 ps    513 ps     322 ps     2.14 mA
+   13 % of VDD                   476 ps    513 ps     322 ps     2.14 mA
    11 % of VDD                             535 ps     1 bit off  2.00 mA
    0.3 of a PMOS Vsg             531 ps    525 ps
    ============================  ========  =========  =========  ===========
@@ -752,6 +752,11 @@ Target drop of the capture bias
    the average of the latch inputs also carries the StrongARM kickback. At tt the array
    draws 1.37 mA with HIT idle (the 36 preamplifiers and rakto_capbias) and 2.14 mA with
    HIT at 200 MHz, where the HIT tree and the latch nodes take the rest.
+
+   The rows above are from the latch of commit 8b7c63b. With the tree, output latch and
+   2.5 um latch pair of the next entry, the target is 10 % of VDD (see Capture array over
+   its current share). At 11 % the bench read 301, 431 and 609 ps at tt, ss_hot and
+   ss_cold, with 0 wrong bits (copies of the capture bench at commit aa4fbc2).
 
 Late phase reverses a decision at ss_cold
    Cause: the latches that set the HIT to Q figure are those whose phase crosses just after
@@ -807,14 +812,30 @@ Late phase reverses a decision at ss_cold
    exactly on a crossing makes the latch metastable.
 
 Capture array over its current share
-   The capture bench reads 2.03 mA at tt with HIT at 200 MHz (commit aa4fbc2), where the
-   array's share of the 13 mA macro is about 1.6 mA. A copy of the bench at tt with the
+   With the 13 % target the capture bench read 2.03 mA at tt with HIT at 200 MHz (commit
+   aa4fbc2), where the array's share of the 13 mA macro is about 1.6 mA. A copy of the bench at tt with the
    supplies of the tree, the bias and two latches split out (design of commit 0a9b4b3)
    read 248 uA in the HIT tree, 75 uA in rakto_capbias, 50.7 uA in a clocked latch, of
    which its preamplifier draws 35.7 uA, and 35.7 uA in a dummy latch. The 36
    preamplifiers draw 1.29 mA, and their current is the target drop over the load.
-   Fix so far: the capbias amplifier runs at 10 uA (55 uA less at tt). Attempts, in copies
-   of the capture bench with the tree, output latch and 2.5 um pair of commit 0a9b4b3:
+   Fix so far: the capbias amplifier runs at 10 uA (55 uA less at tt), and the target drop
+   is 10 % of VDD in place of 13 %, which keeps the load and so the time constant of the
+   preamplifier outputs. Capture bench, schematic, commit c9047fc
+   (RT1 20 um, RT2 180 um):
+
+   ==============================  ======  =======  ========  =======  ==============
+   Figure                          tt      ss_hot   ss_cold   ff_cold  ss_hot_rc_low
+   ==============================  ======  =======  ========  =======  ==============
+   HIT to Q (ps)                   309.3   462.6    489.2     187.2    396.7
+   wrong bits                      0       0        0         0        0
+   latch input common mode (V)     1.545   1.404    1.416     1.661    1.400
+   array current (mA)              1.866   1.521    1.478     2.423    1.825
+   ==============================  ======  =======  ========  =======  ==============
+
+   Moving every HIT event by -0.5, -0.25, +0.25 and +0.5 LSB read 409, 496, 424 and 408 ps
+   at ss_cold, so about 10 ps of margin is left at that corner, and less than that near
+   the metastable point. Attempts, in copies of the capture bench with the tree, output
+   latch and 2.5 um pair of commit 0a9b4b3 and the 13 % target:
 
    =======================================  ======  ===========  ==========
    Attempt                                  mA, tt  ps, ss_cold  wrong bits
