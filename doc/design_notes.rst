@@ -292,9 +292,13 @@ Feedback buffer half a period slow
        ss_cold, against 0.15 V with MN2 at 2.5 um and 0.73 V for the design of commit
        8b7c63b.
 
-   Still open: 150 ps at code 0. With the input pair fixed by the replicas and the tail
-   current of the present budget, the amplifier and two loaded inverters take about 230 ps
-   at ss_hot. fbbuf bench, schematic, 800 MHz (the crossed corner from
+   11. The kept design with every trim cap and switch removed: 212.5 ps, and 201.2 and
+       198.0 ps with twice and three times the tail. The trim costs about 25 ps at code
+       0, and the amplifier is not limited by its tail current beyond twice the present.
+
+   Still open: 150 ps at code 0. With the input pair fixed by the replicas, the amplifier
+   and two inverters alone take about 200 ps at ss_hot, so the row needs another input
+   stage (and the same change in the replicas) or a different place for the trim. fbbuf bench, schematic, 800 MHz (the crossed corner from
    signoff/crossed/crossed.toml):
 
    ==========================  =======  =======  ========  =======  ==============
