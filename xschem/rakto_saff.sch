@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2020 830 0 0 {name=l69 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l70 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {q driver: a D pin and about 10 fF of wire, 3 um for 60 ps at ss_cold} 1940 870 0 0 0.2 0.2 {}
+T {q driver: a D pin and about 10 fF of wire; set, reset and driver grew by half together} 1940 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l73 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=qb}
