@@ -836,8 +836,9 @@ Capture array over its current share
    array current (mA)              1.866   1.521    1.478     2.423    1.825
    ==============================  ======  =======  ========  =======  ==============
 
-   Moving every HIT event by -0.5, -0.25, +0.25 and +0.5 LSB read 409, 496, 424 and 408 ps
-   at ss_cold, so about 10 ps of margin is left at that corner, and less than that near
+   At this commit capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most
+   0.13 ps over 8 samples at the four corners. Moving every HIT event by -0.5, -0.25,
+   +0.25 and +0.5 LSB read 409, 496, 424 and 408 ps at ss_cold, so about 10 ps of margin is left at that corner, and less than that near
    the metastable point. Attempts, in copies of the capture bench with the tree, output
    latch and 2.5 um pair of commit 0a9b4b3 and the 13 % target:
 
