@@ -296,6 +296,11 @@ Feedback buffer half a period slow
        198.0 ps with twice and three times the tail. The trim costs about 25 ps at code
        0, and the amplifier is not limited by its tail current beyond twice the present.
 
+   12. The kept design with the 6 um tail of commit 8b7c63b: 165, 243, 251 and 120 ps at
+       tt, ss_hot, ss_cold and ff_cold, and 252 uA at tt, so ss_cold gained nothing. The
+       7 um tail is kept. In the tdc bench at tt (commit 0d0a309) the three buffers draw
+       0.802 mA, against 0.78 mA in run E.
+
    Still open: 150 ps at code 0. With the input pair fixed by the replicas, the amplifier
    and two inverters alone take about 200 ps at ss_hot, so the row needs another input
    stage (and the same change in the replicas) or a different place for the trim. fbbuf bench, schematic, 800 MHz (the crossed corner from
@@ -836,7 +841,9 @@ Capture array over its current share
    array current (mA)              1.866   1.521    1.478     2.423    1.825
    ==============================  ======  =======  ========  =======  ==============
 
-   At this commit capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most
+   The tdc bench at tt (commit 0d0a309, trim code 18) reads 1.708 mA for the array in a
+   total of 14.72 mA, a wrap bin of 0.937 LSB and 32 codes with no reversal. At this
+   commit capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most
    0.13 ps over 8 samples at the four corners. Moving every HIT event by -0.5, -0.25,
    +0.25 and +0.5 LSB read 409, 496, 424 and 408 ps at ss_cold, so about 10 ps of margin is left at that corner, and less than that near
    the metastable point. Attempts, in copies of the capture bench with the tree, output
