@@ -822,8 +822,9 @@ Late phase reverses a decision at ss_cold
 
 Capture array over its current share
    With the 13 % target the capture bench read 2.03 mA at tt with HIT at 200 MHz (commit
-   aa4fbc2), where the array's share of the 13 mA macro is about 1.6 mA. A copy of the bench at tt with the
-   supplies of the tree, the bias and two latches split out (design of commit 0a9b4b3)
+   aa4fbc2), where the array's share of the 13 mA macro is about 1.6 mA. A copy of the
+   bench at tt with the supplies of the tree, the bias and two latches split out (design
+   of commit 0a9b4b3)
    read 248 uA in the HIT tree, 75 uA in rakto_capbias, 50.7 uA in a clocked latch, of
    which its preamplifier draws 35.7 uA, and 35.7 uA in a dummy latch. The 36
    preamplifiers draw 1.29 mA, and their current is the target drop over the load.
@@ -842,11 +843,11 @@ Capture array over its current share
    ==============================  ======  =======  ========  =======  ==============
 
    The tdc bench at tt (commit 0d0a309, trim code 18) reads 1.708 mA for the array in a
-   total of 14.72 mA, a wrap bin of 0.937 LSB and 32 codes with no reversal. At this
-   commit capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most
-   0.13 ps over 8 samples at the four corners. Moving every HIT event by -0.5, -0.25,
-   +0.25 and +0.5 LSB read 409, 496, 424 and 408 ps at ss_cold, so about 10 ps of margin is left at that corner, and less than that near
-   the metastable point. Attempts, in copies of the capture bench with the tree, output
+   total of 14.72 mA, a wrap bin of 0.937 LSB and 32 codes with no reversal. With the 10 %
+   target, capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most 0.13 ps
+   over 8 samples at the four corners. Moving every HIT event by -0.5, -0.25, +0.25 and
+   +0.5 LSB read 409, 496, 424 and 408 ps at ss_cold, so about 10 ps of margin is left at
+   that corner, and less than that near the metastable point. Attempts, in copies of the capture bench with the tree, output
    latch and 2.5 um pair of commit 0a9b4b3 and the 13 % target:
 
    =======================================  ======  ===========  ==========
@@ -868,9 +869,10 @@ Capture array over its current share
    help. A 1.5 or 2.5 um MIM capacitor between the preamplifier outputs (21 um loads) gave
    16 and 30 wrong bits, because the latch then samples too early. Neutralizing
    capacitors from each preamplifier output to the opposite latch node (19 um loads)
-   gave 621 ps with 1 x 1 um MIM and 766 ps with 1.5 um NMOS gates. Still open.
-   A preamplifier with less current needs a latch input that is not loaded by the
-   kickback, for example a source follower or a double-tail latch.
+   gave 621 ps with 1 x 1 um MIM and 766 ps with 1.5 um NMOS gates. Still open: 1.708 mA
+   in the tdc bench against about 1.6 mA. A preamplifier with less current needs a latch
+   input that is not loaded by the kickback, for example a source follower or a
+   double-tail latch.
 
 Limit cycle at lock
    Cause: not found. Near zero error the closed loop sits in a periodic pattern: 6 cycles
