@@ -270,9 +270,9 @@ Feedback buffer half a period slow
    still low, the mirror uses 0.15 um standard PMOS (1.5 um) with about a third of the gate
    of the lvt pair, and the tail is 7 um. In a copy with the 1.5 um MN2 of attempt 10, the
    time at ss_hot split into about 95 ps from the input crossing to amp at mid-rail, 60 ps
-   from amp to tn and 45 ps from tn to out. The amplifier slews at about 9 mV/ps, limited
-   by its tail current into the gates of the trim inverter. Attempts, in copies of the fbbuf bench of commit 8b7c63b with the
-   buffer edited, figures at ss_hot unless named (schematic):
+   from amp to tn and 45 ps from tn to out, with amp slewing at about 9 mV/ps into the
+   gates of the trim inverter. Attempts, in copies of the fbbuf bench of commit 8b7c63b
+   with the buffer edited, figures at ss_hot unless named (schematic):
 
    5. lvt MN1 with MP1 at 2 um, for a lower trip point: 230 ps, but the trim went
       non-monotonic, because MP1 no longer recovers tn with the caps switched in.
@@ -847,8 +847,9 @@ Capture array over its current share
    target, capture_start reads at most 26.0 ns (ss_cold) and hit_skew at most 0.13 ps
    over 8 samples at the four corners. Moving every HIT event by -0.5, -0.25, +0.25 and
    +0.5 LSB read 409, 496, 424 and 408 ps at ss_cold, so about 10 ps of margin is left at
-   that corner, and less than that near the metastable point. Attempts, in copies of the capture bench with the tree, output
-   latch and 2.5 um pair of commit 0a9b4b3 and the 13 % target:
+   that corner, and less than that near the metastable point. Attempts, in copies of the
+   capture bench with the tree, output latch and 2.5 um pair of commit 0a9b4b3 and the
+   13 % target:
 
    =======================================  ======  ===========  ==========
    Attempt                                  mA, tt  ps, ss_cold  wrong bits
