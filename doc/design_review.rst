@@ -365,10 +365,13 @@ README; the others name the bench run that made them.
      - The 36 preamplifier tails take their bias from rakto_capbias, which holds a replica
        preamplifier at a load drop of 13 % of VDD set by a divider of like resistors, and
        the array takes EN instead of vbn. The capture bench prints the latch input common
-       mode (1.35 to 1.63 V). It reads no wrong bit at any corner or crossed corner, and 322,
-       476, 513 and 221 ps from HIT to Q at tt, ss_hot, ss_cold and ff_cold (schematic,
-       commit 6c5701a). The latch whose phase crosses during integration still sets 513 ps at
-       ss_cold; the input hold switches that were tried cost wrong bits and were not kept.
+       mode. The HIT tree is skewed for its rising edge, the output latch devices are half as
+       wide again, and the latch input pair is 2.5 um, so it kicks the preamplifier outputs
+       less. The bias amplifier runs at 10 uA and holds the load drop at 10 % of VDD. The
+       capture bench reads 309, 463, 489 and 187 ps from HIT to Q at tt, ss_hot, ss_cold and
+       ff_cold, 397 ps at ss, 1.62 V, 105 C with low poly resistance, and no wrong bit at the
+       eight corners (schematic, commit c9047fc). The latch whose phase crosses during
+       integration sets the figure, so the margin at ss_cold is about 10 ps.
      - capture_code_errors, capture_clk_to_q, capture_start and hit_skew at every corner;
        capture_clk_to_q at ss_cold stands on signoff/pending.
    * - R25
@@ -400,12 +403,13 @@ README; the others name the bench run that made them.
      - The feedback buffers take 316 to 668 ps, so any mismatch between them is a fraction of
        that delay, and the static error spreads over mismatch beyond the trim range.
      - major
-     - The buffer's amplifier drives a strong trim inverter and an output driver, and the
-       trim is on floating-plate MIM capacitors at the inverter's output. At trim code 0 it
-       reads 181, 281, 249 and 124 ps at tt, ss_hot, ss_cold and ff_cold, with rising edges of
-       49 to 83 ps into the PFD and its wire and 1.65 to 3.59 ps a step (fbbuf bench at
-       800 MHz, schematic, commit 6c5701a). 150 ps is not reached at the slow corners, where
-       the amplifier alone takes 75 to 110 ps to mid-rail with its input pair fixed by the
-       tap replicas.
+     - The buffer's amplifier drives a strong lvt trim inverter and an output driver, and
+       the trim is on floating-plate MIM capacitors at the inverter's output. At trim code 0
+       it reads 162, 238, 246 and 120 ps at tt, ss_hot, ss_cold and ff_cold, with rising edges
+       of 49 to 83 ps into the PFD and its wire and 1.57 to 3.33 ps a step (fbbuf bench at
+       800 MHz, schematic, commit 952f029). 150 ps is not reached at the slow corners: with
+       every trim capacitor removed the buffer still takes 212 ps at ss_hot, and about 200 ps
+       at three times the tail, because its input pair is fixed by the tap replicas. Twelve
+       attempts are in the design notes.
      - Rows fbbuf_delay, fbbuf_edge and fbbuf_trim_monotonic at every corner; fbbuf_delay
        stands on signoff/pending.
