@@ -330,8 +330,10 @@ Feedback buffer half a period slow
 
    Still open: 150 ps at code 0. With the input pair fixed by the replicas, the amplifier
    and two inverters alone take about 200 ps at ss_hot, so the row needs another input
-   stage (and the same change in the replicas) or a different place for the trim. fbbuf bench, schematic, 800 MHz (the crossed corner from
-   signoff/crossed/crossed.toml):
+   stage (and the same change in the replicas) or a different place for the trim.
+
+   The kept design reads as follows (fbbuf bench, schematic, 800 MHz, the crossed corner
+   from signoff/crossed/crossed.toml):
 
    ==========================  =======  =======  ========  =======  ==============
    Figure                      tt       ss_hot   ss_cold   ff_cold  ss_hot_rc_low
