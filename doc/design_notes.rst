@@ -742,6 +742,21 @@ Static phase error beyond the trim range
    lock vctrl is only -3 to -11 ps over the corners (pfd_cp, nominal), so most of the spread
    lies in the feedback path, which was not split by block over mismatch.
 
+Static error beyond the trim range at ff_cold
+   Cause: the faster feedback buffer (R27) trims in 1.57 ps steps at ff_cold, so TRIM
+   covered only -27 to +21 ps there, while the static error spreads by about 15 ps sigma
+   over mismatch at every corner. In the clean-clone CI run of commit 56cfa35 (run F) the
+   model's ff_cold sample 8 read +42.3 ps, beyond the range, and printed no DNL, INL or
+   single shot (the other 31 runs did). The spread does not come from the buffers or the
+   pump alone: a deck of two fbbufs at code 0 read 3.6 ps sigma of delay difference over 16
+   mismatch seeds at ff_cold (3.9 ps with the mirror of commit 8b7c63b), and pfd_cp with
+   mismatch read -7.6 to -12.6 ps of static offset over 6 seeds there (one-off decks, not
+   kept). Fix: the REF-side buffer takes the complement of TRIM through five inverters in
+   rakto_top, so each code moves the two buffers opposite ways and the trim spans twice the
+   range of one buffer, about -50 to +45 ps at ff_cold and -110 to +95 ps at ss_cold, in
+   steps of 3.1 to 6.4 ps (0.08 to 0.16 LSB). The model takes the shift of each code from
+   both buffers (rakto.model.trim_shift).
+
 Model's closed loop crept without settling
    Cause: with about 40 uA of pump current the loop removed only about 0.035 of its error a
    cycle, and trapezoidal integration at 40 ps left a band in which it rested anywhere, so

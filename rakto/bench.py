@@ -79,7 +79,8 @@ def logged_value(log_path, name):
 # supply current of each part of the macro, by instance of rakto_top
 PARTS = {"xrefin": "refin", "xcore": "cells", "xfbref": "fbbuf", "xfbtap5": "fbbuf",
          "xfbline": "fbbuf", "xpfd": "pfd", "xcp": "pump", "xbias": "bias", "xctrl": "logic",
-         "xcapture": "capture"}
+         "xcapture": "capture", "xtrimn0": "logic", "xtrimn1": "logic", "xtrimn2": "logic",
+         "xtrimn3": "logic", "xtrimn4": "logic"}
 
 
 def part_names():

@@ -14,7 +14,7 @@ from rakto import bench, measure
 from rakto.bench import EDGE_PS, LEVELS, ROOT, BenchError, log, run_ngspice
 from rakto.measure import PERIOD_PS, PHASES
 from rakto.model import (MID_CODE, TRIM_CODES, Blocks, LineRun, ModelError, estimate_jitter,
-                         fit_in_span, lock_span, locked_line)
+                         fit_in_span, lock_span, locked_line, trim_shift)
 from rakto.rawfile import RawFileError, read_raw
 
 # charge-balance decks, chosen by the convergence run
@@ -1050,9 +1050,10 @@ def simulate_blocks(header, netlist, folder, vdd, process):
     jitter = estimate_jitter(noise, tap_slope, slopes)
     log(f"lock: span {span:.1f} ps at vctrl "
         f"{float(fit_in_span(runs, [run.vctrl for run in runs], span)):.4f} V")
-    log(f"trim: {delays[0]:.1f} to {delays[-1]:.1f} ps, step {(delays[-1] - delays[0]) / 31:.2f} ps")
-    log("trim delay less code 16 (ps): " + " ".join(f"{value - delays[MID_CODE]:+.1f}"
-                                                     for value in delays))
+    log(f"trim: one buffer {delays[0]:.1f} to {delays[-1]:.1f} ps, "
+        f"step {(delays[-1] - delays[0]) / 31:.2f} ps")
+    log("trim, feedback delay against code 16 (ps): "
+        + " ".join(f"{value:+.1f}" for value in trim_shift(delays)))
     log("HIT arrival (ps): " + " ".join(f"{value:+.2f}" for value in arrival))
     log("latch offsets (mV): " + " ".join(f"{value:+.0f}" for value in offsets))
     log(f"jitter estimate from .noise at balance (ngspice devices are silent in transient): "

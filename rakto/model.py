@@ -43,7 +43,7 @@ class Blocks:
     """Everything the model takes from the block simulations."""
     runs: list
     feedback_offset_ps: float     # tap 16 lag behind the next tap 0 where the loop settles
-    trim_delay_ps: np.ndarray     # line-side fbbuf delay at each trim code
+    trim_delay_ps: np.ndarray     # fbbuf delay at each trim code
     arrival_ps: np.ndarray        # HIT arrival at each latch, less the mean
     offset_mv: np.ndarray         # latch input offsets, differential
     jitter: "Jitter" = None
@@ -61,6 +61,18 @@ def lock_span(offset_ps, shift_ps=0.0):
     span that much shorter.
     """
     return PERIOD_PS + offset_ps - shift_ps
+
+
+def trim_shift(delays_ps):
+    """Feedback delay that each trim code adds against mid code.
+
+    The line-side buffer takes TRIM and the REF-side buffer its complement, so a
+    code c moves the line side by d(c) - d(MID_CODE) and the REF side the other way,
+    by d(31 - c) - d(31 - MID_CODE).
+    """
+    delays = np.asarray(delays_ps, dtype=float)
+    top = len(delays) - 1
+    return (delays - delays[MID_CODE]) - (delays[::-1] - delays[top - MID_CODE])
 
 
 def fit_in_span(runs, values, span_ps):
@@ -235,7 +247,7 @@ def estimate_jitter(noise, tap_slope_v_per_ps, phase_slopes_mv_per_ps):
 def model_figures(blocks, seed=SEED, hits=HITS, folder=None):
     """Trim search, code density before and after trim, and the printed figures."""
     runs = blocks.runs
-    shift = blocks.trim_delay_ps - blocks.trim_delay_ps[MID_CODE]
+    shift = trim_shift(blocks.trim_delay_ps)
     histograms = {}
     samples = draw_hits(blocks.jitter, hits, seed)
 

@@ -12,8 +12,15 @@ xcore refp refn vctrl vbn VPWR VSS tap0_p tap0_n tap5_p tap5_n tap16_p tap16_n p
 + ph23_n ph24_p ph24_n ph25_p ph25_n ph26_p ph26_n ph27_p ph27_n ph28_p ph28_n ph29_p ph29_n ph30_p
 + ph30_n ph31_p ph31_n dm2_p dm2_n dm1_p dm1_n d32_p d32_n d33_p d33_n rakto_core
 
-* feedback buffers at mid code, REF side and the wrong-period tap with crossed inputs
-xfbref tap0_p tap0_n VSS VSS VSS VSS VPWR ref_clk VPWR VSS rakto_fbbuf
+* feedback buffers: the REF side takes the complement of TRIM, so each code moves the two
+* buffers opposite ways and the trim spans twice the range of one buffer. The wrong-period
+* tap sits at mid code with its inputs crossed.
+xtrimn0 TRIM0 VSS VSS VPWR VPWR trimn0 sky130_fd_sc_hd__inv_1
+xtrimn1 TRIM1 VSS VSS VPWR VPWR trimn1 sky130_fd_sc_hd__inv_1
+xtrimn2 TRIM2 VSS VSS VPWR VPWR trimn2 sky130_fd_sc_hd__inv_1
+xtrimn3 TRIM3 VSS VSS VPWR VPWR trimn3 sky130_fd_sc_hd__inv_1
+xtrimn4 TRIM4 VSS VSS VPWR VPWR trimn4 sky130_fd_sc_hd__inv_1
+xfbref tap0_p tap0_n trimn0 trimn1 trimn2 trimn3 trimn4 ref_clk VPWR VSS rakto_fbbuf
 xfbtap5 tap5_n tap5_p VSS VSS VSS VSS VPWR tap5n_clk VPWR VSS rakto_fbbuf
 xfbline tap16_p tap16_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 fb_clk VPWR VSS rakto_fbbuf
 

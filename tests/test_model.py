@@ -109,16 +109,27 @@ def blocks_with(trim_step_ps, offset_ps=20.0):
                         jitter=Jitter())
 
 
-def test_trim_search_on_model_histograms(tmp_path):
-    print("20 ps of feedback offset, 4 ps a trim step")
-    figures = model.model_figures(blocks_with(4.0), hits=1 << 18, folder=tmp_path)
+def test_trim_shift_moves_both_buffers():
+    print("4 ps a step on each buffer, opposite ways")
+    shift = model.trim_shift(500.0 + 4.0 * np.arange(trim.CODES))
+    assert shift == pytest.approx(8.0 * (np.arange(trim.CODES) - trim.MID_CODE))
+    print("unequal steps: the line side alone at the top, the REF side alone at the bottom")
+    delays = np.zeros(trim.CODES)
+    delays[31] = 10.0
+    assert model.trim_shift(delays)[31] == pytest.approx(10.0)
+    assert model.trim_shift(delays)[0] == pytest.approx(-10.0)
 
-    # the wrap bin is 1 LSB less 20 ps before trim; 5 steps above mid code cancel it
-    assert figures["trim_code"] == 21
+
+def test_trim_search_on_model_histograms(tmp_path):
+    print("24 ps of feedback offset, 4 ps a trim step on each buffer")
+    figures = model.model_figures(blocks_with(4.0, offset_ps=24.0), hits=1 << 18, folder=tmp_path)
+
+    # the wrap bin is 1 LSB less 24 ps before trim; 3 codes above mid code cancel it
+    assert figures["trim_code"] == 19
     assert figures["wrap_lsb"] == pytest.approx(1.0, abs=0.06)
-    assert figures["dnl_untrimmed_lsb"] == pytest.approx(20.0 / LSB_PS * 33 / 32, abs=0.05)
+    assert figures["dnl_untrimmed_lsb"] == pytest.approx(24.0 / LSB_PS * 33 / 32, abs=0.05)
     assert figures["dnl_lsb"] >= 0 and figures["inl_lsb"] >= 0
-    assert (tmp_path / "code_21.txt").is_file()
+    assert (tmp_path / "code_19.txt").is_file()
     assert trim.main([str(tmp_path)]) == 0
 
 

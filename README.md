@@ -142,7 +142,7 @@ Run E took 86 minutes of wall time, and its bench runs added up to 512 minutes. 
 
 ## Trim
 
-The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it by adding about 2.7 ps a step at tt (3.2 ps at ss_cold, 1.7 ps at ff_cold; fbbuf bench, schematic, commit 6c5701a) to the line-side feedback buffer. The trim capacitors are MIM capacitors with a floating plate at the output of the buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a binary search on the width of the wrap bin in code-density histograms, one histogram a trim code:
+The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it. The line-side feedback buffer takes TRIM and the REF-side buffer its complement, so a step of TRIM adds about 2.5 ps to one buffer and takes about as much off the other (one buffer: 2.47 ps a step at tt, 3.18 ps at ss_cold and 1.57 ps at ff_cold; fbbuf bench, schematic, commit 952f029). The trim capacitors are MIM capacitors with a floating plate at the output of each buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a binary search on the width of the wrap bin in code-density histograms, one histogram a trim code:
 
 ```
 python3 -m rakto.trim FOLDER
