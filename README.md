@@ -5,11 +5,11 @@ RAKTO is a hard-macro fine time-to-digital converter for the all-digital PLL of 
 ```
 REF ─▶ refin ─▶ cell A ─▶ slice0 ─▶ slice1 … slice16 ─▶ slice17 ─▶ cell 18 (unpowered gate load)
                           (dummy)    │ tap0      │ tap16 (dummy)
-                 fbbuf(TRIM=16) ◀────┘           └────▶ fbbuf(TRIM)     equal wires to the PFD
+                 fbbuf(~TRIM)   ◀────┘           └────▶ fbbuf(TRIM)     equal wires to the PFD
                          └──────────▶ pfd ◀──────────────────┘
                                        └─▶ cp ─▶ vctrl (cap_mim_m3_1) ─▶ bias ─▶ vbn to every cell
 HIT ─▶ hitbuf tree ─▶ 32 saff (preamp, StrongARM, SR) ◀── ph[31:0] (P and N); Q[31:0] ─▶ D pins
-EN, bias_ready, tap 5 ─▶ ctrl (REF domain, sky130_fd_sc_hd) ─▶ lf_rst
+EN, bias_ready, tap 5 (fbbuf, inputs crossed) ─▶ ctrl (sky130_fd_sc_hd) ─▶ lf_rst
 ```
 
 ## Results
