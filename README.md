@@ -115,7 +115,7 @@ logic_bench and logic_reset read 0 and 0, and pfd_dead_zone (0.97 to 1.15), pfd_
 
 `make crossed` (runs/crossed.md) ran the block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. The run of commit fd837fc, whose circuits are those of run E, met the rows of 21 of the 28 bench runs. At slow transistors, 105 C and 1.62 V with low poly resistance, bias_ready never rises, the delay headroom is 0.161 and the capture bench reads 521 ps from HIT to Q; the feedback buffer misses 150 ps at three crossings, as at the locked corners; and at fast transistors, 105 C and 1.62 V, pfd_cp reads one step of charge that does not fall with phase error. All of these stand on signoff/pending.
 
-`make convergence` (runs/convergence_ss_cold.md, commit 67ca37a) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every figure that ran moved by at most 0.97 ps; the model's decks at half the step passed their 600 s ngspice limit on a machine loaded by a CI run beside them, so that run has no figure (its balance run read +0.34 ps against the chosen setting in its log).
+`make convergence` (runs/convergence_ss_cold.md, commit 6cd8cca) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every lock-point figure moved by at most 0.90 ps, within the 1 ps that settles the integration (gear at 10 ps for the model, tdc and restart decks, gear at 5 ps for pfd_cp).
 
 ## CPU time
 
