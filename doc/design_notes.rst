@@ -757,6 +757,18 @@ Static error beyond the trim range at ff_cold
    steps of 3.1 to 6.4 ps (0.08 to 0.16 LSB). The model takes the shift of each code from
    both buffers (rakto.model.trim_shift).
 
+Trim search read codes past the overlap
+   Cause: with the wider trim of the complemented REF-side buffer, a code step moves the
+   lock by up to 8.5 ps at ss_hot, so the binary search's second read (code 7, eight
+   codes from its first) lay more than one LSB past the lock. There the last phase
+   overlaps the next REF edge and the wrap width no longer follows the code. In the
+   clean-clone CI run of commit 059d149 (run G) the model's trim search stopped with a
+   reversal at ss_hot samples 3, 7 and 8 and ss_cold sample 7 (for example 0.507 LSB at
+   code 7 and 0.297 LSB at code 11), although the static error lay within the range at
+   each (-5.8 to -22.0 ps). Fix: rakto.trim walks one code at a time from code 15 toward
+   1 LSB and reads one code past the crossing, so every code it reads lies within about a
+   code of the lock, and a reversal beside the chosen code still fails the search.
+
 Model's closed loop crept without settling
    Cause: with about 40 uA of pump current the loop removed only about 0.035 of its error a
    cycle, and trapezoidal integration at 40 ps left a band in which it rested anywhere, so

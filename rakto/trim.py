@@ -58,14 +58,14 @@ def wrap_width(counts):
 
 
 def search(histogram, report=None, sign=SIGN):
-    """Binary search over the trim codes for the wrap width nearest 1 LSB.
+    """Walk from mid range toward the wrap width nearest 1 LSB, one code a step.
 
     histogram(code) returns the 32 counts taken at that code, and report(code,
-    width) is called for every code read. The search starts at mid range and
-    never reads the end codes unless the target lies there, because a trim far
-    past the lock can overlap the last phase with the next REF edge. The widths
-    read must rise with the code in the direction that sign gives, or the trim
-    moves the wrap bin against the design.
+    width) is called for every code read. The walk starts at code 15 and ends one
+    code past the first code on the far side of the target, because a trim far
+    past the lock can overlap the last phase with the next REF edge, where the wrap
+    width no longer follows the code. The widths read must rise with the code in
+    the direction that sign gives, or the trim moves the wrap bin against the design.
     """
     widths = {}
 
@@ -85,20 +85,21 @@ def search(histogram, report=None, sign=SIGN):
                                 f"{widths[lower]:.3f} LSB at code {lower}, "
                                 f"{widths[higher]:.3f} LSB at code {higher}")
 
-    # find the lowest code at or above the target
-    low, high = 0, CODES - 1
-    while low < high:
-        middle = (low + high) // 2
-        if sign * (read(middle) - TARGET_LSB) < 0:
-            low = middle + 1
-        else:
-            high = middle
+    def short(code):
+        return sign * (read(code) - TARGET_LSB) < 0
 
-    # take the nearer of it and the code below
-    code = low
-    if code > 0 and abs(read(code - 1) - TARGET_LSB) <= abs(read(code) - TARGET_LSB):
-        return code - 1
-    read(code)
+    # step toward the target until the width crosses it
+    code = MID_CODE - 1
+    below = short(code)
+    step = sign if below else -sign
+    while 0 <= code + step < CODES:
+        after = code + step
+        if short(after) != below:
+            # read one code further, so that a reversal beside the choice is seen
+            if 0 <= after + step < CODES:
+                read(after + step)
+            return min((code, after), key=lambda near: (abs(widths[near] - TARGET_LSB), near))
+        code = after
     return code
 
 
