@@ -14,120 +14,92 @@ EN, bias_ready, tap 5 (fbbuf, inputs crossed) ─▶ ctrl (sky130_fd_sc_hd) ─�
 
 ## Results
 
-Every figure below comes from run E, `.ci/run` on a clean clone of commit 1717655 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml), and was read from its spec/values.csv and bench logs. The drawn core is simulated as extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells), so the figures of the whole circuit are extracted-core figures. The whole table of run E is doc/results.md, and every row that missed stands on signoff/pending.
+Every figure below comes from run H, `.ci/run` on a clean clone of commit b647114 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml), and was read from its spec/values.csv and bench logs. The drawn core is simulated as extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells), so the figures of the whole circuit are extracted-core figures. The model figures are model figures on the same netlists. The whole table of run H is doc/results.md, and every row that missed stands on signoff/pending: fbbuf_delay at tt, ss_hot and ss_cold, and the three flow rows of the logic flow that is not built yet.
 
 Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code | | 17 | 14 | 13 | 21 |
-| loop reset released after EN (ns) | at most 40 | 29.7 | 38.9 | 38.8 | 23.2 |
-| restarts of the loop after the first release | | 0 | 0 | **10** | 0 |
-| lock cycles | at most 200 | 66 | 64 | **none** | 59 |
-| wrap bin (LSB) | 0.7 to 1.3 | 0.946 | 0.810 | **none** | 0.926 |
-| model's wrap bin (LSB) | | 1.023 | 0.941 | 0.962 | 0.997 |
-| vctrl at lock (V) | at least 0.25 | 0.885 | 0.607 | **none** | 1.164 |
-| VDD minus vctrl (V) | at least 0.30 | 0.915 | 1.013 | **none** | 0.816 |
-| mean even minus mean odd bin (LSB) | | 0.000 | 0.005 | | -0.005 |
-| codes in the HIT sweep | 32 | 32 | 32 | **21** | 32 |
-| backward steps | 0 | 0 | 0 | **11** | 0 |
-| supply current (mA) | at most 14 at tt | **15.03** | 16.32 | | 14.51 |
-| agreement (LSB) | at most 0.15 at tt | 0.011 | 0.016 | | 0.012 |
-| CPU minutes of the run | plan: 35 | 43.7 | 42.8 | 44.1 | 47.3 |
+| trim code |  | 15 | 13 | 13 | 18 |
+| loop reset released after EN (ns) | at most 40 | 29.7 | 38.9 | 37.5 | 23.2 |
+| restarts of the loop after the first release |  | 0 | 0 | 0 | 0 |
+| lock cycles | at most 200 | 53 | 28 | 30 | 51 |
+| wrap bin (LSB) | 0.7 to 1.3 | 0.924 | 0.810 | 0.980 | 1.005 |
+| model's wrap bin (LSB) |  | 1.053 | 0.949 | 1.049 | 1.032 |
+| vctrl at lock (V) | at least 0.25 | 0.945 | 0.687 | 0.576 | 1.204 |
+| VDD minus vctrl (V) | at least 0.30 | 0.855 | 0.933 | 1.044 | 0.776 |
+| mean even minus mean odd bin (LSB) |  | 0.002 | 0.003 | -0.010 | -0.020 |
+| codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
+| backward steps | 0 | 0 | 0 | 0 | 0 |
+| supply current (mA) | at most 14 at tt | 12.81 | 13.46 | 13.16 | 13.00 |
+| agreement (LSB) | at most 0.15 at tt | 0.012 | 0.018 | 0.012 | 0.009 |
+| CPU minutes of the run | plan: 35 | 19.6 | 19.1 | 20.2 | 21.1 |
 
-At ss_cold the wrong-period detector of rakto_ctrl reasserts the loop reset each time the line nears one period, and its cause is not found yet (doc/design_notes.rst, Wrong-period detector fires at ss_cold with the faster feedback buffer). The loop locks at the three other corners within 66 cycles, with the wrap bin inside its limits at the model's trim code, 32 codes and no backward step. The supply current is 1.03 mA over its limit at tt.
+The loop releases within 39 ns of EN, locks within 53 cycles without a restart, and reads 32 codes with no backward step at every corner, with the wrap bin inside its limits at the model's trim code. The supply current at tt is 12.81 mA, against the limit of 14 mA and the project's target of 13 mA.
 
 Supply current of each part at tt, HIT at 200 MHz (tdc bench, each part fed from a source of its own in the bench's copy of rakto_top):
 
 | Part | mA |
 |---|---|
-| delay line cells (rakto_core) | 10.90 |
-| capture array with its own bias and HIT tree | 2.01 |
-| three feedback buffers | 0.78 |
-| replica bias, floor follower and supply detector | 0.70 |
-| phase detector | 0.28 |
-| charge pump with its reference | 0.25 |
+| delay line cells (rakto_core) | 8.95 |
+| capture array with its own bias and HIT tree | 1.70 |
+| three feedback buffers | 0.80 |
+| replica bias, floor follower and supply detector | 0.66 |
+| charge pump with its reference | 0.30 |
+| phase detector | 0.29 |
 | REF input | 0.07 |
-| loop control logic | 0.05 |
-| macro | 15.03 |
+| loop control logic and trim inverters | 0.05 |
+| macro | 12.81 |
 
 ![Bin widths](doc/bins.png)
 
-The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run E) shows the 32 crossing-time bin widths at tt, ss_hot and ff_cold. The alternation of even and odd bins is gone.
+The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run H) shows the 32 crossing-time bin widths at each corner.
 
 Model (8 mismatch samples at each corner, after trim):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | runs with figures | 8 | 8 | 8 | 8 | 8 |
-| DNL (LSB) | at most 0.6 | 0.08 to 0.18 | 0.09 to 0.18 | 0.06 to 0.15 | 0.11 to 0.22 |
-| INL (LSB) | at most 1.0 | 0.15 to 0.27 | 0.15 to 0.27 | 0.13 to 0.23 | 0.18 to 0.32 |
-| single shot (LSB rms) | at most 0.45 | 0.30 to 0.32 | 0.30 to 0.32 | 0.29 to 0.31 | 0.30 to 0.34 |
-| trim codes found | | 10 to 19 | 11 to 17 | 9 to 16 | 7 to 25 |
-| CPU minutes a run | plan: 4 | 3.9 to 5.5 | 3.5 to 4.2 | 4.1 to 5.5 | 4.3 to 5.8 |
+| DNL (LSB) | at most 0.6 | 0.10 to 0.22 | 0.12 to 0.22 | 0.09 to 0.17 | 0.12 to 0.22 |
+| INL (LSB) | at most 1.0 | 0.13 to 0.32 | 0.12 to 0.31 | 0.15 to 0.24 | 0.15 to 0.30 |
+| single shot (LSB rms) | at most 0.45 | 0.30 to 0.33 | 0.30 to 0.33 | 0.29 to 0.31 | 0.30 to 0.33 |
+| DNL untrimmed (LSB) |  | 0.10 to 1.15 | 0.12 to 1.38 | 0.11 to 1.52 | 0.16 to 0.92 |
+| static error at mid code (ps) |  | -47.0 to 0.4 | -55.9 to -1.6 | -60.3 to 1.2 | -37.4 to 12.7 |
+| trim codes found |  | 7 to 17 | 9 to 16 | 9 to 16 | 4 to 19 |
+| CPU minutes a run | plan: 4 | 1.5 to 2.2 | 1.5 to 2.1 | 1.8 to 2.8 | 2.4 to 3.3 |
 
-Untrimmed, the worst sample reads a DNL of up to 0.83 LSB. The jitter from .noise is an estimate (0.5 to 3.1 ps rms), because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
+The static error at mid code spreads from -60 to +13 ps over the samples, and the trim, which moves the two feedback buffers opposite ways, covers it at every sample. The jitter from .noise is an estimate, because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
 
 Restart (line loaded by the preamplifiers of the capture array, TRIM 16; a 1 us supply ramp with EN high, then a 1 ns EN-low pulse 132 cycles after the release):
 
 | Figure | Limit | ss_hot | ss_cold |
 |---|---|---|---|
-| periods at lock | exactly 1 | 1, 1 | 1 (after the pulse) |
-| restarts of the loop after the ramp | | 0 | **3** |
-| lock cycles after the ramp | | 108 | **none** |
-| relock cycles after the EN pulse | at most 200 | 108 | **none** |
-| lock-point shift, pulse against ramp (LSB) | at most 0.15 | 0.003 | **none** |
-| icp and pump bias at the ramp release (V) | | 0.543, 0.646 | 0.397, 0.732 |
-| CPU minutes | plan: 20 | 32.9 | 32.1 |
+| periods at lock, after the ramp and after the pulse | exactly 1 | 1, 1 | 1, 1 |
+| restarts of the loop after the ramp | | 0 | 0 |
+| lock cycles after the ramp | | 99 | 64 |
+| relock cycles after the EN pulse | at most 200 | 93 | 52 |
+| lock-point shift, pulse against ramp (LSB) | at most 0.15 | 0.0067 | 0.0000 |
+| icp and pump bias at the ramp release (V) | | 0.482, 0.646 | 0.309, 0.734 |
+| icp and pump bias at the pulse release (V) | | 0.958, 0.448 | 0.440, 0.485 |
+| CPU minutes | plan: 20 | 16.2 | 15.8 |
 
-At ss_hot the two lock points now agree within 0.003 LSB, against 0.180 LSB with the old integration. At ss_cold the wrong-period detector resets the loop as in the tdc run, so no lock figure is printed there.
+Blocks: every block row is met at every corner except fbbuf_delay (162, 238, 246 and 120 ps at tt, ss_hot, ss_cold and ff_cold, at most 150), and the figures of each row at each corner are in the first table of doc/results.md. The closest to their limits are capture_clk_to_q (489 ps at ss_cold, at most 500), pfd_reset_width (193 ps at ss_hot, at most 200), bias_headroom (0.275 at ss_hot, at least 0.25) and floor_before_release (0.83 ns at ff_cold). logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run H).
 
-Blocks:
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| pfd_gain_lead, pfd_gain_lag at lock (fC/ps) | 0.07 to 0.13 | 0.100, 0.099 | 0.078, 0.073 | 0.098, 0.093 | 0.113, 0.118 |
-| pfd_gain_sides at lock | at most 1.5 | 1.01 | 1.07 | 1.05 | 1.04 |
-| pfd_static_offset at lock (ps) | -25 to 25 | -8.0 | -3.3 | -11.2 | -8.5 |
-| pfd_charge_lead, lag, least of three vctrl (fC) | at least 31 | 44.2, 43.6 | 37.5, 35.2 | 46.5, 49.2 | 53.4, 53.6 |
-| pfd_reset_width (ps) | 100 to 200 | 146.9 | 199.3 | 194.8 | 109.4 |
-| bias_stability, worst (deg) | at least 60 | 73.9 | 68.9 | 76.5 | 74.6 |
-| bias_headroom | at least 0.25 | 0.412 | **0.144** | 0.258 | 0.595 |
-| bias_startup (ns) | at most 50 | 34.8 | 41.2 | 32.5 | 29.5 |
-| floor_before_release (ns) | at least 0 | 4.7 | 11.3 | 10.5 | 0.8 |
-| ready_time (ns) | at most 35 | 24.6 | 33.5 | 33.1 | 18.1 |
-| line_tau_floor (ps) | at most 66 | 39.8 | 57.5 | 56.3 | 27.5 |
-| line_lock_margin (V) | at least 0 | 0.491 | 0.633 | 0.461 | 0.365 |
-| line_midpoint_error (ps) | -2 to 2 | -0.04 | -0.18 | -0.25 | -0.21 |
-| ready_trip_rise, 8 samples (V) | at most 1.59 | 1.498 to 1.533 | 1.501 to 1.539 | 1.536 to 1.566 | 1.491 to 1.522 |
-| ready_trip_fall, 8 samples (V) | per corner | 1.449 to 1.485 (1.28) | 1.456 to 1.494 (1.34) | 1.486 to 1.521 (1.41) | 1.438 to 1.474 (1.22) |
-| hit_skew, 8 samples (ps) | at most 2 | 0.05 to 0.09 | 0.09 to 0.13 | 0.06 to 0.10 | 0.04 to 0.05 |
-| capture_code_errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| capture_clk_to_q (ps) | at most 500 | 322 | 476 | **513** | 221 |
-| latch input common mode (V) | | 1.495 | 1.349 | 1.356 | 1.632 |
-| capture_start (ns) | at most 100 | 9.4 | 17.5 | 18.2 | 4.5 |
-| fbbuf_delay at code 0 (ps) | at most 150 | **181** | **281** | **249** | 124 |
-| fbbuf_edge at code 0 (ps) | at most 100 | 62 | 81 | 83 | 49 |
-| trim step (ps) | | 2.72 | 3.59 | 3.24 | 1.65 |
-| core_tau_floor, rakto_core alone (ps) | at most 66 | 39.8 | 57.5 | 56.3 | 27.5 |
-
-logic_bench and logic_reset read 0 and 0, and pfd_dead_zone (0.97 to 1.15), pfd_charge_monotonic (0 steps), pfd_arming and fbbuf_trim_monotonic are met at every corner. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run E).
-
-`make crossed` (runs/crossed.md) ran the block benches at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, and fast transistors with slow passives and slow transistors with fast passives. The run of commit fd837fc, whose circuits are those of run E, met the rows of 21 of the 28 bench runs. At slow transistors, 105 C and 1.62 V with low poly resistance, bias_ready never rises, the delay headroom is 0.161 and the capture bench reads 521 ps from HIT to Q; the feedback buffer misses 150 ps at three crossings, as at the locked corners; and at fast transistors, 105 C and 1.62 V, pfd_cp reads one step of charge that does not fall with phase error. All of these stand on signoff/pending.
+`make crossed` (runs/crossed.md) ran the block benches, with the supply detector's trip and ready benches, at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, fast transistors with slow passives and slow transistors with fast passives. The line, bias, trip, ready and pfd_cp runs were made on commit 80d8b57 and the capture, refin and fbbuf runs on commit b647114, with the circuits of run H. Every run met its rows except the feedback buffer's 150 ps at three crossings (as at the locked corners) and the supply detector's rising trip at slow transistors, 105 C and 1.62 V with low poly resistance (1.593 V against 1.59 V in one sample). The falling trips at the crossings are printed against the start limits of the locked corners, which do not apply there. These stand on signoff/pending.
 
 `make convergence` (runs/convergence_ss_cold.md, commit 6cd8cca) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every lock-point figure moved by at most 0.90 ps, within the 1 ps that settles the integration (gear at 10 ps for the model, tdc and restart decks, gear at 5 ps for pfd_cp).
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. The settled integration of the charge-balance decks (gear at 10 ps) costs about twice the time points of the old decks, so the tdc run is over its plan even though the schedule is shorter.
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run H took 35 minutes of wall time on the eight cores, and its bench runs added up to 218 minutes.
 
-| Bench | Runs | CPU minutes a run (run E) | Plan |
+| Bench | Runs | CPU minutes a run (run H) | Plan |
 |---|---|---|---|
-| tdc (model and trim search included) | 4 | 43.7, 42.8, 44.1 and 47.3 at tt, ss_hot, ss_cold and ff_cold | 35 |
-| model | 32 | 3.5 to 5.8 | 4 |
-| restart | 2 | 32.9 and 32.1 at ss_hot and ss_cold | 20 |
+| tdc (model and trim search included) | 4 | 19.6, 19.1, 20.2 and 21.1 at tt, ss_hot, ss_cold and ff_cold | 35 |
+| model | 32 | 1.5 to 3.3 | 4 |
+| restart | 2 | 16.2 and 15.8 at ss_hot and ss_cold | 20 |
 
-Run E took 86 minutes of wall time, and its bench runs added up to 512 minutes. For part of it the model's convergence runs (three at a time) and `make crossed` (five at a time) shared the eight cores with it. The plan's 60 minutes is not met (cpu_budget on signoff/pending).
+The restart runs start last, because signoff takes the locked rows first, so they set the end of the run.
 
 ## Ports
 

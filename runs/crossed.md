@@ -9,10 +9,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 75.345 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.58771 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 74.854 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.62477 fraction | met on the schematic |
 
-bias_loop ff_cold_rc_high: vctrl_lock_v=1.1343, loop_gain_db=-16.687, phase_margin_deg=75.345..75.984, unity_gain_mhz=195.57..380.1, regulated_edge_v=0.51945, tau_edge_ps=32.21, delay_headroom=0.58771
+bias_loop ff_cold_rc_high: vctrl_lock_v=1.1792, loop_gain_db=-14.831, phase_margin_deg=74.854..79.72, unity_gain_mhz=202.63..316.57, regulated_edge_v=0.50409, tau_edge_ps=29.315, delay_headroom=0.62477
 
 ## bias_loop at ff_hot_1v62
 
@@ -20,10 +20,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 76.671 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.31359 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 75.931 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.37917 fraction | met on the schematic |
 
-bias_loop ff_hot_1v62: vctrl_lock_v=0.8565, loop_gain_db=-8.8335, phase_margin_deg=76.671..80.36, unity_gain_mhz=125.15..214.23, regulated_edge_v=0.55799, tau_edge_ps=53.626, delay_headroom=0.31359
+bias_loop ff_hot_1v62: vctrl_lock_v=0.9261, loop_gain_db=-5.6105, phase_margin_deg=75.931..82.811, unity_gain_mhz=130.58..184.96, regulated_edge_v=0.56692, tau_edge_ps=48.502, delay_headroom=0.37917
 
 ## bias_loop at ss_cold_1v98
 
@@ -31,21 +31,61 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 70.458 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.44865 fraction | met on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 70.498 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.52285 fraction | met on the schematic |
 
-bias_loop ss_cold_1v98: vctrl_lock_v=0.87858, loop_gain_db=-10.821, phase_margin_deg=70.458..73.782, unity_gain_mhz=174.05..395.3, regulated_edge_v=0.40715, tau_edge_ps=43.075, delay_headroom=0.44865
+bias_loop ss_cold_1v98: vctrl_lock_v=0.93205, loop_gain_db=-7.6583, phase_margin_deg=70.498..76.22, unity_gain_mhz=178.46..349.97, regulated_edge_v=0.38854, tau_edge_ps=37.277, delay_headroom=0.52285
 
 ## bias_loop at ss_hot_rc_low
 
-signoff sim exit status 1 (FAILED)
+signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 68.555 deg | met on the schematic |
-| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.16114 fraction | missed on the schematic |
+| Phase margin of the replica-bias amplifier loop (transistors) | at least 60 | 68.77 deg | met on the schematic |
+| 1 - cell delay at the lower edge of the regulated range (20 dB of bias loop gain) / 78.125 ps (transistors) | at least 0.25 | 0.28479 fraction | met on the schematic |
 
-bias_loop ss_hot_rc_low: vctrl_lock_v=0.58986, loop_gain_db=-6.7298, phase_margin_deg=68.555..76.844, unity_gain_mhz=113.68..238.17, regulated_edge_v=0.40666, tau_edge_ps=65.536, delay_headroom=0.16114
+bias_loop ss_hot_rc_low: vctrl_lock_v=0.66746, loop_gain_db=-1.9966, phase_margin_deg=68.77..76.957, unity_gain_mhz=114.95..233.91, regulated_edge_v=0.38372, tau_edge_ps=55.876, delay_headroom=0.28479
+
+## bias_ready at ff_cold_rc_high
+
+signoff sim exit status 0
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| EN rising to bias_ready at a steady supply, the core and the loop capacitor as load (transistors) | at most 35 | 25.353 ns | met on the schematic |
+
+bias_ready ff_cold_rc_high: supply_ok_ns=8.4154, replica_ok_ns=13.695, ready_ns=25.353
+
+## bias_ready at ff_hot_1v62
+
+signoff sim exit status 0
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| EN rising to bias_ready at a steady supply, the core and the loop capacitor as load (transistors) | at most 35 | 24.803 ns | met on the schematic |
+
+bias_ready ff_hot_1v62: supply_ok_ns=7.2055, replica_ok_ns=15.035, ready_ns=24.803
+
+## bias_ready at ss_cold_1v98
+
+signoff sim exit status 0
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| EN rising to bias_ready at a steady supply, the core and the loop capacitor as load (transistors) | at most 35 | 24.277 ns | met on the schematic |
+
+bias_ready ss_cold_1v98: supply_ok_ns=8.7366, replica_ok_ns=14.531, ready_ns=24.277
+
+## bias_ready at ss_hot_rc_low
+
+signoff sim exit status 0
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| EN rising to bias_ready at a steady supply, the core and the loop capacitor as load (transistors) | at most 35 | 24.531 ns | met on the schematic |
+
+bias_ready ss_hot_rc_low: supply_ok_ns=7.7418, replica_ok_ns=16.062, ready_ns=24.531
 
 ## bias_startup at ff_cold_rc_high
 
@@ -53,10 +93,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 30.729 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 32.178 ns | met on the schematic |
 | vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 5.306 ns | met on the schematic |
 
-bias_startup ff_cold_rc_high: settle_ns=30.729, ramp_ready_ns=-196.58, ready_vdd_v=1.3928, floor_settle_ns=24.064, floor_margin_ns=5.306
+bias_startup ff_cold_rc_high: settle_ns=32.178, ramp_ready_ns=-196.58, ready_vdd_v=1.3928, floor_settle_ns=24.065, floor_margin_ns=5.306
 
 ## bias_startup at ff_hot_1v62
 
@@ -64,10 +104,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 33.272 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.7091 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 32.442 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.7093 ns | met on the schematic |
 
-bias_startup ff_hot_1v62: settle_ns=33.272, ramp_ready_ns=-13.044, ready_vdd_v=1.4369, floor_settle_ns=24.092, floor_margin_ns=4.7091
+bias_startup ff_hot_1v62: settle_ns=32.442, ramp_ready_ns=-13.044, ready_vdd_v=1.4369, floor_settle_ns=24.092, floor_margin_ns=4.7093
 
 ## bias_startup at ss_cold_1v98
 
@@ -75,10 +115,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 35.163 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.7081 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 35.075 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.708 ns | met on the schematic |
 
-bias_startup ss_cold_1v98: settle_ns=35.163, ramp_ready_ns=-131.46, ready_vdd_v=1.5217, floor_settle_ns=24.213, floor_margin_ns=4.7081
+bias_startup ss_cold_1v98: settle_ns=35.075, ramp_ready_ns=-131.47, ready_vdd_v=1.5217, floor_settle_ns=24.235, floor_margin_ns=4.708
 
 ## bias_startup at ss_hot_rc_low
 
@@ -86,10 +126,66 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 34.948 ns | met on the schematic |
-| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 5.1279 ns | met on the schematic |
+| Replica bias settled within 1 % after EN rises from zero current (transistors) | at most 50 | 36.374 ns | met on the schematic |
+| vctrl settles from 0 V to V_floor before the loop reset can end, 4 REF cycles after bias_ready (transistors) | at least 0 | 4.9272 ns | met on the schematic |
 
-bias_startup ss_hot_rc_low: settle_ns=34.948, ramp_ready_ns=92.31, ready_vdd_v=1.6075, floor_settle_ns=23.828, floor_margin_ns=5.1279
+bias_startup ss_hot_rc_low: settle_ns=36.374, ramp_ready_ns=92.31, ready_vdd_v=1.6075, floor_settle_ns=24.028, floor_margin_ns=4.9272
+
+## bias_trip at ff_cold_rc_high
+
+signoff sim exit status 1 (FAILED)
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Supply at which bias_ready rises again after a droop, 30 mV below the lowest supply (transistors, mismatch) | at most 1.59 | 1.3711 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_cold (transistors, mismatch) | at least 1.41 | 1.2757 V | missed on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_hot (transistors, mismatch) | at least 1.34 | 1.2757 V | missed on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of tt (transistors, mismatch) | at least 1.28 | 1.2757 V | missed on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ff_cold (transistors, mismatch) | at least 1.22 | 1.2757 V | met on the schematic |
+
+no figures printed
+
+## bias_trip at ff_hot_1v62
+
+signoff sim exit status 1 (FAILED)
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Supply at which bias_ready rises again after a droop, 30 mV below the lowest supply (transistors, mismatch) | at most 1.59 | 1.4214 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_cold (transistors, mismatch) | at least 1.41 | 1.3756 V | missed on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_hot (transistors, mismatch) | at least 1.34 | 1.3756 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of tt (transistors, mismatch) | at least 1.28 | 1.3756 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ff_cold (transistors, mismatch) | at least 1.22 | 1.3756 V | met on the schematic |
+
+no figures printed
+
+## bias_trip at ss_cold_1v98
+
+signoff sim exit status 0
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Supply at which bias_ready rises again after a droop, 30 mV below the lowest supply (transistors, mismatch) | at most 1.59 | 1.5031 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_cold (transistors, mismatch) | at least 1.41 | 1.4256 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_hot (transistors, mismatch) | at least 1.34 | 1.4256 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of tt (transistors, mismatch) | at least 1.28 | 1.4256 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ff_cold (transistors, mismatch) | at least 1.22 | 1.4256 V | met on the schematic |
+
+no figures printed
+
+## bias_trip at ss_hot_rc_low
+
+signoff sim exit status 1 (FAILED)
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Supply at which bias_ready rises again after a droop, 30 mV below the lowest supply (transistors, mismatch) | at most 1.59 | 1.593 V | missed on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_cold (transistors, mismatch) | at least 1.41 | 1.5461 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ss_hot (transistors, mismatch) | at least 1.34 | 1.5461 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of tt (transistors, mismatch) | at least 1.28 | 1.5461 V | met on the schematic |
+| Supply at which bias_ready falls, above the one-period start limit of ff_cold (transistors, mismatch) | at least 1.22 | 1.5461 V | met on the schematic |
+
+no figures printed
 
 ## capture at ff_cold_rc_high
 
@@ -98,9 +194,9 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 262.67 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 195.87 ps | met on the schematic |
 
-capture ff_cold_rc_high: latch_cm_v=1.6243, latch_drop_v=0.35572, hit_skew_ps=0.06, clk_to_q_ps=262.67, late_margin_ps=200.3, code_errors=0, capture_ma=2.2117
+capture ff_cold_rc_high: latch_cm_v=1.6362, latch_drop_v=0.34375, hit_skew_ps=0.06, clk_to_q_ps=195.87, late_margin_ps=259.6, code_errors=0, capture_ma=2.1003
 
 ## capture at ff_hot_1v62
 
@@ -109,9 +205,9 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 351 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 282.4 ps | met on the schematic |
 
-capture ff_hot_1v62: latch_cm_v=1.3383, latch_drop_v=0.28173, hit_skew_ps=0.06, clk_to_q_ps=351, late_margin_ps=399.51, code_errors=0, capture_ma=2.0815
+capture ff_hot_1v62: latch_cm_v=1.3878, latch_drop_v=0.23219, hit_skew_ps=0.06, clk_to_q_ps=282.4, late_margin_ps=449.51, code_errors=0, capture_ma=1.7909
 
 ## capture at ss_cold_1v98
 
@@ -120,20 +216,20 @@ signoff sim exit status 0
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 301.5 ps | met on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 340.57 ps | met on the schematic |
 
-capture ss_cold_1v98: latch_cm_v=1.6482, latch_drop_v=0.33181, hit_skew_ps=0.06, clk_to_q_ps=301.5, late_margin_ps=299.52, code_errors=0, capture_ma=2.2301
+capture ss_cold_1v98: latch_cm_v=1.693, latch_drop_v=0.287, hit_skew_ps=0.06, clk_to_q_ps=340.57, late_margin_ps=244.34, code_errors=0, capture_ma=1.9909
 
 ## capture at ss_hot_rc_low
 
-signoff sim exit status 1 (FAILED)
+signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Wrong bits of the capture array against imitated phases (transistors) | at most 0 | 0 bits | met on the schematic |
-| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 520.72 ps | missed on the schematic |
+| HIT rising to the last Q that changes, Q valid 0.5 ns after HIT in the port table (transistors) | at most 500 | 396.73 ps | met on the schematic |
 
-capture ss_hot_rc_low: latch_cm_v=1.3412, latch_drop_v=0.27883, hit_skew_ps=0.06, clk_to_q_ps=520.72, late_margin_ps=477.91, code_errors=0, capture_ma=2.1674
+capture ss_hot_rc_low: latch_cm_v=1.3998, latch_drop_v=0.22017, hit_skew_ps=0.061, clk_to_q_ps=396.73, late_margin_ps=568.81, code_errors=0, capture_ma=1.8247
 
 ## fbbuf at ff_cold_rc_high
 
@@ -141,11 +237,11 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 129.87 ps | met on the schematic |
-| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 49.704 ps | met on the schematic |
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 120.79 ps | met on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 49.811 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_cold_rc_high: delay_ps=178.19, delay_code0_ps=129.87, edge_code0_ps=49.704, edge_code31_ps=75.567, trim_step_ps=2.5653, trim_range_ps=79.523, trim_monotonic=1, fbbuf_ua=314.2
+fbbuf ff_cold_rc_high: delay_ps=165.94, delay_code0_ps=120.79, edge_code0_ps=49.811, edge_code31_ps=72.622, trim_step_ps=2.4358, trim_range_ps=75.51, trim_monotonic=1, fbbuf_ua=328.98, high_ps=717.57
 
 ## fbbuf at ff_hot_1v62
 
@@ -153,11 +249,11 @@ signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 207.69 ps | missed on the schematic |
-| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 67.885 ps | met on the schematic |
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 166.18 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 66.496 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ff_hot_1v62: delay_ps=246.97, delay_code0_ps=207.69, edge_code0_ps=67.885, edge_code31_ps=93.256, trim_step_ps=2.2454, trim_range_ps=69.608, trim_monotonic=1, fbbuf_ua=214.9
+fbbuf ff_hot_1v62: delay_ps=199.44, delay_code0_ps=166.18, edge_code0_ps=66.496, edge_code31_ps=87.45, trim_step_ps=1.9068, trim_range_ps=59.111, trim_monotonic=1, fbbuf_ua=214.56, high_ps=700.38
 
 ## fbbuf at ss_cold_1v98
 
@@ -165,11 +261,11 @@ signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 163.2 ps | missed on the schematic |
-| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 58.723 ps | met on the schematic |
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 162.55 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 58.671 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_cold_1v98: delay_ps=220.82, delay_code0_ps=163.2, edge_code0_ps=58.723, edge_code31_ps=85.445, trim_step_ps=2.967, trim_range_ps=91.976, trim_monotonic=1, fbbuf_ua=316.54
+fbbuf ss_cold_1v98: delay_ps=218.55, delay_code0_ps=162.55, edge_code0_ps=58.671, edge_code31_ps=83.738, trim_step_ps=2.9899, trim_range_ps=92.688, trim_monotonic=1, fbbuf_ua=322.26, high_ps=702.09
 
 ## fbbuf at ss_hot_rc_low
 
@@ -177,11 +273,11 @@ signoff sim exit status 1 (FAILED)
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 272.68 ps | missed on the schematic |
-| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 80.621 ps | met on the schematic |
+| Input crossing to the rising output at trim code 0, 800 MHz taps, PFD and 22 fF of wire as load (transistors) | at most 150 | 233.14 ps | missed on the schematic |
+| Rising output edge from 10 to 90 % at trim code 0 into the PFD and 22 fF of wire (transistors) | at most 100 | 78.888 ps | met on the schematic |
 | Feedback delay moves the same way at every trim step (transistors) | at least 1 | 1 flag | met on the schematic |
 
-fbbuf ss_hot_rc_low: delay_ps=322.37, delay_code0_ps=272.68, edge_code0_ps=80.621, edge_code31_ps=106.74, trim_step_ps=2.7997, trim_range_ps=86.789, trim_monotonic=1, fbbuf_ua=204.52
+fbbuf ss_hot_rc_low: delay_ps=276.18, delay_code0_ps=233.14, edge_code0_ps=78.888, edge_code31_ps=101.4, trim_step_ps=2.4489, trim_range_ps=75.917, trim_monotonic=1, fbbuf_ua=198.43, high_ps=685.77
 
 ## line at ff_cold_rc_high
 
@@ -189,10 +285,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 27.764 ps | met on the schematic |
-| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | 0.35458 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 25.483 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | 0.30836 ps | met on the schematic |
 
-line ff_cold_rc_high: tau_floor_ps=27.764, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.1345, lock_margin_v=0.37489, tail_ua=580.34, core_ma=11.776, alternation_lsb=0.018155, midpoint_error_ps=0.35458, vfloor_v=0.29388, clamp_settle_ns=2.8134
+line ff_cold_rc_high: tau_floor_ps=25.483, vtp_v=0.32061, usable_top_v=1.5094, vctrl_lock_v=1.1798, lock_margin_v=0.32962, tail_ua=491.6, core_ma=10.056, alternation_lsb=0.015788, midpoint_error_ps=0.30836, vfloor_v=0.29388, clamp_settle_ns=2.8133
 
 ## line at ff_hot_1v62
 
@@ -200,10 +296,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 41.784 ps | met on the schematic |
-| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -1.1365 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 36.888 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -1.0785 ps | met on the schematic |
 
-line ff_hot_1v62: tau_floor_ps=41.784, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.85642, lock_margin_v=0.51453, tail_ua=551.65, core_ma=11.131, alternation_lsb=-0.058188, midpoint_error_ps=-1.1365, vfloor_v=0.19538, clamp_settle_ns=4.0268
+line ff_hot_1v62: tau_floor_ps=36.888, vtp_v=0.099046, usable_top_v=1.3709, vctrl_lock_v=0.92614, lock_margin_v=0.44481, tail_ua=455.59, core_ma=9.2716, alternation_lsb=-0.055222, midpoint_error_ps=-1.0785, vfloor_v=0.19538, clamp_settle_ns=4.0268
 
 ## line at ss_cold_1v98
 
@@ -211,10 +307,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 38.916 ps | met on the schematic |
-| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | 0.011728 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 34.009 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -0.0087552 ps | met on the schematic |
 
-line ss_cold_1v98: tau_floor_ps=38.916, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.87877, lock_margin_v=0.43885, tail_ua=719.43, core_ma=14.45, alternation_lsb=0.00060048, midpoint_error_ps=0.011728, vfloor_v=0.29357, clamp_settle_ns=2.4192
+line ss_cold_1v98: tau_floor_ps=34.009, vtp_v=0.51238, usable_top_v=1.3176, vctrl_lock_v=0.93217, lock_margin_v=0.38545, tail_ua=600.29, core_ma=12.142, alternation_lsb=-0.00044827, midpoint_error_ps=-0.0087552, vfloor_v=0.29357, clamp_settle_ns=2.4191
 
 ## line at ss_hot_rc_low
 
@@ -222,10 +318,10 @@ signoff sim exit status 0
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 56.809 ps | met on the schematic |
-| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -0.64177 ps | met on the schematic |
+| Cell delay at vctrl = V_floor with full load, so the start delay stays below one period (transistors) | at most 66 | 49.3 ps | met on the schematic |
+| Odd phase against the midpoint of its two taps at the lock vctrl: half the mean even bin minus the mean odd bin, wrap bin left out (transistors) | at least -2, at most 2 | -0.63186 ps | met on the schematic |
 
-line ss_hot_rc_low: tau_floor_ps=56.809, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.59, lock_margin_v=0.61623, tail_ua=711.64, core_ma=14.204, alternation_lsb=-0.032859, midpoint_error_ps=-0.64177, vfloor_v=0.1922, clamp_settle_ns=5.0278
+line ss_hot_rc_low: tau_floor_ps=49.3, vtp_v=0.26377, usable_top_v=1.2062, vctrl_lock_v=0.66762, lock_margin_v=0.53861, tail_ua=578.11, core_ma=11.626, alternation_lsb=-0.032351, midpoint_error_ps=-0.63186, vfloor_v=0.1922, clamp_settle_ns=5.0278
 
 ## pfd_cp at ff_cold_rc_high
 
@@ -244,7 +340,7 @@ signoff sim exit status 0
 | PFD reset pulse width (transistors) | at least 100, at most 200 | 115.91 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ff_cold_rc_high: gain_lead_low_fc_ps=0.083888, gain_lag_low_fc_ps=0.068121, gain_sides_low=1.2315, gain_ratio=0.96634..1.0322, gain_ratio_40ps=0.79561..0.96634, charge_errors=0, static_offset_low_ps=9.9245, charge_lead_fc=39.05..47.307, discharge_lag_fc=37.23..51.922, gain_lead_lock_fc_ps=0.08999, gain_lag_lock_fc_ps=0.083637, gain_sides_lock=1.076, static_offset_lock_ps=-11.586, gain_lead_top_fc_ps=0.073676, gain_lag_top_fc_ps=0.074034, gain_sides_top=1.0049, static_offset_top_ps=3.7851, reset_width_ps=115.91, icp_up_ua=84.358, icp_dn_ua=78.398, cp_mismatch_pct=7.3236, pfd_cp_current_ua=567.51, clamp_settle_ns=3.9068, arm_ok=1
+pfd_cp ff_cold_rc_high: gain_lead_low_fc_ps=0.083888, gain_lag_low_fc_ps=0.068121, gain_sides_low=1.2315, gain_ratio=0.96634..1.0322, gain_ratio_40ps=0.79561..0.96634, charge_errors=0, static_offset_low_ps=9.9245, charge_lead_fc=39.05..47.307, discharge_lag_fc=37.23..51.922, gain_lead_lock_fc_ps=0.08999, gain_lag_lock_fc_ps=0.083637, gain_sides_lock=1.076, static_offset_lock_ps=-11.586, gain_lead_top_fc_ps=0.073676, gain_lag_top_fc_ps=0.074034, gain_sides_top=1.0049, static_offset_top_ps=3.7851, reset_width_ps=115.91, icp_up_ua=84.358, icp_dn_ua=78.398, cp_mismatch_pct=7.3236, pfd_cp_current_ua=567.51, clamp_settle_ns=3.9058, arm_ok=1
 
 ## pfd_cp at ff_hot_1v62
 
@@ -293,7 +389,7 @@ signoff sim exit status 0
 | Static phase offset of PFD and charge pump at the lock vctrl of each corner (transistors) | at least -25, at most 25 | -13.046 ps | met on the schematic |
 | Smallest charge gain within +-10 ps over the mean gain from 50 to 100 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 0.5 | 0.96865 ratio | met on the schematic |
 | Charge per cycle not falling with phase error, or of the wrong sign beyond 50 ps, from -T/2 to +T/2 at V_floor, the lock vctrl and the usable top (transistors) | at most 0 | 0 steps | met on the schematic |
-| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 57.629 fC | met on the schematic |
+| Charge per cycle with fb 620 ps ahead of REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 57.63 fC | met on the schematic |
 | Charge per cycle taken from vctrl with fb 620 ps behind REF, at least half of 100 uA x 620 ps, at V_floor, the lock vctrl and the usable top (transistors) | at least 31 | 52.454 fC | met on the schematic |
 | Incremental charge gain with fb 0 to 40 ps ahead of REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.12571 fC/ps | met on the schematic |
 | Incremental charge gain with fb 0 to 40 ps behind REF at the lock vctrl, 100 uA within 30 % (transistors, pump biased by rakto_bias) | at least 0.07, at most 0.13 | 0.11078 fC/ps | met on the schematic |
@@ -301,7 +397,7 @@ signoff sim exit status 0
 | PFD reset pulse width (transistors) | at least 100, at most 200 | 178.86 ps | met on the schematic |
 | After the loop reset, feedback edge k pairs with REF edge k+1 (transistors) | at least 1 | 1 flag | met on the schematic |
 
-pfd_cp ss_hot_rc_low: gain_lead_low_fc_ps=0.10972, gain_lag_low_fc_ps=0.090266, gain_sides_low=1.2155, gain_ratio=0.96865..1.0296, gain_ratio_40ps=0.93752..1.0044, charge_errors=0, static_offset_low_ps=20.845, charge_lead_fc=57.629..61.953, discharge_lag_fc=52.454..68.347, gain_lead_lock_fc_ps=0.12571, gain_lag_lock_fc_ps=0.11078, gain_sides_lock=1.1348, static_offset_lock_ps=-13.046, gain_lead_top_fc_ps=0.10526, gain_lag_top_fc_ps=0.10089, gain_sides_top=1.0433, static_offset_top_ps=-15.597, reset_width_ps=178.86, icp_up_ua=109.23, icp_dn_ua=112.39, cp_mismatch_pct=-2.8544, pfd_cp_current_ua=510.69, clamp_settle_ns=2.9939, arm_ok=1
+pfd_cp ss_hot_rc_low: gain_lead_low_fc_ps=0.10972, gain_lag_low_fc_ps=0.090266, gain_sides_low=1.2155, gain_ratio=0.96865..1.0296, gain_ratio_40ps=0.93752..1.0044, charge_errors=0, static_offset_low_ps=20.845, charge_lead_fc=57.63..61.953, discharge_lag_fc=52.454..68.347, gain_lead_lock_fc_ps=0.12571, gain_lag_lock_fc_ps=0.11078, gain_sides_lock=1.1348, static_offset_lock_ps=-13.046, gain_lead_top_fc_ps=0.10526, gain_lag_top_fc_ps=0.10089, gain_sides_top=1.0433, static_offset_top_ps=-15.597, reset_width_ps=178.86, icp_up_ua=109.23, icp_dn_ua=112.39, cp_mismatch_pct=-2.8544, pfd_cp_current_ua=510.69, clamp_settle_ns=2.9939, arm_ok=1
 
 ## refin at ff_cold_rc_high
 
