@@ -6,8 +6,9 @@ and read only the specification, the locked limits and the plan. Each finding be
 failing case, a severity, the fix as it is built now, and the test or run that covers it. A
 second reading of the plan added cases C1 to C4. "Not built yet" means the part that would
 carry the fix does not exist, and the case stands on signoff/pending. Run C is ``.ci/run`` on
-a clean clone of commit db42566, run D the tdc bench at each corner on commit 4e52bdc, and
-run E ``.ci/run`` on a clean clone of commit 1717655.
+a clean clone of commit db42566, run D the tdc bench at each corner on commit 4e52bdc, run E
+``.ci/run`` on a clean clone of commit 1717655, and runs F, G and H ``.ci/run`` on clean clones
+of commits 56cfa35, 059d149 and b647114.
 
 Findings of the first review
 ----------------------------
@@ -146,8 +147,9 @@ Cases of the second reading
        fbbuf with crossed inputs, so the sample follows an edge of the same type as the
        clock. With the inputs in order, the buffer's duty cycle put the sample in the flop's
        setup window at ss_cold, and the detector fired as the line neared one period (run E,
-       design notes). The restart bench runs in CI at ss_hot and ss_cold and judges the
-       period count after a 1 us ramp with EN high.
+       design notes). In run H the tdc bench made no restart at any corner. The restart
+       bench runs in CI at ss_hot and ss_cold and judges the period count after a 1 us ramp
+       with EN high.
      - Row restart_periods (ss_hot, ss_cold); logic bench (wrong-period events).
    * - C2
      - HIT skew between latches changes DNL, but no judged figure sees it.
@@ -354,9 +356,9 @@ README; the others name the bench run that made them.
        lvt, so the same delay needs less tail current. The line bench reads 10.55 mA for core
        and bias at tt, against 12.67 (commit 2d9d934, extracted core). The tdc bench prints
        the current of each part.
-     - supply_current from the tdc bench, with idd of each part; core_tau_floor and
-       bias_headroom at every corner. supply_current and bias_headroom stand on
-       signoff/pending.
+     - supply_current from the tdc bench, with idd of each part (12.81 mA at tt in run H,
+       against 15.03 mA in run E); core_tau_floor and bias_headroom at every corner (0.275 at
+       ss_hot in run H).
    * - R24
      - The capture array's input common mode follows the line's current and the poly corner,
        so a latch takes about 1 ns from HIT to Q at the slow corners and 8 bits read wrong
@@ -372,8 +374,9 @@ README; the others name the bench run that made them.
        ff_cold, 397 ps at ss, 1.62 V, 105 C with low poly resistance, and no wrong bit at the
        eight corners (schematic, commit c9047fc). The latch whose phase crosses during
        integration sets the figure, so the margin at ss_cold is about 10 ps.
-     - capture_code_errors, capture_clk_to_q, capture_start and hit_skew at every corner;
-       capture_clk_to_q at ss_cold stands on signoff/pending.
+     - capture_code_errors, capture_clk_to_q, capture_start and hit_skew at every corner
+       (489 ps at ss_cold in run H); the capture bench at the crossed corners
+       (runs/crossed.md).
    * - R25
      - CI takes 86 minutes, a tdc run 33 to 60 CPU minutes and a model run 4 to 9, and the
        settings of R21 add time points.
@@ -381,12 +384,14 @@ README; the others name the bench run that made them.
      - The supply detector runs its mirror at three times the current, so bias_ready rises
        18 to 34 ns after EN (bias_ready deck, commit 5952713). The tdc and restart decks stop
        at each release and place HIT, or the EN pulse, from the release time, and the lock
-       is judged over cycles 120 to 128 after release. The model takes its static error from
-       short balance runs and no bench runs simulations in parallel. The settled integration
-       of R21 costs about twice the time points of the old deck, so a tdc run is still over
-       its 35 CPU minutes.
+       is judged over cycles 88 to 96 after release in the tdc bench (120 to 128 in the
+       restart bench, whose relock is slower). The model takes its static error from short
+       balance runs, and no bench runs simulations in parallel. In run H a tdc run took 19.1
+       to 21.1 CPU minutes with its trim search, a model run 1.5 to 3.3 and a restart run
+       15.8 and 16.2, and the whole run 35 minutes of wall time. Run E's 43 to 47 minutes a
+       tdc run came from a machine loaded by other runs beside it.
      - release_ns (row loop_release) and ready_time; cpu_minutes of every command bench and
-       the wall time of every bench run in the CI log; cpu_budget on signoff/pending.
+       the wall time of every bench run and of the run in the CI log.
    * - R26
      - Even and odd bins alternate by about 0.2 LSB at every corner.
      - minor
@@ -412,4 +417,7 @@ README; the others name the bench run that made them.
        at three times the tail, because its input pair is fixed by the tap replicas. Twelve
        attempts are in the design notes.
      - Rows fbbuf_delay, fbbuf_edge and fbbuf_trim_monotonic at every corner; fbbuf_delay
-       stands on signoff/pending.
+       stands on signoff/pending with its best figures. The static error over mismatch
+       (-60 to +13 ps in run H) is covered by the trim, because the REF-side buffer takes
+       the complement of TRIM and the trim spans twice the range of one buffer; every one
+       of the 32 model runs prints DNL, INL and single shot (rows dnl, inl, single_shot).
