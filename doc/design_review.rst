@@ -89,17 +89,18 @@ Findings of the first review
        operating point. Taps 0, 5 and 16 leave the drawn core on identical metal3 routes. The
        tdc bench prints model_wrap_lsb beside wrap_lsb; in run D they agree within 0.01 to
        0.02 LSB at ss_hot and ss_cold and differ by 0.23 LSB at tt, where the whole circuit
-       reads 1.338 LSB. The loop has no unique lock point (R13), so the fix is not complete.
-     - tdc bench (model_wrap_lsb against wrap_lsb); row wrap_bin, on signoff/pending.
+       reads 1.338 LSB. Since R21 the model takes the static error from balance runs on
+       the settled integration, and in run H the wrap bin reads 0.81 to 1.01 LSB at the
+       model's trim code at every corner, 0.04 to 0.17 LSB from the model's own figure.
+     - tdc bench (model_wrap_lsb against wrap_lsb); row wrap_bin at every corner.
    * - R9
      - A core budget of 0.35 mA a cell ignored the real tap load.
      - major
      - The cell is sized from the tap load with the latch preamplifier inputs, four resistors, next cell,
        fbbuf replica and wire estimates, with pfet_01v8_lvt loads. Every bench now simulates
        the extracted core, whose taps carry 22 to 23 fF of drawn wiring against the 5 fF
-       estimate, so the whole circuit draws about 17 mA at tt against the 14 mA limit. The
-       row stays open (signoff/pending): 14 mA needs about 12 fF a tap, which takes a
-       narrower slice.
+       estimate, so the whole circuit drew about 17 mA at tt against the 14 mA limit. The
+       narrower slice and lvt input pair of R23 bring it to 12.81 mA (run H).
      - line bench (tail_ua, core_ma); row supply_current; core bench of rakto_core
        (row core_tau_floor).
    * - R10
@@ -197,9 +198,9 @@ gives the fix as built and the row or test that covers it.
        are now driven directly by up and dnb, the dump switches one inverter later, and the
        dump node follows vctrl through complementary 40 uA pairs. The open-loop bench finds no
        dead zone now, but the closed loop still sits in a limit cycle near zero error (6 to 9
-       cycles, up to 0.1 LSB) and settles at two lock points up to 0.65 LSB apart after a
-       ramp and after an EN pulse, so this finding is open (restart_lock_repeat on
-       signoff/pending).
+       cycles, up to 0.1 LSB) and settled at two lock points up to 0.65 LSB apart after a
+       ramp and after an EN pulse. With the settled integration of R21 the two lock points
+       agree within 0.0067 LSB at ss_hot and ss_cold (restart bench, run H).
      - pfd_cp in 5 ps steps over ±40 ps at V_floor, the lock vctrl and the usable top (row
        pfd_dead_zone, at least 0.5, and pfd_static_offset); restart bench (row
        restart_lock_repeat, the lock points after the ramp and after the EN pulse).
@@ -230,10 +231,10 @@ gives the fix as built and the row or test that covers it.
        rakto_capture carries a 15 um run (2.25 fF) on every phase node. The delay cell has a
        tail of W = 40 um L = 0.15 um, a pair of 8 um and loads of 11 um. On the schematic this
        kept 26 % of delay headroom at ss_hot; on the extracted core the heavier taps leave
-       regulation at 0.411 V and the headroom is 0.100, which stays open on signoff/pending,
-       because the wider tail and pair that restore it cost current that the supply row
-       cannot spare. bias_loop prints the lower edge of the regulated range (20 dB of loop
-       gain) and names the V_floor point it cannot judge in its log.
+       regulation at 0.411 V and the headroom fell to 0.100. The lvt input pair of R23 in
+       the cells and the replica leaves the tail more drain voltage, and bias_headroom reads
+       0.275 at ss_hot (run H). bias_loop prints the lower edge of the regulated range (20 dB
+       of loop gain) and names the V_floor point it cannot judge in its log.
      - Row bias_headroom (at least 0.25) at every corner.
    * - R16
      - The restart bench runs only as a make target (44 and 63 CPU minutes), so a relock to
@@ -242,9 +243,9 @@ gives the fix as built and the row or test that covers it.
      - The restart bench loads the line with its real next stage, the preamplifiers of the
        capture array with their phase runs (the latches and HIT tree, idle with HIT low, cost
        half the run), and judges each lock in a window 200 to 208 cycles after its release,
-       the lock budget of the tdc bench. A run takes 20 to 21 CPU minutes. At ss_cold the loop
-       settles at two lock points 0.2 to 0.8 LSB apart after the ramp and after the EN pulse,
-       whose cause is not found (restart_lock_repeat at ss_cold on signoff/pending).
+       then 120 to 128 cycles after it (R25). The two lock points at ss_cold came from the
+       integration (R21), and in run H they agree within 0.0067 LSB at ss_hot and ss_cold,
+       with relock in 93 and 52 cycles and 15.8 to 16.2 CPU minutes a run.
      - Rows restart_periods, restart_relock and restart_lock_repeat at ss_hot and ss_cold.
    * - R17
      - Model runs, the trim search, restart rows and the extracted core would take CI past
@@ -253,11 +254,10 @@ gives the fix as built and the row or test that covers it.
      - The floor follower now sources and sinks the loop capacitor's charge (about 150 uA),
        so the loop starts from V_floor and locks within the 200-cycle budget at the four
        corners (71 to 157 cycles in run D). Every tdc, model and restart run prints
-       cpu_minutes, and .ci/run prints the wall time of every bench run. The budget is not
-       met: in runs C and D a tdc run took 32.8 to 60.3 CPU minutes with its trim search, a model
-       run 4.0 to 7.9 and a restart run 23.5 to 24.0, and the bench runs of run C added up to
-       522 minutes of wall time.
-     - Row floor_before_release; cpu_minutes in the CI log; cpu_budget on signoff/pending.
+       cpu_minutes, and .ci/run prints the wall time of every bench run. In run H a tdc run
+       took 19.1 to 21.1 CPU minutes with its trim search, a model run 1.5 to 3.3 and a
+       restart run 15.8 and 16.2, and the whole run 35 minutes of wall time (see R25).
+     - Row floor_before_release; cpu_minutes and wall times in the CI log.
    * - R18
      - The supply detector in bias_ready has no hysteresis and trips 57 mV below the lowest
        supply at ss_cold, with about 4 sigma of mismatch margin.
