@@ -712,11 +712,12 @@ Slow Q at ss_cold
    to 2.7 at tt (3.8 at ss_cold) with a 4 um tail and 16 um loads, and the StrongARM's tail,
    input pair and cross-coupled pairs doubled, which brings the time constant to about 30 ps
    and the capture bench to 590 ps at ss_cold and 557 ps at ss_hot. A larger output SR stage
-   saved only 10 to 16 ps and was not kept. Still open: the latches that are slow now are
+   saved only 10 to 16 ps and was not kept. The latches that were slow then are
    those whose phase crosses 20 to 60 ps after HIT, because the preamplifier output reverses
    while the StrongARM regenerates and its input pair, still connected, pulls against the
-   decision. A double-tail latch, which cuts the input off after integration, is the next
-   step.
+   decision. Since then the preamplifiers have a bias of their own, the HIT tree is skewed
+   for its rising edge and the latch pair is smaller, and the capture bench reads 489 ps at
+   ss_cold (run H, see Late phase reverses a decision at ss_cold).
 
 Wrong bits at ss, 1.98 V, -40 C
    Cause: the capture bench took its vctrl from the supply alone, 1.15 V at 1.98 V, while the
@@ -734,8 +735,9 @@ Static phase error beyond the trim range
    Cause: the fbbufs, PFD and charge pump settle with tap 16 early by 14 ps at tt (nominal),
    and by -80 to +30 ps over mismatch samples, against the ±30 ps of the plan. Trim below
    mid code reaches only about -58 ps, so ss_cold sample 1 of the model cannot be trimmed
-   (single shot 0.460 LSB). Still open: less pump and fbbuf mismatch (separate instances,
-   longer mirror devices) or more trim range below mid code. With the pump reference and
+   (single shot 0.460 LSB). Less pump and fbbuf mismatch (separate instances, longer
+   mirror devices) or more trim range was needed; the range came later (see Static error
+   beyond the trim range at ff_cold). With the pump reference and
    the balance runs (model bench, ss_cold, commit e02cc02) the static error reads -78.1 ps
    at sample 1 and +45.7 ps at sample 2, against -14.2 ps nominal and a trim range of -112
    to +99 ps there, so both samples trim (codes 6 and 23). The pump's own offset at the
@@ -1126,10 +1128,9 @@ Supply current over its limit on the extracted core
    against 25.3 and 23.9 fF. Grouping the p and n heads alone cut 0.5 fF of the coupling, and
    the jumper moves another 0.2 fF. At commit 2d9d934 the line bench reads 10.55 mA at tt
    (520 uA a tail, 9.88 mA in the 19 powered cells and 0.67 mA in the bias), 12.04 mA at
-   ss_hot, 11.65 mA at ss_cold and 9.73 mA at ff_cold. The tdc bench was not run on this slice. In run E the tdc bench read
-   11.6 mA for cells and bias at tt where the line bench of the same circuit read 12.67 mA,
-   so the same ratio puts this slice at about 9.7 mA, against 10.2 mA that the 13 mA target
-   leaves for cells and bias.
+   ss_hot, 11.65 mA at ss_cold and 9.73 mA at ff_cold. In the clean-clone CI run of commit
+   b647114 (run H) the tdc bench reads 12.81 mA for the whole circuit at tt, 8.95 mA of it in
+   the cells and 0.66 mA in the bias, within the 14 mA limit and the 13 mA target.
 
 Delay headroom at ss_hot on the extracted core
    Cause: the heavier taps need more current at low vctrl, so the replica's tail and pair
@@ -1202,8 +1203,9 @@ Two lock points at ss_cold
    the pulse, with 189 and 191 ps, while vctrl (0.542 and 0.552 V), the dump node, the pump
    sources, vfloor, vbn and icp differ by 10 mV or less. The open-loop pfd_cp bench finds no
    dead zone at this corner (gain ratio 1.01 to 1.09), so the pump's charge for a given pair
-   of pulse widths must depend on a state that this run did not save. Still open, with the
-   lock-repeat row at ss_cold on the pending list.
+   of pulse widths must depend on a state that this run did not save. The cause was the
+   integration (see Lock point moved with the time step): on the settled decks the two lock
+   points agree within 0.0067 LSB at ss_hot and ss_cold (restart bench, run H).
 
 Floating trim plates
    Cause: a trim capacitor whose bit is clear had its bottom plate floating, so its charge,
