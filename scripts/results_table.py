@@ -36,12 +36,8 @@ def main(values_path, config, run_name):
     print("configuration gives it one; layout: rakto_core alone, extracted; configured: RTL).")
     print()
     # one line a row, the least and greatest value at each corner
-    corners = []
-    for records in table.values():
-        for record in records:
-            corner = record["where"].split(" sample ")[0]
-            if corner not in corners:
-                corners.append(corner)
+    corners = list(dict.fromkeys(corner_of(record) for records in table.values()
+                                 for record in records))
     print("## By corner")
     print()
     print("A range is the least and greatest value over the mismatch samples of that corner.")
@@ -51,8 +47,7 @@ def main(values_path, config, run_name):
     for name, records in table.items():
         found = {}
         for record in records:
-            corner = record["where"].split(" sample ")[0]
-            found.setdefault(corner, []).append(float(record["value"]))
+            found.setdefault(corner_of(record), []).append(float(record["value"]))
         cells = []
         for corner in corners:
             values = found.get(corner)
@@ -76,6 +71,11 @@ def main(values_path, config, run_name):
             print(f"| {name} | {bound_text(rows.get(name, {}))} | {record['where']} | {record['value']} "
                   f"| {record['unit']} | {record['netlist']} |")
     return 0
+
+
+def corner_of(record):
+    """Corner of a value, without its mismatch sample."""
+    return record["where"].split(" sample ")[0]
 
 
 def bound_text(row):
