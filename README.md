@@ -91,7 +91,7 @@ Blocks: every block row is met at every corner except fbbuf_delay (162, 238, 246
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run H took 35 minutes of wall time on the eight cores, and its bench runs added up to 218 minutes.
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run H took 35 minutes of wall time on the eight cores, and its bench runs added up to 218 minutes. Run I, `.ci/run` on a clean clone of commit a0066d3, which changes only documents and the pending list against run H, took 34 minutes and gave the same spec/values.csv line for line.
 
 | Bench | Runs | CPU minutes a run (run H) | Plan |
 |---|---|---|---|
