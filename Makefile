@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/rakto_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-plot test sim-tdc crossed convergence signoff clean
+.PHONY: all netlists logic layout layout-plot test sim-tdc crossed fast-hot convergence signoff clean
 
 all: netlists logic layout
 
@@ -56,7 +56,7 @@ sim-tdc: all
 
 # block benches at the crossed corners, recorded whether they pass or not; each run takes one
 # core, so make -j8 crossed runs eight at a time
-CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ss_hot_rc_low
+CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_hot_1v98 ff_cold_rc_high ss_hot_rc_low
 CROSSED_BENCHES := line bias_loop bias_startup bias_trip bias_ready capture refin fbbuf pfd_cp
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/%_$(corner).status))
 
@@ -64,7 +64,7 @@ crossed: all
 	rm -rf build/crossed
 	$(MAKE) $(CROSSED_RUNS)
 	@mkdir -p runs
-	$(PYTHON) scripts/record_crossed.py build/crossed > runs/crossed.md
+	$(PYTHON) scripts/record_crossed.py build/crossed crossed > runs/crossed.md
 	cat runs/crossed.md
 
 build/crossed/%.status:
@@ -72,6 +72,22 @@ build/crossed/%.status:
 	stem=$*; bench=$$(echo $$stem | sed -E 's/_(ss|ff)_.*//'); corner=$${stem#$${bench}_}; \
 	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$* \
 	    > build/crossed/$*.log 2>&1; echo $$? > $@
+
+# whole circuit at fast transistors and 105 C at both ends of the supply, recorded whether it
+# passes or not; the model rows of these corners run in CI (signoff/rakto_fast_hot.toml)
+FAST_HOT_CORNERS := ff_hot_1v98 ff_hot_1v62
+
+fast-hot: all
+	rm -rf build/fast_hot
+	$(MAKE) $(FAST_HOT_CORNERS:%=build/fast_hot/tdc_%.status)
+	@mkdir -p runs
+	$(PYTHON) scripts/record_crossed.py build/fast_hot fast-hot > runs/fast_hot.md
+	cat runs/fast_hot.md
+
+build/fast_hot/tdc_%.status:
+	@mkdir -p build/fast_hot
+	signoff sim signoff/crossed/crossed.toml tdc --corner $* -j 1 --out build/fast_hot/tdc_$* \
+	  > build/fast_hot/tdc_$*.log 2>&1; echo $$? > $@
 
 # charge-balance decks rerun at half their step and with the other method, recorded whether
 # they hold or not; make -j2 convergence runs two at a time

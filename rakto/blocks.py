@@ -22,8 +22,9 @@ CHARGE_METHOD = "gear"
 CHARGE_MAX_STEP_PS = 10.0
 PARALLEL_RUNS = 1
 
-# line runs: first guess of the lock vctrl and the step of the second run
-VCTRL_GUESS = {"ss": 0.49, "tt": 0.86, "ff": 1.12, "sf": 0.86, "fs": 0.86}
+# line runs: first guess of the lock vctrl below VDD, and the step of the second run
+# The load PMOS sets the cell current from VDD - vctrl, so the guess follows the supply.
+VCTRL_BELOW_VDD = {"ss": 1.13, "tt": 0.94, "ff": 0.86, "sf": 0.94, "fs": 0.94}
 VCTRL_STEP = 0.08
 LINE_RUNS = 5
 SECANT_RUNS = 2
@@ -1015,7 +1016,7 @@ def simulate_blocks(header, netlist, folder, vdd, process):
     # run the trim step alongside the first line runs
     trim_job = runner.submit(lambda: trim_result(
         runner.simulate("trim", trim_deck(header, netlist, vdd), raw=False)))
-    guess = VCTRL_GUESS.get(process, 0.9)
+    guess = vdd - VCTRL_BELOW_VDD.get(process, 0.94)
     runs = check_runs(runner.submit(runner.lines, [guess - VCTRL_STEP / 2, guess + VCTRL_STEP / 2],
                                     True).result())
 

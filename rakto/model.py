@@ -266,8 +266,8 @@ def model_figures(blocks, seed=SEED, hits=HITS, folder=None):
                     "\n".join(str(int(count)) for count in histograms[code][0]) + "\n")
         return [int(count) for count in histograms[code][0]]
 
-    def trace(code, width):
-        log(f"trim search: code {code:2d}, wrap {width:.4f} LSB")
+    def trace(code, width, span):
+        log(f"trim search: code {code:2d}, wrap {width:.4f} LSB, span's wrap {span:.4f} LSB")
 
     trim_code = trim.search(histogram, trace)
     histogram(MID_CODE)
@@ -340,10 +340,6 @@ def main():
         log(f"failed: {error}")
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 if __name__ == "__main__":

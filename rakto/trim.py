@@ -57,50 +57,87 @@ def wrap_width(counts):
     return counts[WRAP_BIN] * BINS / total
 
 
+# Bins 2 to 27 stay whole while the last phases overlap the next REF edge by up to two LSB.
+INNER_BINS = range(2, 28)
+
+
+def span_wrap(counts):
+    """Wrap width in LSB that the line's span implies, 32 less 31 times the mean inner bin.
+
+    Past the lock the last phase crosses after the next REF edge. The bubble rule
+    then reads the overlap as code 31 and takes it from codes 30 and 0, so the wrap
+    bin holds the overlap and shrinks as the code rises toward the lock. The inner
+    bins keep following the span through that fold, and this width turns negative
+    there.
+    """
+    total = sum(counts)
+    if total == 0:
+        raise TrimError("empty histogram, no hits counted")
+    inner = sum(counts[index] for index in INNER_BINS) * BINS / total / len(INNER_BINS)
+    return BINS - (BINS - 1) * inner
+
+
 def search(histogram, report=None, sign=SIGN):
-    """Walk from mid range toward the wrap width nearest 1 LSB, one code a step.
+    """Walk on the span's wrap to the lock side, then on the wrap bin to 1 LSB.
 
     histogram(code) returns the 32 counts taken at that code, and report(code,
-    width) is called for every code read. The walk starts at code 15 and ends one
-    code past the first code on the far side of the target, because a trim far
-    past the lock can overlap the last phase with the next REF edge, where the wrap
-    width no longer follows the code. The widths read must rise with the code in
-    the direction that sign gives, or the trim moves the wrap bin against the design.
+    width, span) is called for every code read. The first walk starts at code 15
+    and steps one code at a time toward a span wrap of 1 LSB, which no fold of the
+    last phase can mislead. The second starts at the code that the first ends on,
+    where the wrap bin is whole, and steps the same way on the wrap bin itself.
+    Each walk ends on the first code on the far side of the target and takes the
+    nearer of the two codes beside it, and the second reads one code
+    past that crossing, so that a reversal beside the choice is seen. The widths
+    that a walk reads must
+    rise with the code in the direction that sign gives, or the trim moves the wrap
+    bin against the design.
     """
-    widths = {}
+    readings = {}
 
     def read(code):
-        if code not in widths:
-            widths[code] = wrap_width(histogram(code))
+        if code not in readings:
+            counts = histogram(code)
+            readings[code] = (wrap_width(counts), span_wrap(counts))
             if report:
-                report(code, widths[code])
-            check_order(code)
-        return widths[code]
+                report(code, *readings[code])
+        return readings[code]
 
-    def check_order(code):
+    def walk(start, which, name, past):
+        widths = {}
+
+        def width(code):
+            if code not in widths:
+                widths[code] = read(code)[which]
+                check_order(widths, code, name)
+            return widths[code]
+
+        def short(code):
+            return sign * (width(code) - TARGET_LSB) < 0
+
+        # step toward the target until the width crosses it
+        code = start
+        below = short(code)
+        step = sign if below else -sign
+        while 0 <= code + step < CODES:
+            after = code + step
+            if short(after) != below:
+                # read one code further, so that a reversal beside the choice is seen
+                if past and 0 <= after + step < CODES:
+                    width(after + step)
+                return min((code, after), key=lambda near: (abs(widths[near] - TARGET_LSB), near))
+            code = after
+        return code
+
+    def check_order(widths, code, name):
         codes = sorted(widths)
         for lower, higher in zip(codes, codes[1:]):
             if sign * (widths[higher] - widths[lower]) <= 0:
-                raise TrimError(f"trim moves the wrap bin against the design's sign at code {code}: "
+                raise TrimError(f"trim moves the {name} against the design's sign at code {code}: "
                                 f"{widths[lower]:.3f} LSB at code {lower}, "
                                 f"{widths[higher]:.3f} LSB at code {higher}")
 
-    def short(code):
-        return sign * (read(code) - TARGET_LSB) < 0
-
-    # step toward the target until the width crosses it
-    code = MID_CODE - 1
-    below = short(code)
-    step = sign if below else -sign
-    while 0 <= code + step < CODES:
-        after = code + step
-        if short(after) != below:
-            # read one code further, so that a reversal beside the choice is seen
-            if 0 <= after + step < CODES:
-                read(after + step)
-            return min((code, after), key=lambda near: (abs(widths[near] - TARGET_LSB), near))
-        code = after
-    return code
+    near = walk(MID_CODE - 1, 1, "span's wrap", past=False)
+    return walk(near, 0, "wrap bin", past=True)
 
 
 def main(argv=None):
@@ -110,8 +147,8 @@ def main(argv=None):
         return 2
     folder = Path(argv[0])
 
-    def report(code, width):
-        print(f"code {code:2d}: wrap {width:.4f} LSB", flush=True)
+    def report(code, width, span):
+        print(f"code {code:2d}: wrap {width:.4f} LSB, span's wrap {span:.4f} LSB", flush=True)
 
     try:
         code = search(lambda code: read_histogram(folder, code), report)

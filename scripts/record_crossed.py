@@ -1,6 +1,7 @@
 """Crossed-corner record"""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,16 +19,24 @@ def rows_at(table, corner):
     return found
 
 
-def main(folder):
+TITLES = {"crossed": "Crossed corners", "fast-hot": "Whole circuit at fast transistors and 105 C"}
+
+
+def main(folder, target):
     root = Path(folder)
+    if target not in TITLES:
+        print(f"unknown make target {target}", file=sys.stderr)
+        return 1
     runs = sorted(root.glob("*.status"))
     if not runs:
         print(f"no runs in {folder}", file=sys.stderr)
         return 1
-    print("# Crossed corners")
+    print(f"# {TITLES[target]}")
     print()
-    print("Written by scripts/record_crossed.py from the runs of `make crossed` (schematic),")
-    print("one `signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER` each.")
+    print(f"Written by scripts/record_crossed.py from the runs of `make {target}`, one")
+    print("`signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER` each, on commit")
+    print(f"{commit()}. The drawn core is simulated as extracted and every other block from its")
+    print("schematic, as each row below says.")
     for status_file in runs:
         name = status_file.stem
         bench, corner = re.match(r"(.+?)_((?:ss|ff|tt).*)", name).groups()
@@ -51,5 +60,18 @@ def main(folder):
     return 0
 
 
+def commit():
+    """Short hash of the checked-out commit, with a mark for uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/crossed"))
+    if len(sys.argv) != 3:
+        print("usage: record_crossed.py FOLDER TARGET", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1], sys.argv[2]))

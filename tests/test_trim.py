@@ -2,9 +2,10 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rakto import trim
+from rakto import model, trim
 from rakto.trim import TrimError
 
 HITS = 1 << 20
@@ -52,11 +53,11 @@ def test_search_reads_only_the_codes_it_tries(tmp_path):
     read = []
     code = trim.search(lambda code: read.append(code) or trim.read_histogram(tmp_path, code))
     assert code == 12
-    assert read == [15, 14, 13, 12, 11]
+    assert read == [15, 14, 13, 12]
 
 
 def test_only_tried_files_need_to_exist(tmp_path):
-    write_folder(tmp_path, linear_wrap, codes=[15, 14, 13, 12, 11])
+    write_folder(tmp_path, linear_wrap, codes=[15, 14, 13, 12])
     assert trim.main([str(tmp_path)]) == 0
 
 
@@ -79,9 +80,9 @@ def test_reversal_inside_the_range_fails():
     print("one code that steps back")
 
     def width(code):
-        return 1.2 if code == 11 else linear_wrap(code)
+        return 1.2 if code == 13 else linear_wrap(code)
 
-    with pytest.raises(TrimError, match="code 11"):
+    with pytest.raises(TrimError, match="code 13"):
         trim.search(lambda code: histogram(width(code)))
 
 
@@ -133,3 +134,57 @@ def test_model_histograms_of_the_typical_corner(capsys):
     folder = Path(__file__).parent / "cases" / "trim_model_tt"
     assert trim.main([str(folder)]) == 0
     assert capsys.readouterr().out.strip().endswith("trim_code = 15")
+
+
+# Lines of evenly spaced phases with a fixed bin pattern, whose span at code 16
+# lies static_ps past one period and shortens by step_ps a code.
+PERIOD_PS = 1250.0
+PATTERN_PS = 2.0 * np.sin(np.arange(32) * 1.7) + np.where(np.arange(32) % 2, 1.0, -1.0)
+
+
+def line_edges(code, static_ps, step_ps):
+    span = PERIOD_PS + static_ps - step_ps * (code - 16)
+    return np.arange(32) * span / 32 + PATTERN_PS - PATTERN_PS[0]
+
+
+def line_histogram(code, static_ps=52.0, step_ps=4.0):
+    edges = line_edges(code, static_ps, step_ps)
+    counts, _, _ = model.code_density(edges, np.full(32, PERIOD_PS / 2), hits=1 << 17, seed=3)
+    return [int(count) for count in counts]
+
+
+def true_wrap_lsb(code, static_ps=52.0, step_ps=4.0):
+    edges = line_edges(code, static_ps, step_ps)
+    return (edges[0] + PERIOD_PS - edges[-1]) / (PERIOD_PS / 32)
+
+
+def test_span_wrap_follows_the_fold():
+    print("span's wrap against the wrap bin, either side of the fold")
+    even = histogram(0.62)
+    assert trim.span_wrap(even) == pytest.approx(trim.wrap_width(even), abs=1e-3)
+    # at code 15 the last phase crosses 0.47 LSB after the next REF edge
+    folded = line_histogram(15)
+    assert true_wrap_lsb(15) == pytest.approx(-0.47, abs=0.01)
+    assert trim.wrap_width(folded) == pytest.approx(0.47, abs=0.03)
+    assert trim.span_wrap(folded) == pytest.approx(-0.47, abs=0.15)
+    whole = line_histogram(27)
+    assert trim.span_wrap(whole) == pytest.approx(true_wrap_lsb(27), abs=0.15)
+    with pytest.raises(TrimError, match="empty"):
+        trim.span_wrap([0] * 32)
+
+
+def test_folded_wrap_at_mid_code_is_walked_through():
+    print("static error of 52 ps at mid code, codes up to 19 folded")
+    assert all(true_wrap_lsb(code) < 0 for code in range(20))
+    widths = [trim.wrap_width(line_histogram(code)) for code in range(15, 21)]
+    # the wrap bin shrinks toward the lock, which the plain walk took for a reversed trim
+    assert widths == sorted(widths, reverse=True)
+    nearest = min(range(32), key=lambda code: abs(true_wrap_lsb(code) - 1.0))
+    assert nearest == 30
+    assert trim.search(line_histogram) == nearest
+
+
+def test_folded_wrap_with_reversed_trim_fails():
+    print("the same line with the trim reversed")
+    with pytest.raises(TrimError, match="against the design's sign"):
+        trim.search(lambda code: line_histogram(31 - code))

@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l78 lab=upb}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l79 lab=vrep}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l80 lab=VSS}
 T {dump path; upb lags up by one inverter} 240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPDON L=0.15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPDON L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l137 lab=vctrl}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l138 lab=dnb}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l139 lab=psrc}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l140 lab=VDD}
-T {on with dnb, before dnd opens the dump path; W=15 keeps psrc within 25 mV of vctrl at the usable top of ff, 1.62 V, 105 C} 1140 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPDOFF L=0.15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on with dnb, before dnd opens the dump path; W=7.5: at 15 um the lock moved by 30 ps from -40 to 105 C at ff, 1.98 V} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPDOFF L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=vrep}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=dnd}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=psrc}
