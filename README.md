@@ -114,13 +114,15 @@ The restart runs start last, because signoff takes the locked rows first, so the
 
 ## Trim
 
-The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it. The line-side feedback buffer takes TRIM and the REF-side buffer its complement, so a step of TRIM adds about 2.5 ps to one buffer and takes about as much off the other (one buffer: 2.47 ps a step at tt, 3.18 ps at ss_cold and 1.57 ps at ff_cold; fbbuf bench, schematic, commit 952f029). The trim capacitors are MIM capacitors with a floating plate at the output of each buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a walk over the trim codes on the width of the wrap bin in code-density histograms, one histogram a trim code. It starts at code 15 and steps one code at a time toward a wrap width of 1 LSB, and it ends one code past the first code on the far side, so it never reads a code far past the lock, where the last phase overlaps the next REF edge and the histogram no longer follows the code:
+The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it. The line-side feedback buffer takes TRIM and the REF-side buffer its complement, so a step of TRIM adds about 2.5 ps to one buffer and takes about as much off the other (one buffer: 2.47 ps a step at tt, 3.18 ps at ss_cold and 1.57 ps at ff_cold; fbbuf bench, schematic, commit 952f029). The trim capacitors are MIM capacitors with a floating plate at the output of each buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a walk over the trim codes on code-density histograms, one histogram a trim code. Take the histograms at the supply and temperature of use. The static phase error moves with both, so a code holds only where it was found, and the walk must be run again when either changes.
+
+Past the lock the last phase crosses after the next REF edge. The bubble rule then reads that overlap as code 31 and takes it from codes 30 and 0, so the wrap bin holds only the overlap and shrinks as the code rises toward the lock. The walk therefore reads two widths from each histogram: the wrap bin itself, and the span's wrap, 32 LSB less 31 times the mean width of codes 2 to 27, which follows the line's span through that fold. It starts at code 15 and steps one code at a time on the span's wrap toward 1 LSB, to the nearer of the two codes beside the crossing. From there it steps on the wrap bin toward 1 LSB, reads one code past the crossing, and takes the nearer code:
 
 ```
 python3 -m rakto.trim FOLDER
 ```
 
-FOLDER holds code_NN.txt (NN from 00 to 31), each 32 lines with the count of output codes 0 to 31 at trim code NN. The search reads only the codes on its way, prints each with its wrap width, and ends with `trim_code = N`. It stops with a one-line reason on a missing or truncated file, a count that is not a non-negative integer, an empty histogram, or a wrap bin that moves against the trim.
+FOLDER holds code_NN.txt (NN from 00 to 31), each 32 lines with the count of output codes 0 to 31 at trim code NN. The search reads only the codes on its way, prints each with its two widths, and ends with `trim_code = N`. It stops with a one-line reason on a missing or truncated file, a count that is not a non-negative integer, an empty histogram, or a width that moves against the trim within one walk.
 
 The model (`python3 -m rakto.model`, the model bench) feeds the same search. At its corner and mismatch sample it simulates the loaded line at its lock point, two balance runs of the pump on the line's own vctrl for the static phase error (the span at which the net pump charge a cycle is zero), the capture array (latch offsets by a search, and HIT arrival at each latch), the delay of every trim code, and a .noise estimate of the cell jitter, then runs a code-density test of 2^20 hits at each trim code it needs. The tdc bench calls the model at its corner (nominal sample) and runs the whole circuit at the trim code that the model finds.
 
