@@ -60,8 +60,15 @@ CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ff_hot_1v98 ff_cold_rc_high ss_hot_r
 CROSSED_BENCHES := line bias_loop bias_startup bias_trip bias_ready capture refin fbbuf pfd_cp
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/%_$(corner).status))
 
+# commit of a recorded run; changes to documents, records and the pending list do not count
+RUN_COMMIT = git rev-parse --short HEAD | tr -d '\n'; \
+	git status --porcelain --untracked-files=no -- . ':!doc' ':!runs' ':!README.md' ':!signoff/pending' \
+	  | grep -q . && echo " with uncommitted changes" || echo
+
 crossed: all
 	rm -rf build/crossed
+	@mkdir -p build/crossed
+	$(RUN_COMMIT) > build/crossed/commit.txt
 	$(MAKE) $(CROSSED_RUNS)
 	@mkdir -p runs
 	$(PYTHON) scripts/record_crossed.py build/crossed crossed > runs/crossed.md
@@ -79,6 +86,8 @@ FAST_HOT_CORNERS := ff_hot_1v98 ff_hot_1v62
 
 fast-hot: all
 	rm -rf build/fast_hot
+	@mkdir -p build/fast_hot
+	$(RUN_COMMIT) > build/fast_hot/commit.txt
 	$(MAKE) $(FAST_HOT_CORNERS:%=build/fast_hot/tdc_%.status)
 	@mkdir -p runs
 	$(PYTHON) scripts/record_crossed.py build/fast_hot fast-hot > runs/fast_hot.md

@@ -1014,6 +1014,54 @@ Limit cycle at lock
    any corner, so the pump's charge near zero error depends on a state of the running loop
    that the bench does not reproduce. This is the part of R13 still open.
 
+Model stopped at fast transistors, 1.62 V, 105 C
+   Cause: the first two line runs took their vctrl from a guess of each process alone (1.08
+   and 1.16 V at ff). At 1.62 V and 105 C the lock lies near 0.93 V, the run at 1.16 V gave no
+   tap 16 crossing in its window, and the secant step had no span to work from. In
+   signoff/rakto_fast_hot.toml on commit 8576d31 all eight samples at this corner failed in
+   the line runs. Fix: the guess is taken below VDD (0.86 V at ff, 0.94 V at tt and 1.13 V at
+   ss), which gives the same first runs as before at the four locked corners.
+
+Trim search stopped on a folded wrap bin at ff, 1.98 V, 105 C
+   Cause: the static error at mid code reached +43.4 and +34.4 ps in samples 1 and 7, so
+   codes 15 and 16 lay past the lock. There the last phase crosses after the next REF edge,
+   the bubble rule reads the overlap as code 31, and the wrap bin shrinks as the code rises
+   toward the lock (0.380 then 0.182 LSB, and 0.064 then 0.042 LSB), which the walk took for
+   a reversed trim (signoff/rakto_fast_hot.toml on commit 8576d31). Fix: the search walks
+   first on the span's wrap, 32 LSB less 31 times the mean width of codes 2 to 27, which
+   follows the span through the fold, and then on the wrap bin from the code it reaches.
+   The span's wrap differs from the wrap bin by the INL of the inner bins (0.1 to 0.2 LSB
+   in the model at ff_cold), so the second walk still sets the code.
+
+Static phase error drifted with temperature at ff, 1.98 V
+   Cause: the static error at mid code read +34.7 ps at ff, 1.98 V, 105 C against +4.2 ps at
+   ff_cold (model, nominal sample). The model's balance deck at both corners, rerun with one
+   change each (one-off runs, not kept), put the drift in the source-side switches of the
+   charge pump:
+
+   ==================================  ===============  =========
+   Change                              ff, 1.98 V,      ff_cold
+                                       105 C (ps)       (ps)
+   ==================================  ===============  =========
+   none (source switches W = 15 um)    +34.2            +3.8
+   source switches W = 7.5 um          +15.3            +7.0
+   source switches W = 30 um           +19.0            -8.3
+   sink switches W = 5 um              +32.0            +4.4
+   sink of 18 units                    +29.6            +0.9
+   dump capacitor of four times        +22.1            +2.1
+   rakto_ctrl off ref_clk              +33.1
+   ==================================  ===============  =========
+
+   A pulse deck of the pump alone at vctrl 1.36 V read 8.2 fC for a 110 ps sink pulse at
+   105 C against 12.9 fC at ff_cold, where the sink currents are 89 and 117 uA, while the
+   source pulses gave 13.1 and 13.9 fC. The mechanism inside the switch was not isolated
+   further. Fix: MPDON and MPDOFF at W = 7.5 um. pfd_cp then meets every row at the four
+   corners and at ff, 105 C at both supplies, with a static offset at the lock level of
+   -9.4 to +5.6 ps, and charge errors of zero at the usable top of ff, 1.62 V, 105 C, where
+   the 15 um switches had been chosen (pfd_cp in copies of commit c9f0a41). The model's
+   static error at mid code (nominal) moved to +1.8, -8.5, -18.5, +7.7, +15.8 and +8.9 ps at
+   tt, ss_hot, ss_cold, ff_cold and ff, 105 C at 1.98 and 1.62 V.
+
 Restart and CI time
 -------------------
 

@@ -421,3 +421,28 @@ README; the others name the bench run that made them.
        (-60 to +13 ps in run H) is covered by the trim, because the REF-side buffer takes
        the complement of TRIM and the trim spans twice the range of one buffer; every one
        of the 32 model runs prints DNL, INL and single shot (rows dnl, inl, single_shot).
+
+Later findings
+--------------
+
+These cases came after run H, from runs at corners that the locked corners leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - At ff, 1.98 V, 105 C the static error reaches +43 ps and folded wrap bins stop the search.
+     - major
+     - Narrower pump source switches; the search walks first on the span's wrap.
+     - signoff/rakto_fast_hot.toml; make fast-hot; tests/test_trim.py.
+   * - L2
+     - A die trimmed at 27 C and 1.8 V keeps a 0.26 LSB wrap bin at 1.98 V, 105 C.
+     - minor
+     - The README's Trim section says to trim at the supply and temperature of use.
+     - README, Trim.

@@ -1,7 +1,6 @@
 """Crossed-corner record"""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,8 +34,8 @@ def main(folder, target):
     print()
     print(f"Written by scripts/record_crossed.py from the runs of `make {target}`, one")
     print("`signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER` each, on commit")
-    print(f"{commit()}. The drawn core is simulated as extracted and every other block from its")
-    print("schematic, as each row below says.")
+    print(f"{commit(root)}. The drawn core is simulated as extracted and every other block")
+    print("from its schematic.")
     for status_file in runs:
         name = status_file.stem
         bench, corner = re.match(r"(.+?)_((?:ss|ff|tt).*)", name).groups()
@@ -60,14 +59,12 @@ def main(folder, target):
     return 0
 
 
-def commit():
-    """Short hash of the checked-out commit, with a mark for uncommitted changes."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        return "unknown (not a git checkout)"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+def commit(root):
+    """Commit of the runs, as the make target wrote it before they started."""
+    path = root / "commit.txt"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: the make target writes it before the runs")
+    return path.read_text().strip()
 
 
 if __name__ == "__main__":

@@ -85,7 +85,9 @@ Restart (line loaded by the preamplifiers of the capture array, TRIM 16; a 1 us 
 
 Blocks: every block row is met at every corner except fbbuf_delay (162, 238, 246 and 120 ps at tt, ss_hot, ss_cold and ff_cold, at most 150), and the figures of each row at each corner are in the first table of doc/results.md. The closest to their limits are capture_clk_to_q (489 ps at ss_cold, at most 500), pfd_reset_width (193 ps at ss_hot, at most 200), bias_headroom (0.275 at ss_hot, at least 0.25) and floor_before_release (0.83 ns at ff_cold). logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run H).
 
-`make crossed` (runs/crossed.md) ran the block benches, with the supply detector's trip and ready benches, at four crossings of the specified ranges: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, fast transistors with slow passives and slow transistors with fast passives. The line, bias, trip, ready and pfd_cp runs were made on commit 80d8b57 and the capture, refin and fbbuf runs on commit b647114, with the circuits of run H. Every run met its rows except the feedback buffer's 150 ps at three crossings (as at the locked corners) and the supply detector's rising trip at slow transistors, 105 C and 1.62 V with low poly resistance (1.593 V against 1.59 V in one sample). The falling trips at the crossings are printed against the start limits of the locked corners, which do not apply there. These stand on signoff/pending.
+At fast transistors and 105 C the static phase error is largest. signoff/rakto_fast_hot.toml, which CI runs, takes the model with its eight mismatch samples to ff, low poly resistance and low MIM capacitance, 105 C, at 1.98 and 1.62 V. In `signoff run signoff/rakto_fast_hot.toml` on commit c9f0a41 the search found a code for every sample (codes 9 to 23 at 1.98 V and 7 to 20 at 1.62 V, from static errors of -20.8 to +22.9 ps and -33.7 to +17.5 ps at mid code), with DNL of 0.15 to 0.34 LSB, INL of 0.15 to 0.43 LSB and single shot of 0.30 to 0.34 LSB rms after trim (model). `make fast-hot` (runs/fast_hot.md, commit 4d5fdd5) ran the whole circuit at the model's code there: codes 21 and 18, lock in 81 and 62 cycles with no restart, a wrap bin of 1.065 and 0.903 LSB, and 32 codes with no backward step at each (extracted core).
+
+`make crossed` (runs/crossed.md, commit 4d5fdd5, whose circuits are those of this landing) ran the block benches, with the supply detector's trip and ready benches, at five corners that the locked corners leave out: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, fast transistors at 105 C and 1.98 V, fast transistors with slow passives and slow transistors with fast passives. Every run met its rows except the feedback buffer's 150 ps at three of them (as at the locked corners) and the supply detector's rising trip at slow transistors, 105 C and 1.62 V with low poly resistance (1.593 V against 1.59 V in one sample). The falling trips there are printed against the start limits of the locked corners, which do not apply, so they are not judged. These stand on signoff/pending. pfd_cp meets every row at all five, with a static offset at its lock level of -9.4 to +5.6 ps.
 
 `make convergence` (runs/convergence_ss_cold.md, commit 6cd8cca) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every lock-point figure moved by at most 0.90 ps, within the 1 ps that settles the integration (gear at 10 ps for the model, tdc and restart decks, gear at 5 ps for pfd_cp).
 
@@ -114,7 +116,7 @@ The restart runs start last, because signoff takes the locked rows first, so the
 
 ## Trim
 
-The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it. The line-side feedback buffer takes TRIM and the REF-side buffer its complement, so a step of TRIM adds about 2.5 ps to one buffer and takes about as much off the other (one buffer: 2.47 ps a step at tt, 3.18 ps at ss_cold and 1.57 ps at ff_cold; fbbuf bench, schematic, commit 952f029). The trim capacitors are MIM capacitors with a floating plate at the output of each buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a walk over the trim codes on code-density histograms, one histogram a trim code. Take the histograms at the supply and temperature of use. The static phase error moves with both, so a code holds only where it was found, and the walk must be run again when either changes.
+The loop locks with a static phase error that the charge pump, the phase detector and the two feedback buffers set, and TRIM[4:0] cancels it. The line-side feedback buffer takes TRIM and the REF-side buffer its complement, so a step of TRIM adds about 2.5 ps to one buffer and takes about as much off the other (one buffer: 2.47 ps a step at tt, 3.18 ps at ss_cold and 1.57 ps at ff_cold, fbbuf bench, schematic, commit 952f029; 1.59 and 1.91 ps at ff, 105 C at 1.98 and 1.62 V, runs/crossed.md). The trim capacitors are MIM capacitors with a floating plate at the output of each buffer's trim inverter. A higher code adds feedback delay, so the line locks shorter and the wrap bin (code 31) grows. The production trim is a walk over the trim codes on code-density histograms, one histogram a trim code. Take the histograms at the supply and temperature of use. The static phase error moves with both, so a code holds only where it was found, and the walk must be run again when either changes.
 
 Past the lock the last phase crosses after the next REF edge. The bubble rule then reads that overlap as code 31 and takes it from codes 30 and 0, so the wrap bin holds only the overlap and shrinks as the code rises toward the lock. The walk therefore reads two widths from each histogram: the wrap bin itself, and the span's wrap, 32 LSB less 31 times the mean width of codes 2 to 27, which follows the line's span through that fold. It starts at code 15 and steps one code at a time on the span's wrap toward 1 LSB, to the nearer of the two codes beside the crossing. From there it steps on the wrap bin toward 1 LSB, reads one code past the crossing, and takes the nearer code:
 
@@ -152,7 +154,7 @@ make sim-tdc
 
 `make all` netlists the xschem leaf cells, synthesises rakto_ctrl and draws the core, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending, runs `signoff run` on signoff/rakto.toml and signoff/rakto_core.toml, and prints the wall time of every bench run.
 
-`make crossed` runs the block benches outside CI at four crossings of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md. `make convergence` reruns the model's balance and loop decks and pfd_cp at ss_cold at their chosen integration, at half the maximum step and with the other method, and records the shift of each lock-point figure in runs/convergence_ss_cold.md, failures too.
+`make crossed` runs the block benches outside CI at five corners of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md. `make convergence` reruns the model's balance and loop decks and pfd_cp at ss_cold at their chosen integration, at half the maximum step and with the other method, and records the shift of each lock-point figure in runs/convergence_ss_cold.md, failures too.
 
 ## Layout of the sources
 
