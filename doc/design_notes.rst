@@ -1062,6 +1062,15 @@ Static phase error drifted with temperature at ff, 1.98 V
    static error at mid code (nominal) moved to +1.8, -8.5, -18.5, +7.7, +15.8 and +8.9 ps at
    tt, ss_hot, ss_cold, ff_cold and ff, 105 C at 1.98 and 1.62 V.
 
+Balance operating point failed at ss_cold sample 1
+   Cause: with the narrower pump switches, the second balance run of this sample found no
+   operating point (gmin and source stepping failed, trouble at the supply detector node
+   fa) after the first had converged, so the model printed no figure and the rows dnl, inl
+   and single_shot failed in the clean-clone CI run of commit cd65c98. The deck reruns alone
+   with the same failure under signoff's start-up file. Fix: the balance deck shunts every
+   node with 1 Tohm (at most 2 pA). The first level's charge moved by 0.001 fC, and all eight
+   samples at ss_cold and the nominal run at tt then print figures (model bench).
+
 Restart and CI time
 -------------------
 

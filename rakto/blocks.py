@@ -542,6 +542,9 @@ rhold hold vctrl {BALANCE_HOLD_OHM}
 xtop ref hit en trim0 trim1 trim2 trim3 trim4 {q_ports} vmacro 0 vctrl lf_rst rakto_loop
 
 {CHARGE_SETTINGS.options()}
+* Shunt every node with 1 Tohm (at most 2 pA), because the second level's operating point
+* found no solution at ss_cold sample 1, where the first level's converged.
+.option rshunt=1e12
 
 .control
 set num_threads=1

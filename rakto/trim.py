@@ -82,15 +82,14 @@ def search(histogram, report=None, sign=SIGN):
 
     histogram(code) returns the 32 counts taken at that code, and report(code,
     width, span) is called for every code read. The first walk starts at code 15
-    and steps one code at a time toward a span wrap of 1 LSB, which no fold of the
-    last phase can mislead. The second starts at the code that the first ends on,
-    where the wrap bin is whole, and steps the same way on the wrap bin itself.
-    Each walk ends on the first code on the far side of the target and takes the
-    nearer of the two codes beside it, and the second reads one code
-    past that crossing, so that a reversal beside the choice is seen. The widths
-    that a walk reads must
-    rise with the code in the direction that sign gives, or the trim moves the wrap
-    bin against the design.
+    and steps one code at a time toward a span's wrap of 1 LSB, which no fold of
+    the last phase can mislead. The second starts where the first ends, where the
+    wrap bin is whole, and steps the same way on the wrap bin itself. Each walk
+    stops at the first code on the far side of the target and takes the nearer of
+    the two codes beside the crossing. The second also reads one code past it, so
+    that a reversal beside the choice is seen. The widths that a walk reads must
+    rise with the code in the direction that sign gives, or the trim moves the
+    wrap bin against the design.
     """
     readings = {}
 
