@@ -86,6 +86,16 @@ Wrong-period detector fires at ss_cold with the faster feedback buffer
    in 65 cycles, relock in 78, the two lock points 0.0003 LSB apart (signoff sim of each
    bench at ss_cold).
 
+Integration error of about 1 ps with the narrower pump switches
+   Cause: after the source switches of the charge pump went to 7.5 um, ``make convergence``
+   (commit 81fcb94) moved the model's static error and closed-loop lock points at ss_cold by
+   +0.96 to +1.02 ps at a 5 ps step and by +1.31 to +1.48 ps with trapezoidal integration,
+   against the 1 ps that settles the integration (0.90 ps at commit 6cd8cca). One-off model
+   runs at 9 and 4.5 ps moved by 1.28 to 1.42 ps against each other, and 4.5 and 5 ps agreed
+   within 0.06 ps, so the error does not fall evenly with the step above 5 ps. Still open:
+   a 5 ps step for the model, tdc and restart decks costs about 1.5 times their CPU time,
+   which CI's 60 minutes cannot hold now. The miss stands on signoff/pending.
+
 Half-step model run over the ngspice limit
    Cause: ``make -j3 convergence`` ran beside a clean-clone CI run on the same eight cores,
    and the model's closed-loop deck at gear, 5 ps passed the 600 s limit that the model

@@ -319,10 +319,12 @@ README; the others name the bench run that made them.
        -13.93 ps at gear 40 ps with a charge tolerance of 1e-15 C, so the step and the charge
        tolerance settle the same point. Trapezoidal integration at 20 ps still leaves the
        closed loop 8.8 ps apart from the two starts.
-     - ``make convergence`` (runs/convergence_ss_cold.md, commit 6cd8cca: the model's
-       balance and loop decks and pfd_cp at the chosen setting, half the step and the other
-       method; every lock-point figure moved by at most 0.90 ps); restart_lock_repeat and
-       the tdc lock window on the settled decks.
+     - ``make convergence`` (runs/convergence_ss_cold.md: the model's balance and loop
+       decks and pfd_cp at the chosen setting, half the step and the other method). At
+       commit 6cd8cca every lock-point figure moved by at most 0.90 ps. At commit 81fcb94,
+       with the narrower pump switches of L1, the model's moved by up to 1.02 ps at half
+       the step and 1.48 ps with the other method, which stands on signoff/pending
+       (convergence_ss_cold); restart_lock_repeat and the tdc lock window.
    * - R22
      - The pump runs at about 40 uA in the circuit, because icp from rakto_bias follows the
        supply and the poly corner, and its source and sink halves differ by a factor of three

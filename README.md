@@ -89,7 +89,7 @@ At fast transistors and 105 C the static phase error is largest. signoff/rakto_f
 
 `make crossed` (runs/crossed.md, commit 4d5fdd5, whose circuits are those of this landing) ran the block benches, with the supply detector's trip and ready benches, at five corners that the locked corners leave out: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, fast transistors at 105 C and 1.98 V, fast transistors with slow passives and slow transistors with fast passives. Every run met its rows except the feedback buffer's 150 ps at three of them (as at the locked corners) and the supply detector's rising trip at slow transistors, 105 C and 1.62 V with low poly resistance (1.593 V against 1.59 V in one sample). The falling trips there are printed against the start limits of the locked corners, which do not apply, so they are not judged. These stand on signoff/pending. pfd_cp meets every row at all five, with a static offset at its lock level of -9.4 to +5.6 ps.
 
-`make convergence` (runs/convergence_ss_cold.md, commit 6cd8cca) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other integration method. Every lock-point figure moved by at most 0.90 ps, within the 1 ps that settles the integration (gear at 10 ps for the model, tdc and restart decks, gear at 5 ps for pfd_cp).
+`make convergence` (runs/convergence_ss_cold.md, commit 81fcb94) reran the model's balance and loop decks and pfd_cp at ss_cold at half their maximum step and with the other method. pfd_cp moved by at most 0.63 ps. The model's lock-point figures moved by +0.96 to +1.02 ps at half the step and by +1.31 to +1.48 ps with trapezoidal integration, just over the 1 ps that settles the integration (0.90 ps before the narrower pump switches). One-off model runs at 4.5 and 5 ps agreed within 0.06 ps, so the chosen gear at 10 ps, which the model, tdc and restart decks share, carries about 1 ps (0.026 LSB) of integration error on the lock point. A 5 ps step costs about 1.5 times the CPU time of those runs, more than CI's time allows, so the miss stands on signoff/pending.
 
 ## CPU time
 
