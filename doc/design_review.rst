@@ -7,8 +7,8 @@ failing case, a severity, the fix as it is built now, and the test or run that c
 second reading of the plan added cases C1 to C4. "Not built yet" means the part that would
 carry the fix does not exist, and the case stands on signoff/pending. Run C is ``.ci/run`` on
 a clean clone of commit db42566, run D the tdc bench at each corner on commit 4e52bdc, run E
-``.ci/run`` on a clean clone of commit 1717655, and runs F, G and H ``.ci/run`` on clean clones
-of commits 56cfa35, 059d149 and b647114.
+``.ci/run`` on a clean clone of commit 1717655, and runs F, G, H and J ``.ci/run`` on clean
+clones of commits 56cfa35, 059d149, b647114 and 81fcb94.
 
 Findings of the first review
 ----------------------------

@@ -14,61 +14,61 @@ EN, bias_ready, tap 5 (fbbuf, inputs crossed) ─▶ ctrl (sky130_fd_sc_hd) ─�
 
 ## Results
 
-Every figure below comes from run H, `.ci/run` on a clean clone of commit b647114 (`signoff run` on signoff/rakto.toml and signoff/rakto_core.toml), and was read from its spec/values.csv and bench logs. The drawn core is simulated as extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells), so the figures of the whole circuit are extracted-core figures. The model figures are model figures on the same netlists. The whole table of run H is doc/results.md, and every row that missed stands on signoff/pending: fbbuf_delay at tt, ss_hot and ss_cold, and the three flow rows of the logic flow that is not built yet.
+Every figure below comes from run J, `.ci/run` on a clean clone of commit 81fcb94 (`signoff run` on signoff/rakto.toml, signoff/rakto_core.toml and signoff/rakto_fast_hot.toml), and was read from its spec/values.csv and bench logs. The drawn core is simulated as extracted (layout/rakto_core.tcl, Magic extraction with wiring capacitance) and every other block from its schematic (xschem leaf cells with junction areas, 15 um phase runs in rakto_capture, and rakto_ctrl as kit transistor cells), so the figures of the whole circuit are extracted-core figures. The model figures are model figures on the same netlists. The whole table of run J is doc/results.md, and every row that missed stands on signoff/pending: fbbuf_delay at tt, ss_hot and ss_cold, and the three flow rows of the logic flow that is not built yet. The lock-point figures carry about 1 ps (0.026 LSB) of integration error, one of the pending items (see `make convergence` below).
 
 Whole circuit (tdc bench, at the trim code that the model finds at each corner):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code |  | 15 | 13 | 13 | 18 |
+| trim code |  | 16 | 15 | 14 | 19 |
 | loop reset released after EN (ns) | at most 40 | 29.7 | 38.9 | 37.5 | 23.2 |
 | restarts of the loop after the first release |  | 0 | 0 | 0 | 0 |
-| lock cycles | at most 200 | 53 | 28 | 30 | 51 |
-| wrap bin (LSB) | 0.7 to 1.3 | 0.924 | 0.810 | 0.980 | 1.005 |
-| model's wrap bin (LSB) |  | 1.053 | 0.949 | 1.049 | 1.032 |
-| vctrl at lock (V) | at least 0.25 | 0.945 | 0.687 | 0.576 | 1.204 |
-| VDD minus vctrl (V) | at least 0.30 | 0.855 | 0.933 | 1.044 | 0.776 |
-| mean even minus mean odd bin (LSB) |  | 0.002 | 0.003 | -0.010 | -0.020 |
+| lock cycles | at most 200 | 56 | 44 | 32 | 52 |
+| wrap bin (LSB) | 0.7 to 1.3 | 0.840 | 0.784 | 0.927 | 0.991 |
+| model's wrap bin (LSB) |  | 0.936 | 1.021 | 1.054 | 1.025 |
+| vctrl at lock (V) | at least 0.25 | 0.946 | 0.688 | 0.577 | 1.204 |
+| VDD minus vctrl (V) | at least 0.30 | 0.854 | 0.932 | 1.043 | 0.776 |
+| mean even minus mean odd bin (LSB) |  | 0.007 | 0.005 | -0.007 | -0.019 |
 | codes in the HIT sweep | 32 | 32 | 32 | 32 | 32 |
 | backward steps | 0 | 0 | 0 | 0 | 0 |
-| supply current (mA) | at most 14 at tt | 12.81 | 13.46 | 13.16 | 13.00 |
-| agreement (LSB) | at most 0.15 at tt | 0.012 | 0.018 | 0.012 | 0.009 |
-| CPU minutes of the run | plan: 35 | 19.6 | 19.1 | 20.2 | 21.1 |
+| supply current (mA) | at most 14 at tt | 12.75 | 13.44 | 13.11 | 12.98 |
+| agreement (LSB) | at most 0.15 at tt | 0.013 | 0.020 | 0.014 | 0.012 |
+| CPU minutes of the run | plan: 35 | 21.0 | 21.0 | 21.5 | 22.9 |
 
-The loop releases within 39 ns of EN, locks within 53 cycles without a restart, and reads 32 codes with no backward step at every corner, with the wrap bin inside its limits at the model's trim code. The supply current at tt is 12.81 mA, against the limit of 14 mA and the project's target of 13 mA.
+The loop releases within 39 ns of EN, locks within 56 cycles without a restart, and reads 32 codes with no backward step at every corner, with the wrap bin inside its limits at the model's trim code. The whole circuit reads a wrap bin 0.10 to 0.24 LSB narrower than the model predicts at tt and ss_hot, so ss_hot has the least margin (0.784 LSB against 0.7). The supply current at tt is 12.75 mA, against the limit of 14 mA and the project's target of 13 mA.
 
 Supply current of each part at tt, HIT at 200 MHz (tdc bench, each part fed from a source of its own in the bench's copy of rakto_top):
 
 | Part | mA |
 |---|---|
-| delay line cells (rakto_core) | 8.95 |
+| delay line cells (rakto_core) | 8.90 |
 | capture array with its own bias and HIT tree | 1.70 |
 | three feedback buffers | 0.80 |
 | replica bias, floor follower and supply detector | 0.66 |
-| charge pump with its reference | 0.30 |
+| charge pump with its reference | 0.29 |
 | phase detector | 0.29 |
 | REF input | 0.07 |
 | loop control logic and trim inverters | 0.05 |
-| macro | 12.81 |
+| macro | 12.75 |
 
 ![Bin widths](doc/bins.png)
 
-The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run H) shows the 32 crossing-time bin widths at each corner.
+The plot (doc/bins.png, drawn by `scripts/plot_bins.py` from the tdc command logs of run J) shows the 32 crossing-time bin widths at each corner.
 
 Model (8 mismatch samples at each corner, after trim):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | runs with figures | 8 | 8 | 8 | 8 | 8 |
-| DNL (LSB) | at most 0.6 | 0.10 to 0.22 | 0.12 to 0.22 | 0.09 to 0.17 | 0.12 to 0.22 |
-| INL (LSB) | at most 1.0 | 0.13 to 0.32 | 0.12 to 0.31 | 0.15 to 0.24 | 0.15 to 0.30 |
-| single shot (LSB rms) | at most 0.45 | 0.30 to 0.33 | 0.30 to 0.33 | 0.29 to 0.31 | 0.30 to 0.33 |
-| DNL untrimmed (LSB) |  | 0.10 to 1.15 | 0.12 to 1.38 | 0.11 to 1.52 | 0.16 to 0.92 |
-| static error at mid code (ps) |  | -47.0 to 0.4 | -55.9 to -1.6 | -60.3 to 1.2 | -37.4 to 12.7 |
-| trim codes found |  | 7 to 17 | 9 to 16 | 9 to 16 | 4 to 19 |
-| CPU minutes a run | plan: 4 | 1.5 to 2.2 | 1.5 to 2.1 | 1.8 to 2.8 | 2.4 to 3.3 |
+| DNL (LSB) | at most 0.6 | 0.10 to 0.22 | 0.12 to 0.22 | 0.11 to 0.18 | 0.13 to 0.21 |
+| INL (LSB) | at most 1.0 | 0.15 to 0.28 | 0.12 to 0.25 | 0.14 to 0.26 | 0.16 to 0.30 |
+| single shot (LSB rms) | at most 0.45 | 0.29 to 0.32 | 0.29 to 0.33 | 0.29 to 0.32 | 0.30 to 0.32 |
+| DNL untrimmed (LSB) |  | 0.13 to 0.92 | 0.12 to 1.11 | 0.12 to 1.31 | 0.19 to 0.78 |
+| static error at mid code (ps) |  | -37.9 to 9.9 | -43.7 to 9.9 | -52.9 to 10.3 | -32.8 to 15.6 |
+| trim codes found |  | 9 to 18 | 11 to 17 | 10 to 17 | 6 to 21 |
+| CPU minutes a run | plan: 4 | 1.8 to 2.5 | 1.6 to 2.1 | 1.8 to 3.4 | 2.6 to 3.6 |
 
-The static error at mid code spreads from -60 to +13 ps over the samples, and the trim, which moves the two feedback buffers opposite ways, covers it at every sample. The jitter from .noise is an estimate, because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
+The static error at mid code spreads from -53 to +16 ps over the samples, and the trim, which moves the two feedback buffers opposite ways, covers it at every sample. The jitter from .noise is an estimate, because ngspice devices are silent in transient. DNL meets the 0.3 LSB stretch row at every corner.
 
 Restart (line loaded by the preamplifiers of the capture array, TRIM 16; a 1 us supply ramp with EN high, then a 1 ns EN-low pulse 132 cycles after the release):
 
@@ -76,16 +76,16 @@ Restart (line loaded by the preamplifiers of the capture array, TRIM 16; a 1 us 
 |---|---|---|---|
 | periods at lock, after the ramp and after the pulse | exactly 1 | 1, 1 | 1, 1 |
 | restarts of the loop after the ramp | | 0 | 0 |
-| lock cycles after the ramp | | 99 | 64 |
-| relock cycles after the EN pulse | at most 200 | 93 | 52 |
-| lock-point shift, pulse against ramp (LSB) | at most 0.15 | 0.0067 | 0.0000 |
+| lock cycles after the ramp | | 104 | 66 |
+| relock cycles after the EN pulse | at most 200 | 99 | 54 |
+| lock-point shift, pulse against ramp (LSB) | at most 0.15 | 0.0134 | 0.0000 |
 | icp and pump bias at the ramp release (V) | | 0.482, 0.646 | 0.309, 0.734 |
 | icp and pump bias at the pulse release (V) | | 0.958, 0.448 | 0.440, 0.485 |
-| CPU minutes | plan: 20 | 16.2 | 15.8 |
+| CPU minutes | plan: 20 | 13.9 | 13.6 |
 
-Blocks: every block row is met at every corner except fbbuf_delay (162, 238, 246 and 120 ps at tt, ss_hot, ss_cold and ff_cold, at most 150), and the figures of each row at each corner are in the first table of doc/results.md. The closest to their limits are capture_clk_to_q (489 ps at ss_cold, at most 500), pfd_reset_width (193 ps at ss_hot, at most 200), bias_headroom (0.275 at ss_hot, at least 0.25) and floor_before_release (0.83 ns at ff_cold). logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run H).
+Blocks: every block row is met at every corner except fbbuf_delay (162, 238, 246 and 120 ps at tt, ss_hot, ss_cold and ff_cold, at most 150), and the figures of each row at each corner are in the first table of doc/results.md. The closest to their limits are capture_clk_to_q (489 ps at ss_cold, at most 500), pfd_reset_width (193 ps at ss_hot, at most 200), bias_headroom (0.275 at ss_hot, at least 0.25) and floor_before_release (0.83 ns at ff_cold). pfd_static_offset reads -5.7, +2.1, -9.4 and -6.1 ps (limit ±25). logic_bench and logic_reset read 0 and 0. The drawn core passes DRC with zero errors and matches its schematic in LVS, and the planted layout fault fails LVS (signoff/rakto_core.toml ends SIGNOFF PASS in run J).
 
-At fast transistors and 105 C the static phase error is largest. signoff/rakto_fast_hot.toml, which CI runs, takes the model with its eight mismatch samples to ff, low poly resistance and low MIM capacitance, 105 C, at 1.98 and 1.62 V. In `signoff run signoff/rakto_fast_hot.toml` on commit c9f0a41 the search found a code for every sample (codes 9 to 23 at 1.98 V and 7 to 20 at 1.62 V, from static errors of -20.8 to +22.9 ps and -33.7 to +17.5 ps at mid code), with DNL of 0.15 to 0.34 LSB, INL of 0.15 to 0.43 LSB and single shot of 0.30 to 0.34 LSB rms after trim (model). `make fast-hot` (runs/fast_hot.md, commit 4d5fdd5) ran the whole circuit at the model's code there: codes 21 and 18, lock in 81 and 62 cycles with no restart, a wrap bin of 1.065 and 0.903 LSB, and 32 codes with no backward step at each (extracted core).
+At fast transistors and 105 C the static phase error is largest. signoff/rakto_fast_hot.toml, which CI runs, takes the model with its eight mismatch samples to ff, low poly resistance and low MIM capacitance, 105 C, at 1.98 and 1.62 V. In run J (and before it on commit c9f0a41, with the same figures) the search found a code for every sample (codes 9 to 23 at 1.98 V and 7 to 20 at 1.62 V, from static errors of -20.8 to +22.9 ps and -33.7 to +17.5 ps at mid code), with DNL of 0.15 to 0.34 LSB, INL of 0.15 to 0.43 LSB and single shot of 0.30 to 0.34 LSB rms after trim (model). `make fast-hot` (runs/fast_hot.md, commit 4d5fdd5) ran the whole circuit at the model's code there: codes 21 and 18, lock in 81 and 62 cycles with no restart, a wrap bin of 1.065 and 0.903 LSB, and 32 codes with no backward step at each (extracted core).
 
 `make crossed` (runs/crossed.md, commit 4d5fdd5, whose circuits are those of this landing) ran the block benches, with the supply detector's trip and ready benches, at five corners that the locked corners leave out: slow transistors at -40 C and 1.98 V, fast transistors at 105 C and 1.62 V, fast transistors at 105 C and 1.98 V, fast transistors with slow passives and slow transistors with fast passives. Every run met its rows except the feedback buffer's 150 ps at three of them (as at the locked corners) and the supply detector's rising trip at slow transistors, 105 C and 1.62 V with low poly resistance (1.593 V against 1.59 V in one sample). The falling trips there are printed against the start limits of the locked corners, which do not apply, so they are not judged. These stand on signoff/pending. pfd_cp meets every row at all five, with a static offset at its lock level of -9.4 to +5.6 ps.
 
@@ -93,15 +93,16 @@ At fast transistors and 105 C the static phase error is largest. signoff/rakto_f
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run H took 35 minutes of wall time on the eight cores, and its bench runs added up to 218 minutes. Run I, `.ci/run` on a clean clone of commit a0066d3, which changes only documents and the pending list against run H, took 34 minutes and gave the same spec/values.csv line for line.
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run J took 44 minutes of wall time on the eight cores, while `make convergence` ran on two of them for its first 27 minutes, and its bench runs added up to 296 minutes of wall time. Its first attempt, on commit cd65c98, took 54 minutes beside the same make target, and failed only on the model run of ss_cold sample 1 (see the design notes, Balance operating point failed at ss_cold sample 1).
 
-| Bench | Runs | CPU minutes a run (run H) | Plan |
+| Bench | Runs | CPU minutes a run (run J) | Plan |
 |---|---|---|---|
-| tdc (model and trim search included) | 4 | 19.6, 19.1, 20.2 and 21.1 at tt, ss_hot, ss_cold and ff_cold | 35 |
-| model | 32 | 1.5 to 3.3 | 4 |
-| restart | 2 | 16.2 and 15.8 at ss_hot and ss_cold | 20 |
+| tdc (model and trim search included) | 4 | 21.0, 21.0, 21.5 and 22.9 at tt, ss_hot, ss_cold and ff_cold | 35 |
+| model, locked corners | 32 | 1.6 to 3.6 | 4 |
+| model, fast transistors and 105 C | 16 | 1.8 to 2.7 | 4 |
+| restart | 2 | 13.9 and 13.6 at ss_hot and ss_cold | 20 |
 
-The restart runs start last, because signoff takes the locked rows first, so they set the end of the run.
+The restart runs start last, because signoff takes the locked rows first, so they set the end of the signoff/rakto.toml run. signoff/rakto_fast_hot.toml runs after it and adds about 5 minutes.
 
 ## Ports
 
@@ -152,9 +153,9 @@ Run the main job, the whole-circuit bench at the typical corner:
 make sim-tdc
 ```
 
-`make all` netlists the xschem leaf cells, synthesises rakto_ctrl and draws the core, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending, runs `signoff run` on signoff/rakto.toml and signoff/rakto_core.toml, and prints the wall time of every bench run.
+`make all` netlists the xschem leaf cells, synthesises rakto_ctrl and draws the core, and `make signoff` runs every check at every corner. CI runs `.ci/run`, which installs the Python packages, runs `make test`, builds, prints signoff/pending, runs `signoff run` on signoff/rakto.toml, signoff/rakto_core.toml and signoff/rakto_fast_hot.toml, and prints the wall time of every bench run.
 
-`make crossed` runs the block benches outside CI at five corners of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md. `make convergence` reruns the model's balance and loop decks and pfd_cp at ss_cold at their chosen integration, at half the maximum step and with the other method, and records the shift of each lock-point figure in runs/convergence_ss_cold.md, failures too.
+`make fast-hot` runs the whole-circuit bench outside CI at fast transistors and 105 C at 1.98 and 1.62 V, whose model rows signoff/rakto_fast_hot.toml holds in CI, and records every result, failures too, in runs/fast_hot.md. `make crossed` runs the block benches outside CI at five corners of the supply, temperature and process ranges that the locked corners leave out (signoff/crossed/crossed.toml) and records every result, failures too, in runs/crossed.md. `make convergence` reruns the model's balance and loop decks and pfd_cp at ss_cold at their chosen integration, at half the maximum step and with the other method, and records the shift of each lock-point figure in runs/convergence_ss_cold.md, failures too.
 
 ## Layout of the sources
 
