@@ -93,14 +93,14 @@ At fast transistors and 105 C the static phase error is largest. signoff/rakto_f
 
 ## CPU time
 
-The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run J took 44 minutes of wall time on the eight cores, while `make convergence` ran on two of them for its first 27 minutes, and its bench runs added up to 296 minutes of wall time. Its first attempt, on commit cd65c98, took 54 minutes beside the same make target, and failed only on the model run of ss_cold sample 1 (see the design notes, Balance operating point failed at ss_cold sample 1).
+The whole-circuit transient sets the CI time. .ci/run prints the wall time of every bench run and of the whole run, and the tdc, model and restart benches print their own CPU minutes. Run K, `.ci/run` on a clean clone of commit 32d4ef1, which changes only documents, records and one project row of the pending list against run J, took 39 minutes of wall time on the eight cores, its bench runs added up to 266 minutes, and its spec/values.csv gives doc/results.md line for line. Run J took 44 minutes while `make convergence` ran on two of the cores beside it.
 
-| Bench | Runs | CPU minutes a run (run J) | Plan |
+| Bench | Runs | CPU minutes a run (run K) | Plan |
 |---|---|---|---|
-| tdc (model and trim search included) | 4 | 21.0, 21.0, 21.5 and 22.9 at tt, ss_hot, ss_cold and ff_cold | 35 |
-| model, locked corners | 32 | 1.6 to 3.6 | 4 |
-| model, fast transistors and 105 C | 16 | 1.8 to 2.7 | 4 |
-| restart | 2 | 13.9 and 13.6 at ss_hot and ss_cold | 20 |
+| tdc (model and trim search included) | 4 | 22.9, 22.1, 22.6 and 23.8 at tt, ss_hot, ss_cold and ff_cold | 35 |
+| model, locked corners | 32 | 1.8 to 3.8 | 4 |
+| model, fast transistors and 105 C | 16 | 1.8 to 2.5 | 4 |
+| restart | 2 | 13.3 and 13.2 at ss_hot and ss_cold | 20 |
 
 The restart runs start last, because signoff takes the locked rows first, so they set the end of the signoff/rakto.toml run. signoff/rakto_fast_hot.toml runs after it and adds about 5 minutes.
 
